@@ -1,0 +1,75 @@
+* dcamp_core gain at 1.9 GHz with ideal bias
+
+* SUPPLY AND COMMON MODE
+* vcm comes from a unit input device at the design density of the sizes
+* file (28 uA/um on 5 um), so the stages carry scale times that current.
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref vref vcm 140u
+xreplica vcm vcm 0 0 sg13_lv_nmos w=5u l=0.13u ng=2
+
+* SOURCE, 500 OHM PER SIDE
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac -0.5
+rsp sp inp 500
+rsn sn inn 500
+
+xdut inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
+
+* LOAD, 400 FF PER SIDE
+cloadp outp 0 400f
+cloadn outn 0 400f
+
+* IDEAL SERVO
+* Each load gate is driven so that its stage output sits at vcm. The
+* 1 F capacitor holds the gate at every AC frequency of interest.
+eservo1p drive1p 0 xdut.n1p vcm 1000
+eservo1n drive1n 0 xdut.n1n vcm 1000
+eservo2p drive2p 0 xdut.n2p vcm 1000
+eservo2n drive2n 0 xdut.n2n vcm 1000
+eservo3p drive3p 0 outp vcm 1000
+eservo3n drive3n 0 outn vcm 1000
+rservo1p drive1p pg1p 1meg
+rservo1n drive1n pg1n 1meg
+rservo2p drive2p pg2p 1meg
+rservo2n drive2n pg2n 1meg
+rservo3p drive3p pg3p 1meg
+rservo3n drive3n pg3n 1meg
+chold1p pg1p 0 1
+chold1n pg1n 0 1
+chold2p pg2p 0 1
+chold2n pg2n 0 1
+chold3p pg3p 0 1
+chold3n pg3n 0 1
+
+.control
+op
+let idd_ma = -i(vdd) * 1000
+let vcm_v = v(vcm)
+let pg1_v = v(pg1p)
+let pg3_v = v(pg3p)
+print idd_ma vcm_v pg1_v pg3_v
+ac lin 3 1.8e9 2.0e9
+let gain_db = db(v(outp) - v(outn))
+meas ac gain_1g9_db find gain_db at=1.9e9
+
+* Stage by stage, for the first-order model
+let input_db = db((v(inp) - v(inn)) / (v(sp) - v(sn)))
+let stage1_db = db((v(xdut.n1p) - v(xdut.n1n)) / (v(inp) - v(inn)))
+let stage2_db = db((v(xdut.n2p) - v(xdut.n2n)) / (v(xdut.n1p) - v(xdut.n1n)))
+let stage3_db = db((v(outp) - v(outn)) / (v(xdut.n2p) - v(xdut.n2n)))
+meas ac input_1g9_db find input_db at=1.9e9
+meas ac stage1_1g9_db find stage1_db at=1.9e9
+meas ac stage2_1g9_db find stage2_db at=1.9e9
+meas ac stage3_1g9_db find stage3_db at=1.9e9
+
+* Output noise, differential, integrated from 1 MHz up and at 1.9 GHz
+noise v(outp,outn) vsp dec 20 1e6 2e10
+let out_noise_rms_mv = onoise_total * 1000
+print out_noise_rms_mv
+noise v(outp,outn) vsp lin 2 1.9e9 1.91e9
+setplot previous
+let out_noise_1g9_nv = onoise_spectrum[0] * 1e9
+print out_noise_1g9_nv
+.endc
+.end

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of sunstage-sizer ("sunstage-sizer architecture") was reviewed before any design work, and a second set of cases was raised against the plan and the specification later. This table keeps each finding with its failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the plan's "Order of work" that builds it. Figures quoted from our own runs name the command that made them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A five-transistor OTA with an NMOS pair cannot pull the PMOS load gates below its tail node (0.48 to 0.56 V), while a load at ss_hot needs about 0.45 V. The loads starve and the outputs collapse.
+     - high
+     - Symmetrical current-mirror OTA with an output range to about 0.15 V from either rail. The optimiser keeps every load gate inside that range. With the ideal servo the core's load gates sit at 0.31 V (ss_hot) to 0.68 V (ff_cold), from ``signoff sim signoff/dcamp.toml core_ac --schematic --corner CORNER``.
+     - Not built yet. The dc bench at ss_hot (cm_error), the range constraint test of the optimiser and the crossing runs come with the loops step and the optimiser step.
+   * - R2
+     - A tail source at vcm of 0.70 V has no headroom (source at 0.05 to 0.13 V), so a stage loses about 2 dB.
+     - high
+     - Pseudo-differential stages without a tail, biased through a replica of the unit device. ``dcamp_core`` is built so, and its current is a ratio of the replica current at every corner.
+     - ``core_ac`` prints idd_ma at all five corners in ``signoff run`` (4.49 to 4.50 mA on the schematic). The per-stage current check at the ss, -40 C, 1.08 V crossing comes with the benches step.
+   * - R3
+     - The model's operating-point capacitances are intrinsic only, so the gain budget at ss_hot was optimistic.
+     - high
+     - Capacitances from AC admittances. The first-order note ("dcamp_core, first slice") takes every capacitance from AC currents, and separates Cgd (gate current from the drain) from Cdg (drain current from the gate), which differ by a third. Neutralisation is decided stage by stage.
+     - ``make unit`` and ``doc/first_order.tcl`` against ``core_ac`` (model within 1.2 dB of ngspice at three corners). The tables' second-simulation test and the feasibility estimate come with the device tables step.
+   * - R4
+     - About 90 core-minutes of CI work exceed 60 minutes on two cores.
+     - high
+     - CI time is measured from the first slice on, and every bench keeps its run short.
+     - ``.ci/run`` prints the wall time of each step. The figure of each landing is in its closing note.
+   * - R5
+     - 4.7 mV sigma per OTA leaves no margin for a 40-sample 3-sigma statistic.
+     - medium
+     - Budget 3.3 mV sigma per OTA and a mean below 3 mV, with devices of about 4 um2.
+     - Not built yet. offset_3sigma at every corner comes with the loops and benches steps.
+   * - R6
+     - A fixed-current trim step follows the resistor corner, and a steering DAC shifts the common mode.
+     - medium
+     - Sign-magnitude DAC that sources on one side and sinks on the other, its unit current set from a reference across a matched rhigh.
+     - Not built yet. The DAC transfer bench comes with the calibration step.
+   * - R7
+     - The calibration is proven without noise, so the last decisions are coin flips that the bench cannot show.
+     - medium
+     - Fixed-seed noise in the calibration bench, sized from the noise bench, and a majority of M reads per step.
+     - Not built yet. See case S2 below for the size of that noise.
+   * - R8
+     - The OTA transconductance is lowest at ss_hot, and gain_10k fails there with a 1 pF integrator.
+     - medium
+     - Cint sized from gm_ota at ss_hot, OTA gain of at least 40 dB, gain_10k at ss_hot a constraint of the loop sizing.
+     - Not built yet. gain_10k and the loop-gain probe come with the loops and benches steps.
+   * - R9
+     - Two planted faults (last pair halved, Cint open) may survive the rows named for them.
+     - medium
+     - Each fault is run through the model first, the open capacitor gets an lvs entry too, and a survival is listed as a miss. The guard band is never lowered.
+     - Not built yet. The entries come with the parts they test and stay in ``signoff/pending`` until then.
+   * - R10
+     - Stage gains at 1.9 GHz are small, so neutralisation gains little, and stage 3's neutraliser only loads the 400 fF node.
+     - high
+     - Neutralisation stage by stage, stage 3 without. In our first slice it gains 2.0 dB at tt and 1.7 dB at ss_hot on stages 1 and 2, and a stage 3 neutraliser would lose 0.2 dB (``tclsh doc/first_order.tcl``). The core gives 26.5 dB at ss 125 C on the schematic (``signoff sim signoff/dcamp.toml core_ac --schematic --corner ss_hot --at temp=125``).
+     - ``core_ac`` at every corner in ``signoff run``. gain_1g9 and gain_1g9_125c on ``dcamp`` come with the benches step.
+   * - R11
+     - A full-finger replica costs 75 to 150 uA, and a narrow one sets the stages 1.3 to 1.5 times too high.
+     - medium
+     - The replica is one unit of the stage (5 um at 28 uA/um, 140 uA), fed from ibias by an up-mirror, and counted in the bias current.
+     - Not built yet in the block. ``core_ac`` uses the same unit replica in the bench. supply_current comes with the loops step.
+   * - R12
+     - A 5 nA trim step has no workable reference.
+     - medium
+     - The DAC's requirements are stated, with two candidates to choose from on their figures.
+     - Not built yet. The DAC transfer bench comes with the calibration step.
+   * - R13
+     - The OTA's own mirror is the loop's second pole, leaving about 45 degrees at ff_cold.
+     - medium
+     - The loop sizing includes the mirror poles and requires 60 degrees at every corner.
+     - Not built yet. The loop-gain probe comes with the benches step.
+   * - R14
+     - Stage 1's current follows the driver's common mode (53 % more at 50 mV above vcm).
+     - low
+     - The datasheet states the input common-mode tolerance, and a dc case 25 mV off vcm is kept as a listed case.
+     - Not built yet. The dc case comes with the benches step.
+
+Second review
+-------------
+
+These cases were raised from the plan and the specification alone. We ran the shortest simulation that shows each, where one exists today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The replica moves all three stages together, and the supply_current row has no mismatch samples, so the 3-sigma spread is never judged.
+     - high
+     - The case holds. With the unit replica in the bench, 40 mismatch samples at tt give a core current with a mean of 4.48 mA and a sigma of 0.22 mA, or 4.9 %, over a range of 4.06 to 4.93 mA (``signoff sim signoff/dcamp.toml core_ac --schematic --corner tt --samples 40``). Mean plus 3 sigma is 5.14 mA for the stages alone. A binding row supply_current_mc (dc.idd_ma, 3 sigma of 40 samples, every corner, at most 5.0 mA) is added to our configuration. The tool must reserve this spread when it sets the stage current, and the replica's area (and so its Vth sigma) is a free variable of that choice.
+     - The row supply_current_mc, open under ``dcamp:spec:*`` until the dc bench exists in the loops step.
+   * - S2
+     - The chain's mid-band gain is far above 22 dB, so the noise at the latch is far above what scaling the 1.9 GHz density suggests, and a majority vote sized for a few mV picks wrong codes.
+     - high
+     - The case holds, and is worse than stated. With the ideal servo the core's differential output noise from 1 MHz to 20 GHz is 84 mV rms at tt and 57 mV at ss_hot, against 173 nV/rtHz at 1.9 GHz (``core_ac``, out_noise_rms_mv and out_noise_1g9_nv). The noise bench must integrate the output noise over the whole band with the inputs as in calibration, and the calibration bench must use that rms value and its bandwidth and size M from it.
+     - ``core_ac`` prints the integrated figure at every corner now. The noise and calibration benches come with the benches and calibration steps (``bench:noise``, ``proof:calibration``).
+   * - S3
+     - trim[4:0] has no half step, so the last decision cannot round, and 10 % step error leaves more than 1 mV.
+     - medium
+     - The case holds by the code arithmetic: sign and four magnitude bits in 2 mV steps reach only even millivolts, so an offset of 5.9 mV ends at 4 mV. The DAC gets a signed half-step control that the FSM drives only in its last decision, the largest step stays at or below 2 mV, and planted offsets lie between codes at both signs.
+     - Not built yet. The DAC and FSM come with the calibration step (``latch:trimdac``, ``latch:fsm``).
+   * - S4
+     - The startup figure judges settling against the last transient value, so an output that never leaves a rail, or a plateau while the load gates slew, passes.
+     - medium
+     - The case holds for the plan's definition. The startup bench will judge settling against the dc bench's operating-point outputs at the same corner, run a fixed time past the slewing phase, and fail when the outputs never reach that level.
+     - Not built yet. The startup bench comes with the benches step (row startup, open under ``dcamp:spec:*``).

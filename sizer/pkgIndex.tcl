@@ -1,0 +1,5 @@
+package ifneeded sizer 0.1 [list apply {{dir} {
+    source [file join $dir sizes.tcl]
+    source [file join $dir netlist.tcl]
+    package provide sizer 0.1
+}} $dir]

@@ -1,0 +1,147 @@
+namespace eval ::sizer::sizes {
+    variable kits {ihp-sg13g2}
+    variable devices {
+        input   sg13_lv_nmos
+        load    sg13_lv_pmos
+        neutral sg13_lv_nmos
+    }
+    variable grid 0.005
+    variable min_length 0.13
+    variable min_finger 0.15
+}
+
+proc ::sizer::sizes::fail {path message} {
+    return -code error -errorcode {SIZER SIZES} "sizes file $path: $message"
+}
+
+proc ::sizer::sizes::require {path dictionary key where} {
+    if {![dict exists $dictionary $key]} {
+        fail $path "$where has no key '$key'"
+    }
+    return [dict get $dictionary $key]
+}
+
+proc ::sizer::sizes::positive {path value what} {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail $path "$what must be a positive number, got '$value'"
+    }
+    return $value
+}
+
+proc ::sizer::sizes::count {path value what {least 1}} {
+    if {![string is entier -strict $value] || $value < $least} {
+        fail $path "$what must be an integer of at least $least, got '$value'"
+    }
+    return $value
+}
+
+proc ::sizer::sizes::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Reads and checks a sizes file, and returns it as a dict with the
+# derived device sizes of every stage under the key 'devices'.
+proc ::sizer::sizes::load {path} {
+    variable kits
+    variable devices
+    variable min_length
+    variable min_finger
+
+    if {![file readable $path]} {
+        fail $path "cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Comments are whole lines starting with '#'
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match #* [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body} size] || $size == 0} {
+        fail $path "is not a Tcl dict of keys and values"
+    }
+    set sizes $body
+
+    set kit [require $path $sizes kit "the file"]
+    if {$kit ni $kits} {
+        fail $path "kit '$kit' is not supported (known: [join $kits {, }])"
+    }
+    positive $path [require $path $sizes vdd "the file"] vdd
+    positive $path [require $path $sizes density_ua_um "the file"] density_ua_um
+
+    # UNIT DEVICES
+    set unit [require $path $sizes unit "the file"]
+    if {[catch {dict size $unit}]} {
+        fail $path "unit is not a dict"
+    }
+    foreach {role device} $devices {
+        set entry [require $path $unit $role "unit"]
+        if {[catch {dict size $entry}]} {
+            fail $path "unit $role is not a dict"
+        }
+        set name [require $path $entry device "unit $role"]
+        if {$name ne $device} {
+            fail $path "unit $role must be a $device, got '$name'"
+        }
+        set width [positive $path [require $path $entry w "unit $role"] "unit $role w"]
+        set length [positive $path [require $path $entry l "unit $role"] "unit $role l"]
+        set fingers [count $path [require $path $entry fingers "unit $role"] "unit $role fingers"]
+        if {$length < $min_length} {
+            fail $path "unit $role l is $length um, below the kit's $min_length um"
+        }
+        if {![on_grid $length]} {
+            fail $path "unit $role l of $length um is off the 5 nm grid"
+        }
+        set finger [expr {double($width) / $fingers}]
+        if {$finger < $min_finger || ![on_grid $finger]} {
+            fail $path "unit $role finger width $finger um is below $min_finger um or off the 5 nm grid"
+        }
+    }
+
+    # STAGES
+    set stages [require $path $sizes stages "the file"]
+    if {[llength $stages] != 3} {
+        fail $path "stages must list exactly 3 stages, got [llength $stages]"
+    }
+    set derived {}
+    set index 0
+    foreach stage $stages {
+        incr index
+        if {[catch {dict size $stage}]} {
+            fail $path "stage $index is not a dict"
+        }
+        set scale [count $path [require $path $stage scale "stage $index"] "stage $index scale"]
+        set neutral [require $path $stage neutral "stage $index"]
+        if {$neutral ni {0 1}} {
+            fail $path "stage $index neutral must be 0 or 1, got '$neutral'"
+        }
+        set roles {input load}
+        if {$neutral} {
+            lappend roles neutral
+        }
+        set stage_devices {}
+        foreach role $roles {
+            set entry [dict get $unit $role]
+            set fingers [expr {$scale * [dict get $entry fingers]}]
+
+            # Each side is drawn as two halves of a common-centroid row
+            if {$fingers % 2} {
+                fail $path "stage $index $role has $fingers fingers a side, which cannot be split into two equal halves"
+            }
+            dict set stage_devices $role [dict create \
+                device [dict get $entry device] \
+                w [expr {$scale * [dict get $entry w]}] \
+                l [dict get $entry l] \
+                fingers $fingers \
+                finger_w [expr {double([dict get $entry w]) / [dict get $entry fingers]}]]
+        }
+        lappend derived [dict create scale $scale neutral $neutral devices $stage_devices]
+    }
+    dict set sizes stages $derived
+    return $sizes
+}
