@@ -125,7 +125,7 @@ Unit figures come from AC admittances at 1.9 GHz, because the model's operating-
      - 2.47, 3.98
      - 2.63, 3.89
 
-The model is the plain one of the plan. Stage i has the gain A_i = -N_i (gm - jw Cdg) / Y_i, where Y_i holds N_i (gds and Cdd of input and load), the neutraliser's own load with its Miller part Cn / A_i, and the next stage's input admittance jw N (Cgg - Cgd A + Cn (1 + A)). The last node carries 400 fF. The gains are complex and set each other's Miller terms, so they are found by fixed-point iteration from -1. ``tclsh doc/first_order.tcl`` prints the calculation. No wiring capacitance is included.
+The model is the plain gain model of "sunstage-sizer architecture" (section Gain model). Stage i has the gain A_i = -N_i (gm - jw Cdg) / Y_i, where Y_i holds N_i (gds and Cdd of input and load), the neutraliser's own load with its Miller part Cn / A_i, and the next stage's input admittance jw N (Cgg - Cgd A + Cn (1 + A)). The last node carries 400 fF. The gains are complex and set each other's Miller terms, so they are found by fixed-point iteration from -1. ``tclsh doc/first_order.tcl`` prints the calculation. No wiring capacitance is included.
 
 .. list-table:: Gain at 1.9 GHz, first-order model against ngspice on the schematic
    :header-rows: 1
@@ -202,6 +202,66 @@ The bench ``benches/core_ac.sp`` drives the core from 500 ohm per side into 400 
      - 0.596
      - 0.464
 
-At ss with 125 C the schematic gives 26.51 dB (``--corner ss_hot --at temp=125``).
+At ss with 125 C the schematic gives 26.51 dB (``--corner ss_hot --at temp=125``). Two crossings were run once on the schematic as well. Slow transistors at -40 C and 1.08 V give 30.49 dB with the load gates at 0.273 V (``--corner ss_hot --at temp=-40``), and fast transistors at 85 C and 1.08 V give 27.96 dB (``--corner ff_cold --at temp=85 --at vdd=1.08``). The core has no passives, so the passive crossings do not apply to it.
 
-These figures leave out wiring and the loops' load on every node. The extracted figures follow below, and the loss row will compare the finished block against this bench.
+These figures leave out wiring and the loops' load on every node.
+
+Layout
+------
+
+``layout/dcamp_core.tcl`` draws the core in Magic from the same sizes file, with the kit's device generator. The stages stand left to right in signal order. Each stage is a column of three ringed rows: the input devices at the bottom, the neutralisers above them (stages 1 and 2), and the loads at the top in one n-well. Every row is common-centroid per side (dummy, P, N, N, P, dummy). The input and load rows are one diffusion with sources at both ends of each half, and their drains are shared between fingers. A neutraliser has both ends on its output, so its segments are separate islands. The input and neutraliser rows sit in p+ rings on vss, the load rows in n+ rings on vdd. Each drain reaches its own metal3 bus, and the buses run to metal4 trunks in 2 um channels between the stages, which carry the stage outputs and inputs. The load gates leave on metal3 at the top edge. The output buses are kept apart wider than the minimum spacing, which lowers the coupling between the two outputs of a stage from about 8.8 fF to 4.1 fF.
+
+``signoff run signoff/dcamp.toml`` gives zero DRC errors, an LVS match of 48 devices and 12 ports, and an area of 712 um2 (47.2 um by 15.1 um), with 116 fF of wiring capacitance in all. Nothing checks the guard rings yet, and LVS drops shorted dummies and merges parallel fingers, so a missing dummy or a broken ABBA order would still pass.
+
+Gain after extraction
+---------------------
+
+.. list-table:: core_ac on the extracted netlist, against the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (dB)
+     - Schematic (dB)
+     - Stage 1, 2, 3 extracted (dB)
+   * - tt
+     - 25.43
+     - 29.97
+     - 11.49, 9.29, 5.20
+   * - ss_hot
+     - 23.17
+     - 27.79
+     - 10.63, 8.55, 4.49
+   * - ff_cold
+     - 27.15
+     - 31.38
+     - 12.13, 9.79, 5.83
+   * - sf
+     - 25.56
+     - 30.21
+     - 11.52, 9.35, 5.23
+   * - fs
+     - 25.53
+     - 29.96
+     - 11.53, 9.31, 5.25
+
+The extracted figures are from ``signoff sim signoff/dcamp.toml core_ac --corner CORNER`` and agree with the core_gain_1g9 row of ``signoff run``. Extraction costs 4.5 dB at tt, nearly all of it in stages 1 and 2. We split the loss at tt by editing copies of the extracted netlist and rerunning the bench with ngspice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Gain at tt (dB)
+   * - schematic
+     - 29.97
+   * - extracted devices only, neutraliser source areas set to their drawn value, no wiring capacitance
+     - 29.62
+   * - as before, with the wiring capacitance
+     - 26.54
+   * - as extracted
+     - 25.43
+
+The wiring costs 3.1 dB. Each internal node carries 11 fF to the rails and 4 fF to its twin, about 19 fF in the differential half circuit, so the 10 fF a node that the gain model assumes is too low for this floorplan.
+
+Note that the last 1.1 dB comes from how Magic reports the neutralisers. A device whose source and drain are one net is written with the diffusion area of the whole net as its source area (about 10.2 um2 and 84 um of perimeter on each of n1p, n1n, n2p and n2n), while the other devices on that net keep their own drain areas. The junction of those nodes is therefore counted about twice. The sign-off netlist is Magic's, so every extracted figure of this block carries that pessimism until the neutraliser is drawn or extracted otherwise.
+
+The loss row will compare the finished block against this bench.

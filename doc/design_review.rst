@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sunstage-sizer ("sunstage-sizer architecture") was reviewed before any design work, and a second set of cases was raised against the plan and the specification later. This table keeps each finding with its failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the plan's "Order of work" that builds it. Figures quoted from our own runs name the command that made them.
+The architecture of sunstage-sizer ("sunstage-sizer architecture") was reviewed before any design work, and a second set of cases was raised against it and the specification later. This table keeps each finding with its failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - Two planted faults (last pair halved, Cint open) may survive the rows named for them.
      - medium
      - Each fault is run through the model first, the open capacitor gets an lvs entry too, and a survival is listed as a miss. The guard band is never lowered.
-     - Not built yet. The entries come with the parts they test and stay in ``signoff/pending`` until then.
+     - The shorted output pair is planted on the core's layout (``[[fault]] short_outputs``, caught by lvs). The other entries come with the parts they test and stay in ``signoff/pending`` until then.
    * - R10
      - Stage gains at 1.9 GHz are small, so neutralisation gains little, and stage 3's neutraliser only loads the 400 fF node.
      - high
@@ -89,7 +89,7 @@ First review
 Second review
 -------------
 
-These cases were raised from the plan and the specification alone. We ran the shortest simulation that shows each, where one exists today.
+These cases were raised from the architecture and the specification alone. We ran the shortest simulation that shows each, where one exists today.
 
 .. list-table::
    :header-rows: 1
@@ -118,5 +118,5 @@ These cases were raised from the plan and the specification alone. We ran the sh
    * - S4
      - The startup figure judges settling against the last transient value, so an output that never leaves a rail, or a plateau while the load gates slew, passes.
      - medium
-     - The case holds for the plan's definition. The startup bench will judge settling against the dc bench's operating-point outputs at the same corner, run a fixed time past the slewing phase, and fail when the outputs never reach that level.
+     - The case holds for the startup figure as first defined. The startup bench will judge settling against the dc bench's operating-point outputs at the same corner, run a fixed time past the slewing phase, and fail when the outputs never reach that level.
      - Not built yet. The startup bench comes with the benches step (row startup, open under ``dcamp:spec:*``).
