@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of sunstage-sizer ("sunstage-sizer architecture") was reviewed before any design work, and a second set of cases was raised against it and the specification later. This table keeps each finding with its failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
+This table records the findings of the design review of "sunstage-sizer architecture", taken before any design work, and the cases of a second review raised later against the architecture and the specification. Each row gives the failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
 
 First review
 ------------
