@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/dcamp.sizes
-SIZER := sizer/sizer.tcl $(wildcard sizer/*.tcl)
+SIZER := $(wildcard sizer/*.tcl)
 
 .PHONY: all netlist update-netlist layout signoff unit test clean
 

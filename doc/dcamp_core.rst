@@ -209,7 +209,7 @@ These figures leave out wiring and the loops' load on every node.
 Layout
 ------
 
-``layout/dcamp_core.tcl`` draws the core in Magic from the same sizes file, with the kit's device generator. The stages stand left to right in signal order. Each stage is a column of three ringed rows: the input devices at the bottom, the neutralisers above them (stages 1 and 2), and the loads at the top in one n-well. Every row is common-centroid per side (dummy, P, N, N, P, dummy). The input and load rows are one diffusion with sources at both ends of each half, and their drains are shared between fingers. A neutraliser has both ends on its output, so its segments are separate islands. The input and neutraliser rows sit in p+ rings on vss, the load rows in n+ rings on vdd. Each drain reaches its own metal3 bus, and the buses run to metal4 trunks in 2 um channels between the stages, which carry the stage outputs and inputs. The load gates leave on metal3 at the top edge. The output buses are kept apart wider than the minimum spacing, which lowers the coupling between the two outputs of a stage from about 8.8 fF to 4.1 fF.
+``layout/dcamp_core.tcl`` draws the core in Magic from the same sizes file, with the kit's device generator. The stages stand left to right in signal order. Each stage is a column of three ringed rows: the input devices at the bottom, the neutralisers above them (stages 1 and 2), and the loads at the top in one n-well. Every row is common-centroid per side (dummy, P, N, N, P, dummy). The input and load rows are one diffusion with sources at both ends of each half, and their drains are shared between fingers. A neutraliser has both ends on its output, so its segments are separate islands. The input and neutraliser rows sit in p+ rings on vss, the load rows in n+ rings on vdd. Each drain reaches its own metal3 bus, and the buses run to metal4 trunks in 2 um channels between the stages, which carry the stage outputs and inputs. The load gates leave on metal3 at the top edge. The output buses of a side are kept apart wider than the minimum spacing to hold down the coupling between the two outputs of a stage, which is 4.1 fF at stage 1 in the extracted netlist (``signoff extract signoff/dcamp.toml dcamp_core``).
 
 ``signoff run signoff/dcamp.toml`` gives zero DRC errors, an LVS match of 48 devices and 12 ports, and an area of 712 um2 (47.2 um by 15.1 um), with 116 fF of wiring capacitance in all. Nothing checks the guard rings yet, and LVS drops shorted dummies and merges parallel fingers, so a missing dummy or a broken ABBA order would still pass.
 
@@ -253,7 +253,7 @@ The extracted figures are from ``signoff sim signoff/dcamp.toml core_ac --corner
      - Gain at tt (dB)
    * - schematic
      - 29.97
-   * - extracted devices only, neutraliser source areas set to their drawn value, no wiring capacitance
+   * - extracted devices only, each neutraliser's source area set to one edge diffusion (0.714 um2, 4.88 um), no wiring capacitance
      - 29.62
    * - as before, with the wiring capacitance
      - 26.54
@@ -262,6 +262,6 @@ The extracted figures are from ``signoff sim signoff/dcamp.toml core_ac --corner
 
 The wiring costs 3.1 dB. Each internal node carries 11 fF to the rails and 4 fF to its twin, about 19 fF in the differential half circuit, so the 10 fF a node that the gain model assumes is too low for this floorplan.
 
-Note that the last 1.1 dB comes from how Magic reports the neutralisers. A device whose source and drain are one net is written with the diffusion area of the whole net as its source area (about 10.2 um2 and 84 um of perimeter on each of n1p, n1n, n2p and n2n), while the other devices on that net keep their own drain areas. The junction of those nodes is therefore counted about twice. The sign-off netlist is Magic's, so every extracted figure of this block carries that pessimism until the neutraliser is drawn or extracted otherwise.
+Note that the last 1.1 dB comes from how Magic reports the neutralisers. A device whose source and drain are one net is written with the diffusion area of the whole net as its source area (10.2 to 11.0 um2 and 84 to 88 um of perimeter on n1p, n1n, n2p and n2n), while the other devices on that net keep their own drain areas. The junction of those nodes is therefore counted a second time. The sign-off netlist is Magic's, so every extracted figure of this block carries that pessimism until the neutraliser is drawn or extracted otherwise.
 
 The loss row will compare the finished block against this bench.

@@ -45,25 +45,6 @@ proc dcamp::pin {name layer x0 y0 x1 y1} {
     select clear
 }
 
-# Magic stamps the library and each structure with the local time of
-# writing. A fixed date in their place makes two builds byte for byte equal.
-proc dcamp::settle_dates {path} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    set dates [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
-    set offset 0
-    while {[binary scan $data @${offset}Sucucu length record kind] == 3 && $length >= 4} {
-        if {$record in {1 5} && $kind == 2 && $length == 28} {
-            set data [string replace $data [expr {$offset + 4}] [expr {$offset + 27}] $dates]
-        }
-        incr offset $length
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel $data
-    close $channel
-}
-
 # KIT RULES
 
 proc dcamp::load_rules {} {
@@ -523,7 +504,6 @@ proc dcamp::main {} {
     if {[feedback count] > 0} {
         error "Magic reported [feedback count] problems while writing the GDS"
     }
-    settle_dates build/gds/dcamp_core.gds
 }
 
 if {[catch {dcamp::main} message options]} {
