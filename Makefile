@@ -8,9 +8,29 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/dcamp.sizes
 SIZER := $(wildcard sizer/*.tcl)
 
-.PHONY: all netlist update-netlist layout signoff unit test clean
+.PHONY: all tables estimate forms netlist update-netlist layout signoff unit test clean
 
 all: netlist layout signoff
+
+# DEVICE TABLES
+# One ngspice run a device and corner, as many at once as there are cores
+
+tables: build/tables/.done
+
+build/tables/.done: sizer/tables.tcl sizer/sizer.tcl
+	tclsh sizer/sizer.tcl tables build/tables
+	@touch $@
+
+# GAIN FEASIBILITY
+# The plain model at 10 fF of wiring a node, and again at 20 fF, near what
+# the first slice carries after extraction
+estimate: build/tables/.done
+	tclsh sizer/sizer.tcl estimate build/tables | tee build/estimate.txt
+	tclsh sizer/sizer.tcl estimate -wire 20 build/tables | tee -a build/estimate.txt
+
+# The first slice's chain in the device forms of tables, netlist and layout
+forms:
+	tclsh benches/table_chain.tcl build/forms
 
 # NETLIST
 # The committed netlist is the sign-off schematic. CI rebuilds it into
@@ -52,7 +72,7 @@ unit: benches/unit_ac.sp
 	    echo "== $$1 $$2 C $$3 V"; grep -E '^[a-z_()]+ = ' $$folder/run.log; \
 	done
 
-test:
+test: tables
 	tclsh tests/all.tcl
 
 clean:

@@ -56,7 +56,7 @@ The stages are scaled copies of a unit. The sizes live in ``design/dcamp.sizes``
      - no
      - 2.24
 
-The design density is 28 uA/um, so the replica unit carries 140 uA and the stages 4.48 mA. Together with the replica that leaves about 0.38 mA of the 5.0 mA limit for the OTAs, ibias and the trim DAC, before mismatch (see case S1 of the design review). The density is kept below the 30 uA/um at which the loads leave saturation at the slow, cold, low-supply crossing. Each side of a device is drawn as two halves of a common-centroid row, so the finger count a side must be even. Every row has a one-finger dummy at each end, with all its terminals on its own rail.
+The design density is 28 uA/um, so the replica unit carries 140 uA and the stages 4.48 mA. Together with the replica that leaves about 0.38 mA of the 5.0 mA limit for the OTAs, ibias and the trim DAC, before mismatch (see case S1 of the design review). The density lies below the 44.7 uA/um at which a load leaves saturation at 1.08 V, which is reached first by slow transistors at 125 C (``make estimate``, "Device tables and gain feasibility"). Each side of a device is drawn as two halves of a common-centroid row, so the finger count a side must be even. Every row has a one-finger dummy at each end, with all its terminals on its own rail.
 
 The neutraliser is an NMOS whose drain and source are both tied to the stage output and whose gate sits on the opposite input. Its width is chosen so that its gate capacitance matches the input device's Cgd. At tt the unit neutraliser gives 2.54 fF against a Cgd of 2.55 fF, and the ratio stays within 1 % at ss_hot and ff_cold, because both are overlap and fringe capacitances.
 

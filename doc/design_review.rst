@@ -29,7 +29,7 @@ First review
      - The model's operating-point capacitances are intrinsic only, so the gain budget at ss_hot was optimistic.
      - high
      - Capacitances from AC admittances. The first-order note ("dcamp_core, first slice") takes every capacitance from AC currents, and separates Cgd (gate current from the drain) from Cdg (drain current from the gate), which differ by a third. Neutralisation is decided stage by stage.
-     - ``make unit`` and ``doc/first_order.tcl`` against ``core_ac`` (model within 1.2 dB of ngspice at three corners). The tables' second-simulation test and the feasibility estimate come with the device tables step.
+     - ``tests/table_check.test`` holds every table to a second simulation of a 20 um device at all seven table corners (``make test``). The feasibility estimate (``make estimate``, "Device tables and gain feasibility") gives 27.05 dB at ss_hot for 4.9 mA in the stages at 10 fF of wiring a node and 25.55 dB at 20 fF. It is held to ngspice on the same chain within 0.3 dB (``tests/estimate.test``). Its tables read 1.3 to 1.8 dB below the drawn devices (``make forms``), which the gain model step must account for.
    * - R4
      - About 90 core-minutes of CI work exceed 60 minutes on two cores.
      - high
@@ -64,7 +64,7 @@ First review
      - Stage gains at 1.9 GHz are small, so neutralisation gains little, and stage 3's neutraliser only loads the 400 fF node.
      - high
      - Neutralisation stage by stage, stage 3 without. In our first slice it gains 2.0 dB at tt and 1.7 dB at ss_hot on stages 1 and 2, and a stage 3 neutraliser would lose 0.2 dB (``tclsh doc/first_order.tcl``). The core gives 26.5 dB at ss 125 C on the schematic (``signoff sim signoff/dcamp.toml core_ac --schematic --corner ss_hot --at temp=125``).
-     - ``core_ac`` at every corner in ``signoff run``. gain_1g9 and gain_1g9_125c on ``dcamp`` come with the benches step.
+     - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on ``dcamp`` come with the benches step.
    * - R11
      - A full-finger replica costs 75 to 150 uA, and a narrow one sets the stages 1.3 to 1.5 times too high.
      - medium

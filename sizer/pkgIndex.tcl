@@ -1,5 +1,7 @@
 package ifneeded sizer 0.1 [list apply {{dir} {
     source [file join $dir sizes.tcl]
     source [file join $dir netlist.tcl]
+    source [file join $dir tables.tcl]
+    source [file join $dir estimate.tcl]
     package provide sizer 0.1
 }} $dir]

@@ -1,0 +1,418 @@
+namespace eval ::sizer::estimate {
+    # Corners of the specification, and slow transistors at 125 C
+    variable corners {
+        tt      {table tt_27  vdd 1.20}
+        ss_hot  {table ss_85  vdd 1.08}
+        ff_cold {table ff_m40 vdd 1.32}
+        sf      {table sf_27  vdd 1.20}
+        fs      {table fs_27  vdd 1.20}
+        ss_125  {table ss_125 vdd 1.08}
+    }
+    variable spec_corners {tt ss_hot ff_cold sf fs}
+
+    # The load must stay in saturation at the low supply, also at the
+    # crossing of slow transistors and -40 C
+    variable low_supply 1.08
+    variable bound_corners {tt_27 ss_85 ss_125 ss_m40 ff_m40 sf_27 fs_27}
+
+    # Plain gain model
+    variable unit_width 5.0
+    variable unit_fingers 2
+    variable length 0.13
+    variable source_ohm 500.0
+    variable load_ff 400.0
+    variable wire_ff 10.0
+    variable frequency 1.9e9
+
+    # Coarse search grid
+    variable budgets_ma {3.0 4.0 4.9}
+    variable overdrives {0.075 0.10 0.125 0.15 0.175 0.20 0.225 0.25}
+    variable scale_grid {1 2 3 4 5 6 7 8 9 10 11 12 13 14 16 18 20 24}
+    variable neutral_sets {{0 0 0} {1 0 0} {1 1 0} {1 1 1} {0 1 0}}
+}
+
+proc ::sizer::estimate::fail {message} {
+    return -code error -errorcode {SIZER ESTIMATE} $message
+}
+
+# UNIT AT A DENSITY
+# The replica holds every stage at one current density, so the NMOS sits
+# at Vgs = Vds = vcm and the PMOS load at |Vds| = vdd - vcm. Figures are
+# per 5 um unit, currents in uA, conductances in uS and capacitances in fF.
+proc ::sizer::estimate::unit_at {folder table_corner vdd density} {
+    variable length
+    variable unit_width
+    variable unit_fingers
+    set nmos [::sizer::tables::load $folder sg13_lv_nmos $table_corner]
+    set pmos [::sizer::tables::load $folder sg13_lv_pmos $table_corner]
+
+    set vcm 0.55
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set vov_n [::sizer::tables::solve_vov $nmos id_uA_per_um $density $length $vcm $unit_fingers]
+        set next [::sizer::tables::value $nmos abs_vgs_V $vov_n $length $vcm $unit_fingers]
+        if {abs($next - $vcm) < 1e-7} break
+        set vcm $next
+    }
+    set vds_p [expr {$vdd - $vcm}]
+    set vov_p [::sizer::tables::solve_vov $pmos id_uA_per_um $density $length $vds_p $unit_fingers]
+
+    set result [dict create table $table_corner vdd $vdd density $density \
+        vcm $vcm vov_n $vov_n vds_p $vds_p vov_p $vov_p]
+    foreach {key table column vov vds} [list \
+        gm $nmos gm_uS_per_um $vov_n $vcm \
+        gds_n $nmos gds_uS_per_um $vov_n $vcm \
+        cgg $nmos cgg_fF_per_um $vov_n $vcm \
+        cgd $nmos cgd_fF_per_um $vov_n $vcm \
+        cdg $nmos cdg_fF_per_um $vov_n $vcm \
+        cdd_n $nmos cdd_fF_per_um $vov_n $vcm \
+        gds_p $pmos gds_uS_per_um $vov_p $vds_p \
+        cdd_p $pmos cdd_fF_per_um $vov_p $vds_p \
+        vsg_p $pmos abs_vgs_V $vov_p $vds_p \
+        vdsat_p $pmos vdsat_V $vov_p $vds_p] {
+        set value [::sizer::tables::value $table $column $vov $length $vds $unit_fingers]
+        if {[string match *_V $column]} {
+            dict set result $key $value
+        } else {
+            dict set result $key [expr {$value * $unit_width}]
+        }
+    }
+    dict set result load_gate [expr {$vdd - [dict get $result vsg_p]}]
+    return $result
+}
+
+proc ::sizer::estimate::unit {folder corner density} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        fail "corner '$corner' is unknown (known: [join [dict keys $corners] {, }])"
+    }
+    dict with corners $corner {
+        return [unit_at $folder $table $vdd $density]
+    }
+}
+
+# Density at which the tt unit has a given overdrive
+proc ::sizer::estimate::density_at {folder vov} {
+    variable length
+    variable unit_fingers
+    set nmos [::sizer::tables::load $folder sg13_lv_nmos tt_27]
+    set vcm 0.55
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set density [::sizer::tables::value $nmos id_uA_per_um $vov $length $vcm $unit_fingers]
+        set vcm [::sizer::tables::value $nmos abs_vgs_V $vov $length $vcm $unit_fingers]
+    }
+    return $density
+}
+
+# COMPLEX CHAIN
+# Half circuit of the three stages, solved exactly: node 0 is the first
+# gate behind the source resistor, node i the output of stage i. Each stage
+# inverts, and a neutraliser ties its input to the opposite output, so it
+# carries jwC (v_in + v_out). Cgd and Cdg enter where they apply, so both
+# Miller directions are counted without iteration.
+proc ::sizer::estimate::chain {unit scales neutrals cn {wire {}}} {
+    variable source_ohm
+    variable load_ff
+    variable wire_ff
+    variable frequency
+    if {$wire eq ""} {
+        set wire $wire_ff
+    }
+    set w [expr {2 * acos(-1) * $frequency * 1e-15}]
+    dict with unit {}
+
+    # Admittance matrix, bands of real and imaginary parts (S)
+    foreach band {lower_re lower_im diag_re diag_im upper_re upper_im} {
+        set $band {0 0 0 0}
+    }
+    lset diag_re 0 [expr {1.0 / $source_ohm}]
+    for {set node 0} {$node < 4} {incr node} {
+        lset diag_im $node [expr {[lindex $diag_im $node] + $w * $wire}]
+    }
+    lset diag_im 3 [expr {[lindex $diag_im 3] + $w * $load_ff}]
+    for {set stage 1} {$stage <= 3} {incr stage} {
+        set n [lindex $scales [expr {$stage - 1}]]
+        set c [expr {[lindex $neutrals [expr {$stage - 1}]] ? $n * $cn : 0.0}]
+        set in [expr {$stage - 1}]
+        set out $stage
+
+        # Gate side
+        lset diag_im $in [expr {[lindex $diag_im $in] + $w * ($n * $cgg + $c)}]
+        lset upper_im $in [expr {[lindex $upper_im $in] + $w * (-$n * $cgd + $c)}]
+
+        # Drain side
+        lset lower_re $out [expr {[lindex $lower_re $out] + $n * $gm * 1e-6}]
+        lset lower_im $out [expr {[lindex $lower_im $out] + $w * (-$n * $cdg + $c)}]
+        lset diag_re $out [expr {[lindex $diag_re $out] + $n * ($gds_n + $gds_p) * 1e-6}]
+        lset diag_im $out [expr {[lindex $diag_im $out] + $w * ($n * ($cdd_n + $cdd_p) + $c)}]
+    }
+
+    # Thomas elimination with the source as 1 V behind the resistor
+    set rhs_re [list [expr {1.0 / $source_ohm}] 0 0 0]
+    set rhs_im {0 0 0 0}
+    set up_re {}
+    set up_im {}
+    set y_re {}
+    set y_im {}
+    set previous_up_re 0.0
+    set previous_up_im 0.0
+    set previous_y_re 0.0
+    set previous_y_im 0.0
+    for {set node 0} {$node < 4} {incr node} {
+        set a_re [lindex $lower_re $node]
+        set a_im [lindex $lower_im $node]
+        set d_re [expr {[lindex $diag_re $node] - ($a_re * $previous_up_re - $a_im * $previous_up_im)}]
+        set d_im [expr {[lindex $diag_im $node] - ($a_re * $previous_up_im + $a_im * $previous_up_re)}]
+        set r_re [expr {[lindex $rhs_re $node] - ($a_re * $previous_y_re - $a_im * $previous_y_im)}]
+        set r_im [expr {[lindex $rhs_im $node] - ($a_re * $previous_y_im + $a_im * $previous_y_re)}]
+        set magnitude [expr {$d_re * $d_re + $d_im * $d_im}]
+        set inv_re [expr {$d_re / $magnitude}]
+        set inv_im [expr {-$d_im / $magnitude}]
+        set c_re [lindex $upper_re $node]
+        set c_im [lindex $upper_im $node]
+        set previous_up_re [expr {$c_re * $inv_re - $c_im * $inv_im}]
+        set previous_up_im [expr {$c_re * $inv_im + $c_im * $inv_re}]
+        set previous_y_re [expr {$r_re * $inv_re - $r_im * $inv_im}]
+        set previous_y_im [expr {$r_re * $inv_im + $r_im * $inv_re}]
+        lappend up_re $previous_up_re
+        lappend up_im $previous_up_im
+        lappend y_re $previous_y_re
+        lappend y_im $previous_y_im
+    }
+    set v_re [lindex $y_re 3]
+    set v_im [lindex $y_im 3]
+    set voltages [list [list $v_re $v_im]]
+    for {set node 2} {$node >= 0} {incr node -1} {
+        set u_re [lindex $up_re $node]
+        set u_im [lindex $up_im $node]
+        set next_re [expr {[lindex $y_re $node] - ($u_re * $v_re - $u_im * $v_im)}]
+        set next_im [expr {[lindex $y_im $node] - ($u_re * $v_im + $u_im * $v_re)}]
+        set v_re $next_re
+        set v_im $next_im
+        set voltages [linsert $voltages 0 [list $v_re $v_im]]
+    }
+
+    set magnitudes [lmap v $voltages {expr {hypot([lindex $v 0], [lindex $v 1])}}]
+    set stages {}
+    for {set node 1} {$node < 4} {incr node} {
+        lappend stages [expr {20 * log10([lindex $magnitudes $node] / [lindex $magnitudes [expr {$node - 1}]])}]
+    }
+    return [dict create gain_db [expr {20 * log10([lindex $magnitudes 3])}] \
+        input_db [expr {20 * log10([lindex $magnitudes 0])}] stages_db $stages]
+}
+
+# Supply current of the stages in mA: two sides of N units each
+proc ::sizer::estimate::current_ma {density scales} {
+    variable unit_width
+    set total 0.0
+    foreach n $scales {
+        set total [expr {$total + $n}]
+    }
+    return [expr {2 * $unit_width * $density * $total * 1e-3}]
+}
+
+# CONSTRAINTS
+# The PMOS load must stay in saturation at the low supply at every table
+# corner, and its gate must sit inside the loop amplifier's output range
+# (0.15 V from either rail) at every corner of the estimate.
+proc ::sizer::estimate::bound {folder density} {
+    variable corners
+    variable low_supply
+    variable bound_corners
+    set reasons {}
+    foreach table_corner $bound_corners {
+        if {[catch {unit_at $folder $table_corner $low_supply $density} low]} {
+            lappend reasons "$table_corner at $low_supply V is outside the tables: [lindex [split $low \n] 0]"
+            continue
+        }
+        if {[dict get $low vds_p] < [dict get $low vdsat_p]} {
+            lappend reasons [format "%s at %.2f V: PMOS |Vds| %.3f V below its Vdsat %.3f V" \
+                $table_corner $low_supply [dict get $low vds_p] [dict get $low vdsat_p]]
+        }
+    }
+    foreach corner [dict keys $corners] {
+        if {[catch {unit $folder $corner $density} own]} {
+            lappend reasons "$corner is outside the tables: [lindex [split $own \n] 0]"
+            continue
+        }
+        set gate [dict get $own load_gate]
+        set vdd [dict get $own vdd]
+        if {$gate < 0.15 || $gate > $vdd - 0.15} {
+            lappend reasons [format "%s: PMOS gate at %.3f V, outside 0.15 to %.2f V" $corner $gate [expr {$vdd - 0.15}]]
+        }
+    }
+    return $reasons
+}
+
+# Highest density, within a tenth of a uA/um, that passes every bound
+proc ::sizer::estimate::density_limit {folder {low 5.0} {high 80.0}} {
+    if {[llength [bound $folder $low]] > 0} {
+        fail "even $low uA/um breaks a bound: [lindex [bound $folder $low] 0]"
+    }
+    if {[llength [bound $folder $high]] == 0} {
+        fail "$high uA/um still passes every bound, so the limit lies above the search"
+    }
+    while {$high - $low > 0.1} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[llength [bound $folder $middle]] == 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list $low [lindex [bound $folder $high] 0]]
+}
+
+# Neutralising capacitance per unit: a fixed capacitor equal to the
+# unit's Cgd at tt, as a MIM capacitor would be
+proc ::sizer::estimate::neutraliser_ff {folder density} {
+    return [dict get [unit $folder tt $density] cgd]
+}
+
+# SEARCH
+# For every budget, overdrive, neutraliser set and scale pair, N1 takes
+# the rest of the budget. Keeps, at every corner, the best gain found and,
+# over all candidates, the one whose worst specification corner is best.
+proc ::sizer::estimate::search {folder budget args} {
+    variable corners
+    variable spec_corners
+    variable scale_grid
+    variable neutral_sets
+    variable unit_width
+    variable overdrives
+    variable wire_ff
+    set options [options $args [dict create -overdrives $overdrives -wire $wire_ff]]
+    set grid [dict get $options -overdrives]
+    set wire [dict get $options -wire]
+
+    set best_corner {}
+    set best_worst {}
+    set refused {}
+    foreach vov $grid {
+        set density [density_at $folder $vov]
+        set reasons [bound $folder $density]
+        if {[llength $reasons] > 0} {
+            lappend refused [list $vov $density $reasons]
+            continue
+        }
+        set units {}
+        foreach corner [dict keys $corners] {
+            dict set units $corner [unit $folder $corner $density]
+        }
+        set cn [neutraliser_ff $folder $density]
+        set total [expr {$budget * 1e3 / (2 * $unit_width * $density)}]
+        foreach n2 $scale_grid {
+            foreach n3 $scale_grid {
+                set n1 [expr {$total - $n2 - $n3}]
+                if {$n1 < 1} continue
+                set scales [list $n1 $n2 $n3]
+                foreach neutrals $neutral_sets {
+                    set gains {}
+                    foreach corner [dict keys $corners] {
+                        dict set gains $corner [dict get [chain [dict get $units $corner] $scales $neutrals $cn $wire] gain_db]
+                    }
+                    set candidate [dict create vov $vov density $density scales $scales \
+                        neutrals $neutrals gains $gains]
+                    foreach corner [dict keys $corners] {
+                        set gain [dict get $gains $corner]
+                        if {![dict exists $best_corner $corner] || \
+                                $gain > [dict get $best_corner $corner gains $corner]} {
+                            dict set best_corner $corner $candidate
+                        }
+                    }
+                    dict set candidate worst [worst $gains $spec_corners]
+                    set best_worst [better $best_worst $candidate]
+                }
+            }
+        }
+    }
+    if {$best_worst eq ""} {
+        fail [format "no candidate at %.2f mA passes the bounds" $budget]
+    }
+    return [dict create budget $budget best_corner $best_corner best_worst $best_worst refused $refused]
+}
+
+# Of two candidates, the one whose worst corner has more gain; the first
+# is kept on a tie, and an empty first loses
+proc ::sizer::estimate::better {first second} {
+    if {$first eq ""} {
+        return $second
+    }
+    if {[lindex [dict get $second worst] 1] > [lindex [dict get $first worst] 1]} {
+        return $second
+    }
+    return $first
+}
+
+# Lowest gain over the named corners, as {corner gain}
+proc ::sizer::estimate::worst {gains names} {
+    set result {}
+    foreach name $names {
+        if {![dict exists $gains $name]} {
+            fail "no gain for corner '$name'"
+        }
+        set gain [dict get $gains $name]
+        if {$result eq "" || $gain < [lindex $result 1]} {
+            set result [list $name $gain]
+        }
+    }
+    return $result
+}
+
+proc ::sizer::estimate::options {words defaults} {
+    if {[llength $words] % 2} {
+        fail "options must come in pairs, got '$words'"
+    }
+    foreach {key value} $words {
+        if {![dict exists $defaults $key]} {
+            fail "unknown option '$key' (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
+# REPORT
+proc ::sizer::estimate::report {folder args} {
+    variable corners
+    variable budgets_ma
+    variable wire_ff
+    set options [options $args [dict create -kit ihp-sg13g2 -budgets $budgets_ma -wire $wire_ff]]
+    set kit [dict get $options -kit]
+    if {$kit ni $::sizer::tables::kits} {
+        fail "kit '$kit' has no device tables (known: [join $::sizer::tables::kits {, }])"
+    }
+    set wire [dict get $options -wire]
+
+    lassign [density_limit $folder] limit reason
+    set lines [list [format "Density limit %.1f uA/um; above it %s" $limit $reason]]
+    foreach budget [dict get $options -budgets] {
+        set result [search $folder $budget -wire $wire]
+        lappend lines [format "BUDGET %.1f mA, %g fF of wiring a node" $budget $wire]
+        foreach entry [dict get $result refused] {
+            lassign $entry vov density reasons
+            lappend lines [format "  Vov %.3f V (%.1f uA/um) refused: %s" $vov $density [lindex $reasons 0]]
+        }
+        lappend lines "  best gain at each corner on its own"
+        foreach corner [dict keys $corners] {
+            set candidate [dict get $result best_corner $corner]
+            lappend lines [format "    %-8s %6.2f dB   %s" $corner \
+                [dict get $candidate gains $corner] [describe $candidate]]
+        }
+        set candidate [dict get $result best_worst]
+        lassign [dict get $candidate worst] corner gain
+        lappend lines [format "  best at the worst specification corner: %.2f dB at %s, %s" \
+            $gain $corner [describe $candidate]]
+        set row "   "
+        foreach name [dict keys $corners] {
+            append row [format " %s %.2f" $name [dict get $candidate gains $name]]
+        }
+        lappend lines $row
+    }
+    return [join $lines \n]
+}
+
+proc ::sizer::estimate::describe {candidate} {
+    lassign [dict get $candidate scales] n1 n2 n3
+    return [format "N %.1f %g %g, Vov %.3f V, %.1f uA/um, neutralised %s" $n1 $n2 $n3 \
+        [dict get $candidate vov] [dict get $candidate density] [join [dict get $candidate neutrals] {}]]
+}

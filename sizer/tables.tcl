@@ -1,0 +1,604 @@
+namespace eval ::sizer::tables {
+    variable kits {ihp-sg13g2}
+    variable devices {sg13_lv_nmos sg13_lv_pmos}
+
+    # Table corners: cornerMOSlv section and temperature
+    variable corners {
+        tt_27  {process tt temp 27}
+        ss_85  {process ss temp 85}
+        ss_125 {process ss temp 125}
+        ss_m40 {process ss temp -40}
+        ff_m40 {process ff temp -40}
+        sf_27  {process sf temp 27}
+        fs_27  {process fs temp 27}
+    }
+
+    # SWEEP GRID
+    variable lengths {0.13 0.18 0.25 0.35 0.5 1.0}
+    variable drains {0.25 0.4 0.55 0.7 0.85}
+    variable fingers {1 2 4}
+    variable unit_width 5.0
+    variable gate_start 0.20
+    variable gate_step 0.02
+    variable gate_points 41
+    variable frequency 1.9e9
+
+    variable columns {
+        l_um ng abs_vds_V abs_vgs_V abs_vth_V vov_V vdsat_V
+        id_uA_per_um gm_uS_per_um gds_uS_per_um
+        cgg_fF_per_um cgd_fF_per_um cdg_fF_per_um cdd_fF_per_um
+    }
+    variable figures {
+        abs_vgs_V abs_vth_V vdsat_V id_uA_per_um gm_uS_per_um gds_uS_per_um
+        cgg_fF_per_um cgd_fF_per_um cdg_fF_per_um cdd_fF_per_um
+    }
+
+    variable cache {}
+    variable finished {}
+}
+
+proc ::sizer::tables::fail {message} {
+    return -code error -errorcode {SIZER TABLES} $message
+}
+
+proc ::sizer::tables::polarity {device} {
+    switch -- $device {
+        sg13_lv_nmos {return 1}
+        sg13_lv_pmos {return -1}
+    }
+    fail "device '$device' has no table (known: [join $::sizer::tables::devices {, }])"
+}
+
+# Folder of the kit's ngspice set-up; fails for a kit the tables do not know
+proc ::sizer::tables::kit_setup {kit} {
+    variable kits
+    if {$kit ni $kits} {
+        fail "kit '$kit' is not supported (known: [join $kits {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) $kit libs.tech ngspice]
+    if {![file readable [file join $folder .spiceinit]]} {
+        fail "kit '$kit' has no ngspice .spiceinit under $folder"
+    }
+    return $folder
+}
+
+proc ::sizer::tables::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        fail "corner '$name' is unknown (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc ::sizer::tables::gate_voltages {} {
+    variable gate_start
+    variable gate_step
+    variable gate_points
+    set result {}
+    for {set point 0} {$point < $gate_points} {incr point} {
+        lappend result [format %.3f [expr {$gate_start + $point * $gate_step}]]
+    }
+    return $result
+}
+
+# One AC run at the table frequency, echoing the gate current and the
+# drain current of every instance
+proc ::sizer::tables::admittances {kind instances} {
+    variable frequency
+    set lines [list "ac lin 1 $frequency $frequency"]
+    foreach instance $instances {
+        lassign $instance number
+        lappend lines "let ig = imag(i(vgm$number))"
+        lappend lines "let idr = real(i(vdm$number))"
+        lappend lines "let idi = imag(i(vdm$number))"
+        lappend lines "echo \"$kind \$vgs $number \$&ig \$&idr \$&idi\""
+    }
+    return $lines
+}
+
+# DECK
+# Every length, finger count and drain voltage is one instance in the same
+# deck, fed through its own zero-volt sources so that each terminal current
+# can be read. The PMOS keeps source and bulk at 0 V with gate and drain
+# negative, which is the same bias as a source on vdd.
+proc ::sizer::tables::deck {device corner_name} {
+    variable lengths
+    variable drains
+    variable fingers
+    variable unit_width
+
+    set sign [polarity $device]
+    set corner [corner $corner_name]
+    set lines {}
+    lappend lines "* Device table sweep of $device at $corner_name"
+    lappend lines ".lib cornerMOSlv.lib mos_[dict get $corner process]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ""
+    lappend lines "vg g 0 dc 0 ac 0"
+    set index 0
+    foreach vds $drains {
+        incr index
+        lappend lines "vd$index d$index 0 dc [expr {$sign * $vds}] ac 0"
+    }
+
+    set instances {}
+    set number 0
+    foreach length $lengths {
+        foreach count $fingers {
+            set index 0
+            foreach vds $drains {
+                incr index
+                incr number
+                lappend lines "vgm$number g g$number 0"
+                lappend lines "vdm$number d$index dr$number 0"
+                lappend lines "x$number dr$number g$number 0 0 $device w=${unit_width}u l=${length}u ng=$count"
+                lappend instances [list $number $length $count $vds]
+            }
+        }
+    }
+
+    set model "n${device}"
+    lappend lines "" ".control" "set noaskquit"
+    lappend lines "foreach vgs [gate_voltages]"
+    lappend lines "alter vg dc = [expr {$sign > 0 ? {$vgs} : {-$vgs}}]"
+    lappend lines "op"
+    foreach instance $instances {
+        lassign $instance number
+        lappend lines "let id = i(vdm$number)"
+        lappend lines "let vth = @n.x$number.$model\[vth\]"
+        lappend lines "let vdsat = @n.x$number.$model\[vdss\]"
+        lappend lines "echo \"op \$vgs $number \$&id \$&vth \$&vdsat\""
+    }
+
+    # Gate drive: gate current gives Cgg, drain current gm and Cdg
+    lappend lines "alter vg ac = 1"
+    lappend lines {*}[admittances gate $instances]
+    lappend lines "alter vg ac = 0"
+
+    # Drain drive: drain current gives gds and Cdd, gate current Cgd
+    set index 0
+    foreach vds $drains {
+        incr index
+        lappend lines "alter vd$index ac = 1"
+    }
+    lappend lines {*}[admittances drain $instances]
+    set index 0
+    foreach vds $drains {
+        incr index
+        lappend lines "alter vd$index ac = 0"
+    }
+
+    # Plots are dropped each step to keep the run small
+    lappend lines "destroy all" "end" ".endc" ".end"
+    return [list [join $lines \n]\n $instances]
+}
+
+# LOG
+# Turns the echoed lines of one run into table rows. The log must hold no
+# error line and exactly one line of each kind for every point.
+proc ::sizer::tables::parse_log {text instances device} {
+    variable unit_width
+    variable frequency
+
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {error} $line]} {
+            fail "ngspice log line $number holds an error: [string trim $line]"
+        }
+    }
+
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set records {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ni {op gate drain}} continue
+        if {[llength $fields] != 6} {
+            fail "ngspice log line '[string trim $line]' does not have 6 fields"
+        }
+        foreach field [lrange $fields 1 end] {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                fail "ngspice log line '[string trim $line]' holds '$field', which is not a number"
+            }
+        }
+        lassign $fields kind vgs instance
+        set key [list [format %.3f $vgs] $instance $kind]
+        if {[dict exists $records $key]} {
+            fail "ngspice log repeats the $kind line of Vgs $vgs V, instance $instance"
+        }
+        dict set records $key [lrange $fields 3 end]
+    }
+
+    set scale [expr {1.0 / $unit_width}]
+    set rows {}
+    foreach instance $instances {
+        lassign $instance index length count vds
+        foreach vgs [gate_voltages] {
+            foreach kind {op gate drain} {
+                if {![dict exists $records [list $vgs $index $kind]]} {
+                    fail "ngspice log has no $kind line for Vgs $vgs V, instance $index"
+                }
+            }
+            lassign [dict get $records [list $vgs $index op]] id vth vdsat
+            lassign [dict get $records [list $vgs $index gate]] gate_ig gate_idr gate_idi
+            lassign [dict get $records [list $vgs $index drain]] drain_ig drain_idr drain_idi
+
+            set abs_vth [expr {abs($vth)}]
+            lappend rows [list $length $count $vds $vgs $abs_vth \
+                [expr {$vgs - $abs_vth}] [expr {abs($vdsat)}] \
+                [expr {abs($id) * 1e6 * $scale}] \
+                [expr {$gate_idr * 1e6 * $scale}] \
+                [expr {$drain_idr * 1e6 * $scale}] \
+                [expr {$gate_ig / $omega * 1e15 * $scale}] \
+                [expr {-$drain_ig / $omega * 1e15 * $scale}] \
+                [expr {-$gate_idi / $omega * 1e15 * $scale}] \
+                [expr {$drain_idi / $omega * 1e15 * $scale}]]
+        }
+    }
+    return $rows
+}
+
+proc ::sizer::tables::write_csv {path rows} {
+    variable columns
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts $channel [join $columns ,]
+    foreach row $rows {
+        set fields {}
+        foreach value $row {
+            lappend fields [format %.6g $value]
+        }
+        puts $channel [join $fields ,]
+    }
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::sizer::tables::processors {} {
+    if {[catch {exec nproc} count] || ![string is entier -strict $count] || $count < 1} {
+        fail "nproc did not give the number of processors"
+    }
+    return $count
+}
+
+# BUILD
+# Runs one ngspice process a device and corner, at most 'jobs' at once, and
+# writes OUT/DEVICE_CORNER.csv for each run that ends cleanly. A table whose
+# run fails is removed, so no stale table survives a failed build.
+proc ::sizer::tables::build {args} {
+    variable devices
+    variable corners
+
+    set options [dict merge [dict create \
+        -kit ihp-sg13g2 -out build/tables -devices $devices \
+        -corners [dict keys $corners] -jobs 0] $args]
+    dict for {key value} $options {
+        if {$key ni {-kit -out -devices -corners -jobs}} {
+            fail "unknown option '$key'"
+        }
+    }
+    set kit [dict get $options -kit]
+    set setup [kit_setup $kit]
+    set out [dict get $options -out]
+    set jobs [dict get $options -jobs]
+    set most [processors]
+    if {$jobs < 1 || $jobs > $most} {
+        set jobs $most
+    }
+
+    # Decks are made before anything runs, so a bad device or corner fails
+    # the whole build at once.
+    set queue {}
+    foreach device [dict get $options -devices] {
+        foreach corner_name [dict get $options -corners] {
+            lassign [deck $device $corner_name] text instances
+            lappend queue [list $device $corner_name $text $instances]
+        }
+    }
+
+    file mkdir $out
+    variable finished {}
+    set failures {}
+    set written {}
+    set running {}
+    set saved {}
+    foreach name {PDK OMP_NUM_THREADS} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+    }
+    set ::env(PDK) $kit
+    set ::env(OMP_NUM_THREADS) 1
+
+    try {
+        while {[llength $queue] > 0 || [dict size $running] > 0} {
+            while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+                set queue [lassign $queue job]
+                lassign $job device corner_name text instances
+                set name ${device}_$corner_name
+                set folder [file join $out run $name]
+                file delete -force $folder [file join $out $name.csv]
+                file mkdir $folder
+                file copy [file join $setup .spiceinit] $folder
+                set channel [open [file join $folder run.sp] w]
+                puts -nonewline $channel $text
+                close $channel
+                set pipe [open |[list sh -c {cd "$0" && exec ngspice -b run.sp >run.log 2>&1} $folder] r]
+                fconfigure $pipe -blocking 0
+                fileevent $pipe readable [list ::sizer::tables::reap $pipe]
+                dict set running $pipe $job
+            }
+            vwait ::sizer::tables::finished
+            foreach {pipe status} $finished {
+                lassign [dict get $running $pipe] device corner_name text instances
+                dict unset running $pipe
+                set name ${device}_$corner_name
+                set folder [file join $out run $name]
+                if {$status ne ""} {
+                    lappend failures "$name: ngspice failed ($status), see [file join $folder run.log]"
+                    continue
+                }
+                set channel [open [file join $folder run.log] r]
+                set log [read $channel]
+                close $channel
+                if {[catch {parse_log $log $instances $device} rows]} {
+                    lappend failures "$name: $rows ([file join $folder run.log])"
+                    continue
+                }
+                write_csv [file join $out $name.csv] $rows
+                lappend written [file join $out $name.csv]
+            }
+            set finished {}
+        }
+    } finally {
+        foreach name {PDK OMP_NUM_THREADS} {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset -nocomplain ::env($name)
+            }
+        }
+    }
+    if {[llength $failures] > 0} {
+        fail "no table written for [llength $failures] run(s):\n[join $failures \n]"
+    }
+    return $written
+}
+
+proc ::sizer::tables::reap {pipe} {
+    variable finished
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status ""
+    if {[catch {close $pipe} message]} {
+        set status [string trim $message]
+        if {$status eq ""} {
+            set status "exit status [lindex $::errorCode 2]"
+        }
+    }
+    lappend finished $pipe $status
+}
+
+# READER
+proc ::sizer::tables::read_csv {path} {
+    variable columns
+
+    if {![file readable $path]} {
+        fail "table $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        fail "table $path is empty"
+    }
+    set header [split [string trim [lindex $lines 0]] ,]
+    foreach column $columns {
+        if {$column ni $header} {
+            fail "table $path has no column '$column'"
+        }
+    }
+    foreach column $header {
+        if {$column ni $columns} {
+            fail "table $path has an unknown column '$column'"
+        }
+    }
+    if {[llength $header] != [llength [lsort -unique $header]]} {
+        fail "table $path repeats a column"
+    }
+    if {[llength $lines] < 2} {
+        fail "table $path has a header and no rows"
+    }
+
+    # Rows are grouped by finger count, length and drain voltage
+    set groups {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != [llength $header]} {
+            fail "table $path line $number has [llength $fields] fields, the header [llength $header]"
+        }
+        set row {}
+        foreach column $header field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                fail "table $path line $number: $column is not a number ('$field')"
+            }
+            dict set row $column $field
+        }
+        set key [list [expr {int([dict get $row ng])}] \
+            [format %g [dict get $row l_um]] [format %g [dict get $row abs_vds_V]]]
+        dict lappend groups $key $row
+    }
+
+    # AXES
+    set fingers [lsort -integer -unique [lmap key [dict keys $groups] {lindex $key 0}]]
+    set lengths [lsort -real -unique [lmap key [dict keys $groups] {lindex $key 1}]]
+    set drains [lsort -real -unique [lmap key [dict keys $groups] {lindex $key 2}]]
+    set table [dict create path $path fingers $fingers lengths $lengths drains $drains groups {}]
+    foreach count $fingers {
+        foreach length $lengths {
+            foreach vds $drains {
+                set key [list $count $length $vds]
+                if {![dict exists $groups $key]} {
+                    fail "table $path has no rows for ng $count, L $length um, |Vds| $vds V"
+                }
+                set rows [lsort -real -command [list ::sizer::tables::by vov_V] [dict get $groups $key]]
+                if {[llength $rows] < 2} {
+                    fail "table $path has fewer than two rows for ng $count, L $length um, |Vds| $vds V"
+                }
+                set group {}
+                foreach column $header {
+                    dict set group $column [lmap row $rows {dict get $row $column}]
+                }
+                set previous {}
+                foreach vov [dict get $group vov_V] {
+                    if {$previous ne "" && $vov <= $previous} {
+                        fail "table $path repeats Vov $vov V for ng $count, L $length um, |Vds| $vds V"
+                    }
+                    set previous $vov
+                }
+                dict set table groups $key $group
+            }
+        }
+    }
+    return $table
+}
+
+proc ::sizer::tables::by {column left right} {
+    set a [dict get $left $column]
+    set b [dict get $right $column]
+    expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}
+}
+
+# Loads DEVICE_CORNER.csv from a folder, once a session
+proc ::sizer::tables::load {folder device corner_name} {
+    variable cache
+    polarity $device
+    corner $corner_name
+    set path [file normalize [file join $folder ${device}_$corner_name.csv]]
+    if {![dict exists $cache $path]} {
+        dict set cache $path [read_csv $path]
+    }
+    return [dict get $cache $path]
+}
+
+proc ::sizer::tables::forget {} {
+    variable cache
+    set cache {}
+}
+
+# INTERPOLATION
+# Neighbours of a value on a sorted axis, with the weight of the upper one.
+# A value off the axis fails; nothing is extrapolated.
+proc ::sizer::tables::bracket {axis value name unit path} {
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    set tolerance 1e-9
+    if {![string is double -strict $value]} {
+        fail "$name '$value' is not a number"
+    }
+    if {$value < $low - $tolerance || $value > $high + $tolerance} {
+        fail "$name $value $unit is outside the table $path ($low to $high $unit)"
+    }
+    if {[llength $axis] == 1} {
+        return [list $low $low 0.0]
+    }
+    for {set index 1} {$index < [llength $axis]} {incr index} {
+        set upper [lindex $axis $index]
+        if {$value <= $upper + $tolerance || $index == [llength $axis] - 1} {
+            set lower [lindex $axis [expr {$index - 1}]]
+            set weight [expr {($value - $lower) / double($upper - $lower)}]
+            return [list $lower $upper [expr {min(1.0, max(0.0, $weight))}]]
+        }
+    }
+}
+
+proc ::sizer::tables::along_vov {table key column vov} {
+    set group [dict get $table groups $key]
+    lassign $key count length vds
+    if {[catch {bracket [dict get $group vov_V] $vov Vov V [dict get $table path]} found]} {
+        fail "$found at ng $count, L $length um, |Vds| $vds V"
+    }
+    lassign $found lower upper weight
+    set vovs [dict get $group vov_V]
+    set values [dict get $group $column]
+    set low_index [lsearch -exact -real $vovs $lower]
+    set high_index [lsearch -exact -real $vovs $upper]
+    set a [lindex $values $low_index]
+    set b [lindex $values $high_index]
+    return [expr {$a + $weight * ($b - $a)}]
+}
+
+# A figure at an overdrive, length and |Vds| of a finger count in the grid
+proc ::sizer::tables::value {table column vov length vds count} {
+    variable figures
+    if {$column ni $figures} {
+        fail "figure '$column' is not tabulated (known: [join $figures {, }])"
+    }
+    set path [dict get $table path]
+    if {$count ni [dict get $table fingers]} {
+        fail "ng $count is not in the table $path (has [join [dict get $table fingers] {, }])"
+    }
+    lassign [bracket [dict get $table lengths] $length L um $path] l_low l_high l_weight
+    lassign [bracket [dict get $table drains] $vds |Vds| V $path] d_low d_high d_weight
+    set sum 0.0
+    foreach l [list $l_low $l_high] lw [list [expr {1 - $l_weight}] $l_weight] {
+        foreach d [list $d_low $d_high] dw [list [expr {1 - $d_weight}] $d_weight] {
+            if {$lw * $dw == 0} continue
+            set key [list $count [format %g $l] [format %g $d]]
+            set sum [expr {$sum + $lw * $dw * [along_vov $table $key $column $vov]}]
+        }
+    }
+    return $sum
+}
+
+# Overdrive span that every neighbouring group covers
+proc ::sizer::tables::vov_span {table length vds count} {
+    set path [dict get $table path]
+    if {$count ni [dict get $table fingers]} {
+        fail "ng $count is not in the table $path (has [join [dict get $table fingers] {, }])"
+    }
+    lassign [bracket [dict get $table lengths] $length L um $path] l_low l_high
+    lassign [bracket [dict get $table drains] $vds |Vds| V $path] d_low d_high
+    set low -1e9
+    set high 1e9
+    foreach l [list $l_low $l_high] {
+        foreach d [list $d_low $d_high] {
+            set vovs [dict get $table groups [list $count [format %g $l] [format %g $d]] vov_V]
+            set low [expr {max($low, [lindex $vovs 0])}]
+            set high [expr {min($high, [lindex $vovs end])}]
+        }
+    }
+    return [list $low $high]
+}
+
+# The overdrive at which a figure that rises with Vov (such as the drain
+# current) reaches a target, by bisection inside the table.
+proc ::sizer::tables::solve_vov {table column target length vds count} {
+    lassign [vov_span $table $length $vds $count] low high
+    set at_low [value $table $column $low $length $vds $count]
+    set at_high [value $table $column $high $length $vds $count]
+    if {$target < $at_low || $target > $at_high} {
+        fail "$column of $target lies outside the table [dict get $table path] at L $length um, |Vds| $vds V ($at_low to $at_high)"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[value $table $column $middle $length $vds $count] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
