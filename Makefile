@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/dcamp.sizes
 SIZER := $(wildcard sizer/*.tcl)
 
-.PHONY: all tables estimate forms netlist update-netlist layout signoff unit test clean
+.PHONY: all tables estimate forms netlist update-netlist layout rings node-wiring signoff unit test clean
 
 all: netlist layout signoff
 
@@ -51,6 +51,15 @@ build/gds/dcamp_core.gds: layout/dcamp_core.tcl $(SIZES) $(SIZER)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dcamp_core.tcl < /dev/null
 
+# Guard rings around every transistor group of the built core
+rings: build/gds/dcamp_core.gds
+	"$${PYTHON_EXE:?must name a Python with the klayout module}" layout/guard_rings.py build/gds/dcamp_core.gds --cell dcamp_core
+
+# Wiring of every node of the extracted core
+node-wiring: build/gds/dcamp_core.gds
+	signoff extract signoff/dcamp.toml dcamp_core
+	tclsh sizer/sizer.tcl wiring build/extracted/dcamp_core.spice
+
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/dcamp.toml
@@ -72,7 +81,7 @@ unit: benches/unit_ac.sp
 	    echo "== $$1 $$2 C $$3 V"; grep -E '^[a-z_()]+ = ' $$folder/run.log; \
 	done
 
-test: tables
+test: tables layout
 	tclsh tests/all.tcl
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table records the findings of the design review of "sunstage-sizer architecture", taken before any design work, and the cases of a second review raised later against the architecture and the specification. Each row gives the failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
+These tables record the findings of the design review of "sunstage-sizer architecture", taken before any design work, the cases of a second review raised later against the architecture and the specification, and the findings of a third review taken before the optimiser. Each row gives the failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, redraw, gain model, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
 
 First review
 ------------
@@ -63,7 +63,7 @@ First review
    * - R10
      - Stage gains at 1.9 GHz are small, so neutralisation gains little, and stage 3's neutraliser only loads the 400 fF node.
      - high
-     - Neutralisation stage by stage, stage 3 without. In our first slice it gains 2.0 dB at tt and 1.7 dB at ss_hot on stages 1 and 2, and a stage 3 neutraliser would lose 0.2 dB (``tclsh doc/first_order.tcl``). The core gives 26.5 dB at ss 125 C on the schematic (``signoff sim signoff/dcamp.toml core_ac --schematic --corner ss_hot --at temp=125``).
+     - Neutralisation stage by stage, stage 3 without. With MIM neutralisers, which have no junction, stages 1 and 2 gain 2.8 dB at tt and 2.9 dB at ss_hot in the worksheet, and a stage 3 MIM would add only 0.1 to 0.2 dB (``tclsh doc/first_order.tcl``). The core gives 28.13 dB at ss 125 C on the schematic and 25.46 dB after extraction (``signoff sim signoff/dcamp.toml core_ac --corner ss_hot --at temp=125``, with and without ``--schematic``).
      - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on ``dcamp`` come with the benches step.
    * - R11
      - A full-finger replica costs 75 to 150 uA, and a narrow one sets the stages 1.3 to 1.5 times too high.
@@ -120,3 +120,43 @@ These cases were raised from the architecture and the specification alone. We ra
      - medium
      - The case holds for the startup figure as first defined. The startup bench will judge settling against the dc bench's operating-point outputs at the same corner, run a fixed time past the slewing phase, and fail when the outputs never reach that level.
      - Not built yet. The startup bench comes with the benches step (row startup, open under ``dcamp:spec:*``).
+
+Review before the optimiser
+---------------------------
+
+This review worked the plan as revised after the first slice, and the work items that follow it, by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The budget cap counts only the replica's spread and the nominal 3-sigma point, so the up-mirror, the stage devices, the loops' offsets, the largest gm/Id (ff_cold) and the scatter of a 40-sample estimate are left out.
+     - high
+     - The cap is computed at the corner with the largest gm/Id from every spread source, keeps a further 0.75 sigma below 5.0 mA, and is checked by a 40-sample dc run of the bias cell with its up-mirror and the core.
+     - Not built yet. The current spread item comes with the optimiser step, and supply_current_mc with the loops step.
+   * - T2
+     - ``core_ac`` feeds a fixed 140 uA into a fixed 5 um replica, so a core sized at another density runs at the wrong current in the reference bench.
+     - high
+     - The netlist writer writes the bias of the sizes as a cell of its own, and ``core_ac`` instantiates it, with a test that holds its current to the model's within 2 %.
+     - Not built yet. The bias cell comes with the gain model step.
+   * - T3
+     - The wiring table, the design point and the perturbation grid would be fitted to a floorplan that is redrawn at once, and the tables, three extracted cores and an extracted grid would swell CI.
+     - high
+     - The core is redrawn first with MIM neutralisers and short output nodes, and the optimiser is split into the gain model and the search. The tables run one ngspice process a device and corner, and the extracted perturbation grid is a recorded run outside CI.
+     - ``make tables`` runs 14 ngspice processes in 18 s in CI (``.ci/run``, wall time of the tables step). The redraw is in "dcamp_core, first slice", sections Layout and Gain after extraction. Each closing note gives CI's wall time.
+   * - T4
+     - The worksheet's low reading, the double-counted NMOS neutraliser junction and a loop allowance cancel against the extracted core, so the prediction proof passes while the model is 1.1 dB off.
+     - medium
+     - The model is compared in the bench's own configuration, its error on the schematic, the wiring term and the rest of the extraction loss are printed apart, and both agreements are required. The MIM neutralisers remove the double count. The device form of the tables is a further term that the model must carry, 1.3 to 1.8 dB at the first slice (``make forms``).
+     - Not built yet. The prediction comparison comes with the gain model step.
+   * - T5
+     - The tables hold neither ss at -40 C nor |Vds| below 0.4 V, so they cannot judge where the load leaves saturation at the slow, cold, low-supply crossing.
+     - medium
+     - The tables hold ss at -40 C and |Vds| from 0.25 to 0.85 V. In them the load's bound is 44.7 uA/um, set by ss at 125 C and 1.08 V, and the cold crossing keeps 12 mV of margin there (``make estimate``).
+     - ``tests/estimate.test`` (bound-just-past) refuses a density just past the bound. The search's own constraint test comes with the optimiser step.

@@ -104,7 +104,7 @@ Check by a second simulation
 
 The test also shows that a doubled figure, and Cgd, Cdg, Cdd and Cgg taken from the wrong terminal, would each fall outside the tolerance at this point.
 
-The capacitances of the 5 um table entry are higher per um than those of the 20 um device because the kit's model gives every instance a fixed share, whatever its width. From the two widths it is about 0.5 fF of Cgg and 0.26 fF of Cgd per NMOS instance, which matches the outer fringe that the kit's parameter file sets per instance (``cfrw`` of 2e-16/ng for the NMOS and 1e-16/ng for the PMOS). Before layout (``pre_layout=1``, the default) the model also lengthens the overlap, while the extracted netlist gives every finger as its own device with ``pre_layout=0`` and the drawn diffusion.
+The capacitances of the 5 um table entry are higher per um than those of the 20 um device because the kit's model gives every instance a fixed share, whatever its width. The test prints that share from the two widths: 0.50 fF of Cgg and 0.25 fF each of Cgd, Cdg and Cdd per NMOS instance, and half of that per PMOS instance, at every corner (``tclsh tests/table_check.test``). This matches the outer fringe that the kit's parameter file sets per instance (``cfrw`` of 2e-16/ng for the NMOS and 1e-16/ng for the PMOS). Before layout (``pre_layout=1``, the default) the model also lengthens the overlap, while the extracted netlist gives every finger as its own device with ``pre_layout=0`` and the drawn diffusion.
 
 Device form
 -----------
@@ -159,7 +159,7 @@ Gain feasibility
 - the neutraliser, a fixed capacitor of the unit's Cgd at tt (as a MIM capacitor would be) from each input to the opposite output, with its load on both nodes;
 - wiring of 10 fF a node to ground, on the input and on each output.
 
-The coarse grid takes Vov at tt from 0.075 to 0.25 V in steps of 25 mV, which fixes the density, N2 and N3 on a grid from 1 to 24, and no neutraliser, stage 1, stage 2, stages 1 and 2, or all three neutralised. N1 takes the rest of the budget, which is the stages' own current (the replica, loops and bias come on top). A density is refused where the PMOS load leaves saturation (|Vds| below the model's Vdsat) at 1.08 V at any table corner, or where a load gate leaves the loop amplifier's output range (0.15 V from either rail) at any corner of the estimate. The densest point that passes is 44.7 uA/um, bounded by ss at 125 C and 1.08 V. At the slow, cold crossing vcm is highest (0.754 V at that density), but the load needs less overdrive in the cold, so its Vdsat (0.314 V) stays below its |Vds| (0.326 V). The bound takes the model's Vdsat with no margin, and the loss of output resistance near it is carried by gds in the tables.
+The coarse grid takes Vov at tt from 0.075 to 0.25 V in steps of 25 mV, which fixes the density, N2 and N3 on a grid from 1 to 24, and no neutraliser, stage 1, stage 2, stages 1 and 2, or all three neutralised. N1 takes the rest of the budget, which is the stages' own current (the replica, loops and bias come on top). A density is refused where the PMOS load leaves saturation (|Vds| below the model's Vdsat) at 1.08 V at any table corner, or where a load gate leaves the loop amplifier's output range (0.15 V from either rail) at any corner of the estimate. The densest point that passes is 44.7 uA/um, bounded by ss at 125 C and 1.08 V, with ss at 85 C within 2 mV of its own bound. ``make estimate`` prints the load at that density at every table corner. At the slow, cold crossing vcm is highest (0.754 V), but the load needs less overdrive in the cold, so its Vdsat (0.314 V) stays below its |Vds| (0.326 V). The bound takes the model's Vdsat with no margin, and the loss of output resistance near it is carried by gds in the tables.
 
 ``tests/estimate.test`` holds the estimate to an ngspice run of the same chain in the unit form (``benches/table_chain.tcl``), within 0.3 dB at every corner. At N = 4, 4, 8, 28 uA/um and 10 fF a node, the estimate reads 0.08 dB (tt) to 0.18 dB (ss at 125 C) below ngspice (``tclsh tests/estimate.test``).
 
@@ -216,4 +216,4 @@ The coarse grid takes Vov at tt from 0.075 to 0.25 V in steps of 25 mV, which fi
 - Slow transistors at 125 C reach 25.58 dB at 4.9 mA and 10 fF, so the stretch row gain_1g9_125c is reachable in this model too.
 - The best designs run at 35 to 43 uA/um, well above the 28 uA/um of the first slice, with fewer and smaller stages.
 
-These figures leave out the loops' load on each node (the sense resistors and the OTA inputs) and the plate and via parasitics of a MIM neutraliser. The unit form of the tables reads 1.3 to 1.8 dB low against the drawn devices, as shown above. The extracted first slice, with NMOS neutralisers and about 19 fF of wiring a node, gave 23.17 dB at ss_hot and 4.48 mA ("dcamp_core, first slice").
+These figures leave out the loops' load on each node (the sense resistors and the OTA inputs) and the plate and via parasitics of a MIM neutraliser. The unit form of the tables reads 1.3 to 1.8 dB low against the drawn devices, as shown above. The extracted first drawing of the core, with NMOS neutralisers and about 19 fF of wiring a node in the half circuit, gave 23.17 dB at ss_hot and 4.48 mA in the stages. Redrawn with MIM neutralisers and about 13 fF a node, it gives 26.82 dB ("dcamp_core, first slice", section Gain after extraction).

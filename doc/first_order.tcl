@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Worksheet of the first-order gain calculation in doc/dcamp_core.rst.
-# Unit figures per 5 um unit (2.1 um for the neutraliser), from 'make unit'.
+# Unit figures per 5 um unit (2.1 um for the NMOS neutraliser), from 'make unit'.
 
 set units {
     tt {gm 1.2908 gds_n 69.33 gds_p 63.91 cgg 7.131 cgd 2.547 cdg 3.384
@@ -11,6 +11,27 @@ set units {
         cdd_n 3.559 cdd_p 2.927 cn 2.631 cdd_c 3.886}
 }
 set scales {4 4 8}
+
+# MIM NEUTRALISER
+# Plate side from the sizes, capacitance as the kit's cap_cmim model gives
+# it (1.5 fF/um2 scaled at the cap corners, 40 aF/um of edge). The top
+# plate is on the stage output and the bottom plate on its input. The
+# parasitics of plates, straps and via stacks (top and bottom to ground,
+# fringe from plate to plate) come from extraction and are zero on the
+# schematic.
+set cap_scale {tt 1.0 ss_hot 1.1 ff_cold 0.9}
+set mim_parasitics {top 0.0 bottom 0.0 fringe 0.0}
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
+package require sizer
+set sizes_path [file join [file dirname [file dirname [file normalize [info script]]]] design dcamp.sizes]
+set mim_side [dict get [lindex [dict get [::sizer::sizes::load $sizes_path] stages] 0] devices mim w]
+
+proc mim_ff {corner} {
+    global cap_scale mim_side mim_parasitics
+    expr {[dict get $cap_scale $corner] * 1.5 * $mim_side ** 2 + 0.04 * 4 * $mim_side
+        + [dict get $mim_parasitics fringe]}
+}
+
 set source_ohm 500.0
 set load_ff 400.0
 set omega [expr {2 * acos(-1) * 1.9e9}]
@@ -31,19 +52,43 @@ proc mag {a} {expr {hypot([lindex $a 0], [lindex $a 1])}}
 proc jwc {femtofarad} {list 0 [expr {$::omega * $femtofarad * 1e-15}]}
 proc cap_of {y} {expr {[lindex $y 1] / $::omega * 1e15}}
 
-# Input admittance of stage j with voltage gain a (complex, inverting)
-proc input_admittance {u scale neutral a} {
+# Input admittance of stage j with voltage gain a (complex, inverting).
+# A neutraliser ties the input to the opposite output, so it carries
+# jwC (1 + a) on the input side and jwC (1 + 1/a) on the output side.
+proc input_admittance {u scale kind a corner} {
+    global mim_parasitics
     set y [add [jwc [expr {$scale * [dict get $u cgg]}]] \
         [mul [jwc [expr {-$scale * [dict get $u cgd]}]] $a]]
-    if {$neutral} {
-        set y [add $y [mul [jwc [expr {$scale * [dict get $u cn]}]] [add {1 0} $a]]]
+    switch -- $kind {
+        nmos {
+            set y [add $y [mul [jwc [expr {$scale * [dict get $u cn]}]] [add {1 0} $a]]]
+        }
+        mim {
+            set y [add $y [mul [jwc [mim_ff $corner]] [add {1 0} $a]]]
+            set y [add $y [jwc [dict get $mim_parasitics bottom]]]
+        }
     }
     return $y
 }
 
+proc output_neutraliser {u scale kind a corner} {
+    global mim_parasitics
+    switch -- $kind {
+        nmos {
+            return [add [jwc [expr {$scale * [dict get $u cdd_c]}]] \
+                [mul [jwc [expr {$scale * [dict get $u cn]}]] [inv $a]]]
+        }
+        mim {
+            return [add [mul [jwc [mim_ff $corner]] [add {1 0} [inv $a]]] \
+                [jwc [dict get $mim_parasitics top]]]
+        }
+    }
+    return {0 0}
+}
+
 # STAGE GAINS BY FIXED POINT
 # The Miller terms depend on the gains they set, so iterate from -1.
-proc chain {u neutrals} {
+proc chain {u neutrals corner} {
     global scales load_ff source_ohm
     set gains {{-1 0} {-1 0} {-1 0}}
     for {set pass 0} {$pass < 200} {incr pass} {
@@ -54,13 +99,11 @@ proc chain {u neutrals} {
             set a [lindex $gains $i]
             set y [add [list [expr {$n * ([dict get $u gds_n] + [dict get $u gds_p]) * 1e-6}] 0] \
                 [jwc [expr {$n * ([dict get $u cdd_n] + [dict get $u cdd_p])}]]]
-            if {[lindex $neutrals $i]} {
-                set y [add $y [add [jwc [expr {$n * [dict get $u cdd_c]}]] \
-                    [mul [jwc [expr {$n * [dict get $u cn]}]] [inv $a]]]]
-            }
+            set y [add $y [output_neutraliser $u $n [lindex $neutrals $i] $a $corner]]
             if {$i < 2} {
                 set j [expr {$i + 1}]
-                set y [add $y [input_admittance $u [lindex $scales $j] [lindex $neutrals $j] [lindex $gains $j]]]
+                set y [add $y [input_admittance $u [lindex $scales $j] [lindex $neutrals $j] \
+                    [lindex $gains $j] $corner]]
             } else {
                 set y [add $y [jwc $load_ff]]
             }
@@ -71,7 +114,7 @@ proc chain {u neutrals} {
         set gains $next
     }
     set y_in [add [list [expr {1.0 / $source_ohm}] 0] \
-        [input_admittance $u [lindex $scales 0] [lindex $neutrals 0] [lindex $gains 0]]]
+        [input_admittance $u [lindex $scales 0] [lindex $neutrals 0] [lindex $gains 0] $corner]]
     set divider [expr {[mag [inv $y_in]] / $source_ohm}]
     set total $divider
     foreach a $gains {
@@ -82,15 +125,15 @@ proc chain {u neutrals} {
 
 proc db {x} {format %.2f [expr {20 * log10($x)}]}
 
-puts [format "%-8s %-9s %-24s %-7s %-20s %s" corner neutral "node C in,1,2,3 (fF)" "in dB" "stage dB" "gain dB"]
+puts [format "%-8s %-16s %-24s %-7s %-20s %s" corner neutralisers "node C in,1,2,3 (fF)" "in dB" "stage dB" "gain dB"]
 foreach {corner u} $units {
-    foreach neutrals {{1 1 0} {0 0 0} {1 1 1} {1 0 0}} {
-        lassign [chain $u $neutrals] c_in loads divider gains total
+    foreach neutrals {{mim mim none} {nmos nmos none} {none none none} {mim mim mim} {mim none none}} {
+        lassign [chain $u $neutrals $corner] c_in loads divider gains total
         set stages {}
         foreach a $gains {
             lappend stages [db [mag $a]]
         }
-        puts [format "%-8s %-9s %-24s %-7s %-20s %.2f" $corner [join $neutrals ""] \
+        puts [format "%-8s %-16s %-24s %-7s %-20s %.2f" $corner [join $neutrals " "] \
             [format "%.0f %.0f %.0f %.0f" $c_in {*}$loads] [db $divider] [join $stages " "] $total]
     }
 }

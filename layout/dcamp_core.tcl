@@ -1,6 +1,6 @@
 namespace eval dcamp {
     variable rules {}
-    variable fet_cells {}
+    variable cells {}
 }
 
 # UNITS AND SHAPES
@@ -37,6 +37,17 @@ proc dcamp::via_at {level x y} {
     via $level [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
 }
 
+# Vias from one metal up to another at one spot. The metals between get
+# 0.3 um by 0.5 um pads to meet the metal area rule (Mn.d).
+proc dcamp::stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via_at $level $x $y
+        if {$level > $from} {
+            rect m$level [expr {$x - 150}] [expr {$y - 250}] [expr {$x + 150}] [expr {$y + 250}]
+        }
+    }
+}
+
 proc dcamp::pin {name layer x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
@@ -66,10 +77,19 @@ proc dcamp::load_rules {} {
         # draws 30 nm past the tap.
         dict set rules ring_clearance [expr {max($gate_extension + $diff_gate_space, 330)}]
 
-        # The two gate tracks of a row sit 0.6 um apart instead of at minimum
-        # space; that halves the coupling between the two inputs of a stage.
-        dict set rules track_pitch [expr {300 + 610}]
+        # The far gate track keeps its metal2 pad 0.21 um off the near one
+        dict set rules track_pitch [expr {300 + $mmetal_spacing}]
     }
+
+    # cap_cmim (MIM.c, MIM.i, TV1.a, TV1.d, TM1.a, TM1.b and the Vmim to TopVia1 space)
+    dict set rules plate_surround 600
+    dict set rules contact_inset 200
+    dict set rules plate_via 810
+    dict set rules cap_spacing 600
+    dict set rules top_via 620
+    dict set rules top_via_surround 320
+    dict set rules top_width 1640
+    dict set rules contact_to_top_via 1117
 }
 
 proc dcamp::rule {key} {
@@ -87,33 +107,39 @@ proc dcamp::island_width {fingers length} {
     return [expr {$fingers * [pitch $length] + [rule bar]}]
 }
 
-# The generator takes w per finger, not the netlist's total.
-proc dcamp::fet_cell {device fingers width length} {
-    variable fet_cells
-    set key [list $device $fingers $width $length]
-    if {[dict exists $fet_cells $key]} {
-        return [dict get $fet_cells $key]
+# Runs a generator once for each distinct device and keeps its cell
+proc dcamp::generate {key device args} {
+    variable cells
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
     }
     box values 0 0 0 0
-    magic::gencell sg13g2::$device generated \
-        w [um $width] l [um $length] nf $fingers m 1 guard 0 topc 1 botc 0 \
-        conn_gates 0 gate_ring 0 viasrc 0 viadrn 0 viagate 0 doports 0
+    magic::gencell sg13g2::$device generated {*}$args
     set cell [instance list celldef generated]
     if {$cell eq ""} {
-        error "the generator drew no $device of $fingers fingers"
+        error "the generator drew no $device for $key"
     }
     select cell generated
     delete
-    dict set fet_cells $key $cell
+    dict set cells $key $cell
     return $cell
 }
 
+# The generator takes w per finger, not the netlist's total.
+proc dcamp::fet_cell {device fingers width length contacts} {
+    set top [expr {$contacts eq "top"}]
+    return [generate [list $device $fingers $width $length $contacts] $device \
+        w [um $width] l [um $length] nf $fingers m 1 guard 0 topc $top botc [expr {!$top}] \
+        conn_gates 0 gate_ring 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+}
+
 # place by diffusion corner, then check the drawing
-proc dcamp::place_fet {name device fingers width length left bottom} {
-    set cell [fet_cell $device $fingers $width $length]
+proc dcamp::place_fet {name device fingers width length contacts left bottom} {
+    set cell [fet_cell $device $fingers $width $length $contacts]
     set span [island_width $fingers $length]
+    set overhang [expr {([rule top_extension] - [rule gate_extension]) / 2}]
     set x [expr {$left + $span / 2}]
-    set y [expr {$bottom + $width / 2 + ([rule top_extension] - [rule gate_extension]) / 2}]
+    set y [expr {$bottom + $width / 2 + ($contacts eq "top" ? $overhang : -$overhang)}]
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
 
@@ -121,12 +147,64 @@ proc dcamp::place_fet {name device fingers width length left bottom} {
     set drawn [lmap value [box values] {nm $value}]
     select clear
     set well [expr {$device eq "sg13_lv_pmos" ? [rule sub_surround] : 0}]
-    set expected [list [expr {$left - $well}] [expr {$bottom - max($well, [rule gate_extension])}] \
-        [expr {$left + $span + $well}] [expr {$bottom + $width + max($well, [rule top_extension])}]]
+    set below [expr {$contacts eq "top" ? [rule gate_extension] : [rule top_extension]}]
+    set above [expr {$contacts eq "top" ? [rule top_extension] : [rule gate_extension]}]
+    set expected [list [expr {$left - $well}] [expr {$bottom - max($well, $below)}] \
+        [expr {$left + $span + $well}] [expr {$bottom + $width + max($well, $above)}]]
     if {$drawn ne $expected} {
         error "$name from the generator spans [lmap value $drawn {um $value}] um,\
             not [lmap value $expected {um $value}] um"
     }
+}
+
+# MIM
+
+# The generator centres the plate on the origin, which puts a side that is an
+# odd number of 5 nm steps onto the next 10 nm.
+proc dcamp::mim_cell {width length} {
+    return [generate [list cap_cmim $width $length] cap_cmim \
+        w [um $width] l [um $length] doports 0]
+}
+
+proc dcamp::drawn_side {side} {
+    return [expr {10 * int(ceil($side / 10.0))}]
+}
+
+# Plate, tab and via stack to the input, and the top plate strap to the
+# output bus. The bus lies on the side 'direction' points to, the input on
+# the other side or beside the plate.
+proc dcamp::draw_mim {name entry x y direction bottom top} {
+    set width [nm [dict get $entry w]]
+    set length [nm [dict get $entry l]]
+    getcell [mim_cell $width $length] child 0 0 parent [um $x] [um $y]
+    identify $name
+    set half_w [expr {[drawn_side $width] / 2}]
+    set half_l [expr {[drawn_side $length] / 2}]
+    set plate_half [expr {$half_w + [rule plate_surround]}]
+
+    # bottom plate
+    lassign $bottom via_x via_y level
+    set plate_end [expr {$y - $direction * ($half_l + [rule plate_surround])}]
+    if {abs($via_x - $x) < $plate_half} {
+        rect m5 [expr {$via_x - 150}] [expr {$via_y - $direction * 250}] \
+            [expr {$via_x + 150}] [expr {$plate_end + $direction * 300}]
+    } else {
+        set outward [expr {$via_x < $x ? -1 : 1}]
+        rect m5 [expr {$x + $outward * ($plate_half - 300)}] [expr {$via_y - 250}] \
+            [expr {$via_x + $outward * 150}] [expr {$via_y + 250}]
+    }
+    stack $via_x $via_y $level 5
+
+    # top plate
+    lassign $top bus_y level
+    set strap [expr {[rule top_width] / 2}]
+    set landing [expr {[rule top_via] / 2}]
+    set cover [expr {$landing + [rule top_via_surround]}]
+    rect m6 [expr {$x - $strap}] [expr {$y + $direction * ($half_l - [rule contact_inset] - $strap)}] \
+        [expr {$x + $strap}] [expr {$bus_y + $direction * $cover}]
+    rect m5 [expr {$x - $landing}] [expr {$bus_y - $landing}] [expr {$x + $landing}] [expr {$bus_y + $landing}]
+    rect via5 [expr {$x - $landing}] [expr {$bus_y - $landing}] [expr {$x + $landing}] [expr {$bus_y + $landing}]
+    stack $x $bus_y $level 5
 }
 
 # RINGS
@@ -148,147 +226,122 @@ proc dcamp::ring {diffusion contact x0 y0 x1 y1} {
 
 # ROWS
 
-# Heights inside one ringed row, from the outer edge of its bottom bar
+# Heights inside one ringed row, measured from the outer edge of the ring bar
+# on the channel side. Sources and drains face the channel, gates face away.
+# The near track lies on the gate bars.
 proc dcamp::row_levels {width} {
     set bar [rule bar]
-    set diffusion_bottom [expr {$bar + [rule ring_clearance]}]
-    set diffusion_top [expr {$diffusion_bottom + $width}]
-    set gate [expr {$diffusion_top + [rule gate_to_polycont]}]
-    set track1 [expr {$gate - [rule contact_size] / 2 + 150}]
-    set track2 [expr {$track1 + [rule track_pitch]}]
-    set inner_top [snap [expr {$track2 + 150 + [rule metal_spacing] - [rule metal_inset]}]]
-    set centre [expr {($diffusion_bottom + $diffusion_top) / 2}]
-    set spread [snap [expr {max([rule metal_pitch] / 2, $width / 4)}]]
+    set diffusion_near [expr {$bar + [rule ring_clearance]}]
+    set diffusion_far [expr {$diffusion_near + $width}]
+    set gate [expr {$diffusion_far + [rule gate_to_polycont]}]
 
-    # A drain's metal2 runs from the middle of its column to its own bus only,
-    # which keeps it away from the other bus and the gate tracks. It stays at
-    # least 0.56 um long for the metal2 area rule (Mn.d).
-    set reach [expr {max($spread + 150, 560)}]
-    if {$reach > $width / 2 - [rule diff_surround]} {
-        error "fingers of [um $width] um are too narrow for two output buses"
-    }
+    # The gate bar overlaps the poly contacts by 20 nm on their far side
+    # only, which leaves 0.35 um to the source and drain strips instead of
+    # 0.21 um and halves its coupling to them.
+    set bar_near [expr {$gate + [rule contact_size] / 2 - 20}]
+    set near [expr {$bar_near + 150}]
+    set far [expr {$near + [rule track_pitch]}]
+    set inner [snap [expr {$far + 150 + [rule metal_spacing] - [rule metal_inset]}]]
     return [dict create \
-        diffusion_bottom $diffusion_bottom diffusion_top $diffusion_top \
-        contact_bottom [expr {$diffusion_bottom + [rule diff_surround]}] \
-        contact_top [expr {$diffusion_top - [rule diff_surround]}] \
-        gate $gate track1 $track1 track2 $track2 \
-        bus_p [expr {$centre - $spread}] bus_n [expr {$centre + $spread}] \
-        strip_p [list [expr {$centre - $reach}] $centre] \
-        strip_n [list $centre [expr {$centre + $reach}]] \
-        height [expr {$inner_top + $bar}]]
+        diffusion_near $diffusion_near diffusion_far $diffusion_far \
+        contact_near [expr {$diffusion_near + [rule diff_surround]}] \
+        drain_via [expr {$diffusion_near + [rule diff_surround] + 150}] \
+        bar_near $bar_near bar_far [expr {$bar_near + 300}] near $near far $far \
+        height [expr {$inner + $bar}]]
 }
 
 # dummy, P_A, N_A, N_B, P_B, dummy
-# A neutraliser has both ends on its output, so unlike the other rows it
-# cannot share diffusion between segments: each segment is an island.
-proc dcamp::row_islands {kind entry} {
+proc dcamp::row_segments {entry} {
     set half [expr {[dict get $entry fingers] / 2}]
-    if {$kind ne "neutral" && $half % 2} {
+    if {$half % 2} {
         error "halves of $half fingers cannot have a source at both ends"
     }
-    set segments [list {dummy - 1} [list half p $half] [list half n $half] \
+    return [list {dummy - 1} [list half p $half] [list half n $half] \
         [list half n $half] [list half p $half] {dummy - 1}]
-    if {$kind eq "neutral"} {
-        return [lmap segment $segments {list $segment}]
-    }
-    return [list $segments]
 }
 
-proc dcamp::island_fingers {island} {
-    set fingers 0
-    foreach segment $island {
+proc dcamp::row_width {entry} {
+    set fingers 2
+    foreach segment [row_segments $entry] {
         incr fingers [lindex $segment 2]
     }
-    return $fingers
+    return [island_width [expr {$fingers - 2}] [nm [dict get $entry l]]]
 }
 
-proc dcamp::row_width {kind entry} {
-    set length [nm [dict get $entry l]]
-    set islands [row_islands $kind $entry]
-    set width [expr {([llength $islands] - 1) * [rule diff_spacing]}]
-    foreach island $islands {
-        incr width [island_width [island_fingers $island] $length]
-    }
-    return $width
-}
-
-# one ringed row, returning where its buses and gate tracks end
-proc dcamp::draw_row {name kind entry centre x0 x1 y0 nets} {
+# One ringed row. The ring's channel-side edge is at 'edge', and the row
+# lies below it (direction -1) or above it (+1). The far track is drawn on
+# its own metal. Returns the drain columns of each side and the gate tracks.
+proc dcamp::draw_row {name entry centre x0 x1 edge direction nets far_metal} {
     set device [dict get $entry device]
     set width [nm [dict get $entry finger_w]]
     set length [nm [dict get $entry l]]
     set step [pitch $length]
     set pad [rule pad]
     set levels [row_levels $width]
-    set y1 [expr {$y0 + [dict get $levels height]}]
     set rail [dict get $nets rail]
+    set y [list apply {{edge direction level} {expr {$edge + $direction * $level}}} $edge $direction]
 
     # ring
+    set far_edge [{*}$y [dict get $levels height]]
+    set y0 [expr {min($edge, $far_edge)}]
+    set y1 [expr {max($edge, $far_edge)}]
     if {$device eq "sg13_lv_pmos"} {
         ring nsd nsc $x0 $y0 $x1 $y1
     } else {
         ring psd psc $x0 $y0 $x1 $y1
     }
-    set ring_bottom [expr {$y0 + [rule bar] - [rule metal_inset]}]
-    set ring_top [expr {$y1 - [rule bar] + [rule metal_inset]}]
+    set ring_near [{*}$y [expr {[rule bar] - [rule metal_inset]}]]
+    set ring_far [{*}$y [expr {[dict get $levels height] - [rule bar] + [rule metal_inset]}]]
 
     # devices
+    set left [snap [expr {$centre - [row_width $entry] / 2}]]
+    set contacts [expr {$direction > 0 ? "top" : "bottom"}]
+    set bottom [expr {min([{*}$y [dict get $levels diffusion_near]], [{*}$y [dict get $levels diffusion_far]])}]
+    set segments [row_segments $entry]
+    set count 0
+    foreach segment $segments {
+        incr count [lindex $segment 2]
+    }
+    place_fet $name $device $count $width $length $contacts $left $bottom
+
     set columns {}
     set fingers {}
-    set left [snap [expr {$centre - [row_width $kind $entry] / 2}]]
-    set index 0
-    foreach island [row_islands $kind $entry] {
-        set count [island_fingers $island]
-        place_fet $name$index $device $count $width $length $left \
-            [expr {$y0 + [dict get $levels diffusion_bottom]}]
-        set first [expr {$left + [rule bar] / 2}]
-        set column 0
-        foreach segment $island {
-            lassign $segment role side count
-            if {$role eq "dummy"} {
-                set out $rail
-                set gate_net $rail
-            } else {
-                set out [dict get $nets out_$side]
-                set gate_net [dict get $nets gate_$side]
-            }
-            for {set offset 0} {$offset <= $count} {incr offset} {
-                set x [expr {$first + ($column + $offset) * $step}]
-                set net $out
-                if {$kind ne "neutral" && $offset % 2 == 0} {
-                    set net $rail
-                }
-                if {[dict exists $columns $x] && [dict get $columns $x] ne $net} {
-                    error "$name joins [dict get $columns $x] and $net in one diffusion"
-                }
-                dict set columns $x $net
-            }
-            for {set offset 0} {$offset < $count} {incr offset} {
-                lappend fingers [list [expr {$first + ($column + $offset) * $step + $step / 2}] $gate_net]
-            }
-            incr column $count
+    set first [expr {$left + [rule bar] / 2}]
+    set column 0
+    foreach segment $segments {
+        lassign $segment role side count
+        if {$role eq "dummy"} {
+            set out $rail
+            set gate_net $rail
+        } else {
+            set out [dict get $nets out_$side]
+            set gate_net [dict get $nets gate_$side]
         }
-        set left [expr {$left + [island_width $column $length] + [rule diff_spacing]}]
-        incr index
+        for {set offset 0} {$offset <= $count} {incr offset} {
+            set x [expr {$first + ($column + $offset) * $step}]
+            set net [expr {$offset % 2 ? $out : $rail}]
+            if {[dict exists $columns $x] && [dict get $columns $x] ne $net} {
+                error "$name joins [dict get $columns $x] and $net in one diffusion"
+            }
+            dict set columns $x $net
+        }
+        for {set offset 0} {$offset < $count} {incr offset} {
+            lappend fingers [list [expr {$first + ($column + $offset) * $step + $step / 2}] $gate_net]
+        }
+        incr column $count
     }
 
-    # sources and dummies to the ring, drains to their buses
-    set bus_start {}
+    # sources and dummies to the ring, drains up one via for their straps
+    set drains {p {} n {}}
+    set drain_y [{*}$y [dict get $levels drain_via]]
     foreach x [lsort -integer [dict keys $columns]] {
         set net [dict get $columns $x]
         if {$net eq $rail} {
-            rect m1 [expr {$x - $pad}] $ring_bottom [expr {$x + $pad}] \
-                [expr {$y0 + [dict get $levels contact_bottom]}]
+            rect m1 [expr {$x - $pad}] $ring_near [expr {$x + $pad}] [{*}$y [dict get $levels contact_near]]
             continue
         }
-        set side [expr {$net eq [dict get $nets out_p] ? "p" : "n"}]
-        lassign [dict get $levels strip_$side] bottom top
-        rect m2 [expr {$x - $pad}] [expr {$y0 + $bottom}] [expr {$x + $pad}] [expr {$y0 + $top}]
-        via 1 [expr {$x - 100}] [expr {$y0 + $bottom + 50}] [expr {$x + 100}] [expr {$y0 + $top - 50}]
-        via_at 2 $x [expr {$y0 + [dict get $levels bus_$side]}]
-        if {![dict exists $bus_start $side]} {
-            dict set bus_start $side $x
-        }
+        via_at 1 $x $drain_y
+        dict lappend drains [expr {$net eq [dict get $nets out_p] ? "p" : "n"}] $x
     }
 
     # gate bars, one for each run of fingers on one net
@@ -304,38 +357,44 @@ proc dcamp::draw_row {name kind entry centre x0 x1 y0 nets} {
     }
 
     # gate tracks
-    set track1 [expr {$y0 + [dict get $levels track1]}]
-    set track2 [expr {$y0 + [dict get $levels track2]}]
-    set bar_bottom [expr {$y0 + [dict get $levels gate] - [rule contact_size] / 2}]
-    set bar_top [expr {$track1 + 150}]
-    set track1_x {}
-    set track2_x {}
+    set bar_near [{*}$y [dict get $levels bar_near]]
+    set bar_far [{*}$y [dict get $levels bar_far]]
+    set tracks {}
+    foreach track {near far} {
+        dict set tracks $track [dict create net [dict get $nets $track] \
+            y [{*}$y [dict get $levels $track]] xs {}]
+    }
     foreach run $runs {
         lassign $run start end net
         set middle [snap [expr {($start + $end) / 2}]]
         if {$net eq $rail} {
-            rect m1 [expr {$start - $pad}] $bar_bottom [expr {$end + $pad}] $ring_top
+            rect m1 [expr {$start - $pad}] $bar_near [expr {$end + $pad}] $ring_far
             continue
         }
-        rect m1 [expr {$start - $pad}] $bar_bottom [expr {$end + $pad}] $bar_top
-        if {$net eq [dict get $nets gate_p]} {
-            via_at 1 $middle $track1
-            lappend track1_x $middle
+        rect m1 [expr {$start - $pad}] $bar_near [expr {$end + $pad}] $bar_far
+        set track [expr {$net eq [dict get $nets near] ? "near" : "far"}]
+        set track_y [dict get $tracks $track y]
+        if {$track eq "far"} {
+            rect m1 [expr {$middle - $pad}] $bar_near [expr {$middle + $pad}] \
+                [expr {$track_y + $direction * 150}]
+            stack $middle $track_y 1 $far_metal
         } else {
-            rect m1 [expr {$middle - $pad}] $bar_bottom [expr {$middle + $pad}] [expr {$track2 + 150}]
-            via_at 1 $middle $track2
-            lappend track2_x $middle
+            via_at 1 $middle $track_y
+        }
+        dict set tracks $track xs [linsert [dict get $tracks $track xs] end $middle]
+    }
+    dict for {track info} $tracks {
+        set xs [lsort -integer [dict get $info xs]]
+        dict set tracks $track xs $xs
+        if {[llength $xs] > 1} {
+            set track_y [dict get $info y]
+            set metal [expr {$track eq "far" ? $far_metal : 2}]
+            rect m$metal [expr {[lindex $xs 0] - 150}] [expr {$track_y - 150}] \
+                [expr {[lindex $xs end] + 150}] [expr {$track_y + 150}]
         }
     }
-    set track1_x [lsort -integer $track1_x]
-    rect m2 [expr {[lindex $track1_x 0] - 150}] [expr {$track1 - 150}] \
-        [expr {[lindex $track1_x end] + 150}] [expr {$track1 + 150}]
 
-    return [dict create \
-        bus_p [list [dict get $bus_start p] [expr {$y0 + [dict get $levels bus_p]}]] \
-        bus_n [list [dict get $bus_start n] [expr {$y0 + [dict get $levels bus_n]}]] \
-        track1 [list [lindex $track1_x end] $track1] \
-        track2 [list [lindex [lsort -integer $track2_x] 0] $track2]]
+    return [dict create drains $drains drain_y $drain_y tracks $tracks]
 }
 
 # BLOCK
@@ -346,13 +405,23 @@ proc dcamp::role_entries {stages} {
     set index 0
     foreach stage $stages {
         incr index
-        dict for {role entry} [dict get $stage devices] {
+        if {[dict exists $stage devices neutral]} {
+            error "stage $index has a transistor neutraliser, which this layout does not draw"
+        }
+        foreach role {input load} {
+            set entry [dict get $stage devices $role]
             set shape [dict filter $entry key finger_w l]
             if {![dict exists $entries $role]} {
                 dict set entries $role $entry
             } elseif {$shape ne [dict filter [dict get $entries $role] key finger_w l]} {
                 error "stage $index draws its $role fingers unlike the stages before it"
             }
+        }
+
+        # An input drain and the load drain across the channel share a strap
+        set columns [lmap role {input load} {dict filter [dict get $stage devices $role] key fingers l}]
+        if {[lindex $columns 0] ne [lindex $columns 1]} {
+            error "stage $index has input and load rows of unlike fingers or length, whose drains do not line up"
         }
     }
     return $entries
@@ -364,52 +433,47 @@ proc dcamp::main {} {
     load_rules
     set stages [dict get [::sizer::sizes::load design/dcamp.sizes] stages]
     set entries [role_entries $stages]
+    set last [llength $stages]
 
     units microns
     drc off
     cellname create dcamp_core
     load dcamp_core
 
-    # bands
+    # BANDS
+    # The input rows of all stages share one band. Each load row faces its
+    # input row across a channel, above the band in odd stages and below it
+    # in even ones, so every stage turns its gates towards the channel of
+    # the stage before and an output bus runs straight on into the next
+    # stage's gates.
     set bar [rule bar]
     set well [rule sub_surround]
-    set height {}
-    dict for {role entry} $entries {
-        dict set height $role [dict get [row_levels [nm [dict get $entry finger_w]]] height]
-    }
-    set band_y [dict create input 0]
-    set lower_top [dict get $height input]
-    if {[dict exists $entries neutral]} {
-        dict set band_y neutral [expr {[dict get $height input] - $bar}]
-        set lower_top [expr {[dict get $band_y neutral] + [dict get $height neutral]}]
-    }
-    dict set band_y load [expr {$lower_top + 2 * $well}]
-    set load_top [expr {[dict get $band_y load] + [dict get $height load]}]
-    set top [expr {$load_top + $well}]
+    set gap [expr {2 * $well}]
+    set input_levels [row_levels [nm [dict get $entries input finger_w]]]
+    set load_levels [row_levels [nm [dict get $entries load finger_w]]]
+    set input_height [dict get $input_levels height]
+    set load_height [dict get $load_levels height]
 
-    # Two trunks a channel, kept 0.85 um apart to hold down the coupling
-    # between the two sides.
-    set channel 2000
-    set trunk_offset {p 450 n 1600}
+    # The n bus lies inside the input ring at the height of the next
+    # stage's far track, and the p bus over the load drains.
+    set n_level [expr {$input_height - [dict get $input_levels far]}]
+    set p_level [expr {$gap + [dict get $load_levels drain_via]}]
+
+    # STAGE SPANS
     set spans {}
-    set x $channel
+    set x 0
     foreach stage $stages {
-        set widest 0
-        dict for {role entry} [dict get $stage devices] {
-            set kind [expr {$role eq "neutral" ? "neutral" : "amplifier"}]
-            set widest [expr {max($widest, [row_width $kind $entry])}]
-        }
+        set widest [expr {max([row_width [dict get $stage devices input]], [row_width [dict get $stage devices load]])}]
         set span [expr {$widest + 2 * ([rule row_clearance] + $bar)}]
         lappend spans [list $x [expr {$x + $span}]]
-        set x [expr {$x + $span + $channel}]
+        set x [expr {$x + $span - $bar}]
     }
     set first_x [lindex $spans 0 0]
     set last_x [lindex $spans end 1]
 
-    # rows
-    set trunk_x {}
-    set trunk_y {}
+    # ROWS
     set pins {}
+    set rows {}
     set index 0
     foreach stage $stages span $spans {
         incr index
@@ -417,79 +481,192 @@ proc dcamp::main {} {
         lassign $inputs in_p in_n
         lassign $outputs out_p out_n
         lassign $span x0 x1
-        foreach side {p n} net [list $in_p $in_n] out [list $out_p $out_n] {
-            dict set trunk_x $net [expr {$x0 - $channel + [dict get $trunk_offset $side]}]
-            dict set trunk_x $out [expr {$x1 + [dict get $trunk_offset $side]}]
+        set centre [expr {($x0 + $x1) / 2}]
+        set up [expr {$index % 2 ? 1 : -1}]
+        set input_edge [expr {$up > 0 ? $input_height : 0}]
+        set load_edge [expr {$input_edge + $up * $gap}]
+
+        set nets [dict create rail vss gate_p $in_n gate_n $in_p near $in_p far $in_n out_p $out_p out_n $out_n]
+        set input [draw_row Input$index [dict get $stage devices input] $centre $x0 $x1 \
+            $input_edge [expr {-$up}] $nets 3]
+        set nets [dict create rail vdd gate_p pg${index}p gate_n pg${index}n near pg${index}p far pg${index}n \
+            out_p $out_p out_n $out_n]
+        set load [draw_row Load$index [dict get $stage devices load] $centre $x0 $x1 \
+            $load_edge $up $nets 2]
+        set outer [expr {$load_edge + $up * $load_height}]
+        dict set rows $index [dict create input $input load $load up $up \
+            input_edge $input_edge load_edge $load_edge outer $outer \
+            bus [dict create n [expr {$input_edge - $up * $n_level}] p [expr {$input_edge + $up * $p_level}]]]
+
+        # load gates to pins on the outer edge
+        set edge [expr {$outer + $up * $well}]
+        set tracks [dict get $load tracks]
+        set x [lindex [dict get $tracks far xs] end]
+        set y [dict get $tracks far y]
+        rect m2 [expr {$x - 250}] [expr {$y - 150}] [expr {$x + 250}] [expr {$y + 150}]
+        via_at 2 $x $y
+        rect m3 [expr {$x - 150}] [expr {$y - $up * 150}] [expr {$x + 150}] $edge
+        dict set pins pg${index}n [list m3 [expr {$x - 150}] [expr {$edge - $up * 300}] [expr {$x + 150}] $edge]
+        set x [expr {$x - 2 * [rule metal_pitch]}]
+        set y [dict get $tracks near y]
+        via_at 2 $x $y
+        rect m3 [expr {$x - 150}] [expr {$y - $up * 150}] [expr {$x + 150}] $edge
+        dict set pins pg${index}p [list m3 [expr {$x - 150}] [expr {$edge - $up * 300}] [expr {$x + 150}] $edge]
+
+        # ring well
+        rect nwell [expr {$x0 - $well}] [expr {$load_edge - $up * $well}] [expr {$x1 + $well}] $edge
+    }
+
+    # MIM NEUTRALISERS
+    # Over the input row, the p MIM on the left and the n MIM on the right.
+    # The p MIM's strap climbs to the p bus left of the n bus, so the two
+    # outputs never cross, and its bottom plate reaches the p input beyond
+    # the gates. The input row is mostly too short for the n MIM's bottom
+    # plate to drop straight to its far track, and it then does so beside
+    # the MIM.
+    set reach {}
+    set index 0
+    foreach stage $stages span $spans {
+        incr index
+        if {![dict exists $stage devices mim]} continue
+        set entry [dict get $stage devices mim]
+        set row [dict get $rows $index]
+        set up [dict get $row up]
+        set tracks [dict get $row input tracks]
+        set half [expr {[drawn_side [nm [dict get $entry w]]] / 2}]
+        set half_l [expr {[drawn_side [nm [dict get $entry l]]] / 2}]
+        set plate_half [expr {$half + [rule plate_surround]}]
+        set below [expr {[rule plate_via] + 100}]
+        set above [expr {[rule top_via] / 2 + [rule contact_to_top_via] - [rule contact_inset]}]
+        set n_start [tcl::mathfunc::min {*}[concat [dict get $row input drains n] [dict get $row load drains n]]]
+        set x_p [expr {$n_start - 150 - 300 - [rule top_width] / 2}]
+        set x_n [expr {[lindex $span 1] - $bar - [rule row_clearance] - $plate_half}]
+        if {$x_n - $x_p < 2 * $plate_half + [rule cap_spacing]} {
+            error "stage $index has no room for its two MIMs side by side"
         }
-        set gates [dict create \
-            input [list $in_n $in_p] neutral [list $in_p $in_n] load [list pg${index}p pg${index}n]]
-        foreach role [dict keys [dict get $stage devices]] {
-            set kind [expr {$role eq "neutral" ? "neutral" : "amplifier"}]
-            lassign [dict get $gates $role] gate_p gate_n
-            set nets [dict create rail [expr {$role eq "load" ? "vdd" : "vss"}] \
-                gate_p $gate_p gate_n $gate_n out_p $out_p out_n $out_n]
-            set ends [draw_row [string totitle $role]$index $kind [dict get $stage devices $role] \
-                [expr {($x0 + $x1) / 2}] $x0 $x1 [dict get $band_y $role] $nets]
 
-            # outputs to the trunks on the right
-            foreach side {p n} {
-                lassign [dict get $ends bus_$side] x y
-                set net [dict get $nets out_$side]
-                set trunk [dict get $trunk_x $net]
-                rect m3 [expr {$x - 150}] [expr {$y - 150}] [expr {$trunk + 150}] [expr {$y + 150}]
-                via_at 3 $trunk $y
-                dict lappend trunk_y $net $y
+        # p MIM
+        set bus [dict get $row bus p]
+        set y [expr {$bus - $up * ($above + $half_l)}]
+        set input_y [expr {[dict get $row input_edge] - $up * ($input_height + $p_level)}]
+        if {$up * ($y - $input_y) < $half_l + $below} {
+            error "stage $index is too short for its p MIM"
+        }
+        draw_mim MC${index}P $entry $x_p $y $up [list $x_p $input_y 3] [list $bus 3]
+        dict set reach $index p [dict create top $x_p bottom $x_p]
+
+        # n MIM
+        set bus [dict get $row bus n]
+        set y [expr {$bus - $up * ($above + $half_l)}]
+        set track_y [dict get $tracks far y]
+        set via_x $x_n
+        if {$up * ($y - $track_y) < $half_l + $below} {
+            set via_x [expr {$x_n - $half - $below}]
+        }
+        draw_mim MC${index}N $entry $x_n $y $up [list $via_x $track_y 3] [list $bus 3]
+        dict set reach $index n [dict create top $x_n bottom $via_x]
+    }
+
+    # OUTPUTS
+    # Every drain column has a metal2 strap to its side's bus. The n bus goes
+    # on as the next stage's far track. The p bus passes beyond the next
+    # input ring to its middle run and drops in on metal2, under the far
+    # track.
+    set index 0
+    foreach stage $stages {
+        incr index
+        lassign [::sizer::netlist::stage_nodes $index] inputs outputs
+        set row [dict get $rows $index]
+        set up [dict get $row up]
+        foreach side {p n} net $outputs {
+            set y [dict get $row bus $side]
+            set ends {}
+            foreach role {input load} {
+                set drain_y [dict get $row $role drain_y]
+                set low [expr {min($drain_y, $y) - 150}]
+                set high [expr {max($drain_y, $y) + 150}]
+                if {$high - $low < 560} {
+                    set low [expr {$low - 130}]
+                    set high [expr {$high + 130}]
+                }
+                foreach x [dict get $row $role drains $side] {
+                    rect m2 [expr {$x - 130}] $low [expr {$x + 130}] $high
+                    via_at 2 $x $y
+                    lappend ends $x
+                }
             }
-
-            # load gates to pins on top
-            if {$role eq "load"} {
-                lassign [dict get $ends track2] x y
-                rect m2 [expr {$x - 250}] [expr {$y - 150}] [expr {$x + 250}] [expr {$y + 150}]
-                via_at 2 $x $y
-                rect m3 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] $top
-                dict set pins $gate_n [list m3 [expr {$x - 150}] [expr {$top - 300}] [expr {$x + 150}] $top]
-                set x [expr {$x - 2 * [rule metal_pitch]}]
-                set y [lindex [dict get $ends track1] 1]
-                via_at 2 $x $y
-                rect m3 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] $top
-                dict set pins $gate_p [list m3 [expr {$x - 150}] [expr {$top - 300}] [expr {$x + 150}] $top]
-                continue
+            if {[dict exists $reach $index $side]} {
+                lappend ends [dict get $reach $index $side top]
             }
-
-            # other gates from the trunks on the left
-            foreach track {track1 track2} side {p n} {
-                lassign [dict get $ends $track] x y
-                set net [dict get $nets gate_$side]
-                set trunk [dict get $trunk_x $net]
-                rect m2 [expr {$trunk - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]
-                via_at 2 $trunk $y
-                rect m3 [expr {$trunk - 250}] [expr {$y - 150}] [expr {$trunk + 250}] [expr {$y + 150}]
-                via_at 3 $trunk $y
-                dict lappend trunk_y $net $y
+            set ends [lsort -integer $ends]
+            set start [lindex $ends 0]
+            set end [lindex $ends end]
+            if {$index < $last} {
+                set next [dict get $rows [expr {$index + 1}] input tracks]
+                if {$side eq "n"} {
+                    set end [lindex [dict get $next far xs] end]
+                    if {[dict exists $reach [expr {$index + 1}] n]} {
+                        set end [expr {max($end, [dict get $reach [expr {$index + 1}] n bottom])}]
+                    }
+                } else {
+                    set end [lindex [dict get $next near xs] 0]
+                }
+            }
+            set shape [list m3 [expr {$start - 150}] [expr {$y - 150}] [expr {$end + 150}] [expr {$y + 150}]]
+            rect {*}$shape
+            if {$index == $last} {
+                dict set pins $net $shape
+            } elseif {$side eq "p"} {
+                set bar_y [dict get $next near y]
+                via_at 2 $end $y
+                rect m2 [expr {$end - 130}] [expr {$y - $up * 150}] [expr {$end + 130}] [expr {$bar_y + $up * 150}]
             }
         }
     }
 
-    # trunks
-    dict for {net ys} $trunk_y {
-        set x [dict get $trunk_x $net]
-        set ys [lsort -integer $ys]
-        set shape [list [expr {$x - 150}] [expr {[lindex $ys 0] - 150}] [expr {$x + 150}] [expr {[lindex $ys end] + 150}]]
-        rect m4 {*}$shape
-        dict set pins $net [list m4 {*}$shape]
+    # INPUTS
+    # A short line beyond the first input ring stands in for the p bus of a
+    # stage before it.
+    set row [dict get $rows 1]
+    set tracks [dict get $row input tracks]
+    set up [dict get $row up]
+    set x [lindex [dict get $tracks far xs] 0]
+    set y [dict get $tracks far y]
+    set far_end [lindex [dict get $tracks far xs] end]
+    if {[dict exists $reach 1 n]} {
+        set far_end [expr {max($far_end, [dict get $reach 1 n bottom])}]
     }
+    rect m3 [expr {$x - 150}] [expr {$y - 150}] [expr {$far_end + 150}] [expr {$y + 150}]
+    dict set pins [dict get $tracks far net] [list m3 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]]
+    set end [lindex [dict get $tracks near xs] 0]
+    set start [expr {$end - 500}]
+    if {[dict exists $reach 1 p]} {
+        set start [dict get $reach 1 p bottom]
+    }
+    set bar_y [dict get $tracks near y]
+    set y [expr {[dict get $row input_edge] - $up * ($input_height + $p_level)}]
+    rect m3 [expr {$start - 150}] [expr {$y - 150}] [expr {$end + 150}] [expr {$y + 150}]
+    via_at 2 $end $y
+    rect m2 [expr {$end - 130}] [expr {$y - $up * 150}] [expr {$end + 130}] [expr {$bar_y + $up * 150}]
+    dict set pins [dict get $tracks near net] [list m3 [expr {$start - 150}] [expr {$y - 150}] [expr {$start + 150}] [expr {$y + 150}]]
 
-    # well and rails
-    rect nwell [expr {$first_x - $well}] [expr {[dict get $band_y load] - $well}] [expr {$last_x + $well}] $top
+    # RAILS
+    # The load ring of stage 2 joins the others along the bottom and up the
+    # right side.
     set inset [rule metal_inset]
-    set rails [dict create \
-        vss [list m1 [expr {$first_x + $inset}] $inset [expr {$last_x - $inset}] [expr {$bar - $inset}]] \
-        vdd [list m1 [expr {$first_x + $inset}] [expr {$load_top - $bar + $inset}] \
-            [expr {$last_x - $inset}] [expr {$load_top - $inset}]]]
-    dict for {net shape} $rails {
-        rect {*}$shape
-        dict set pins $net $shape
-    }
+    set top [dict get $rows 1 outer]
+    set bottom [dict get $rows 2 outer]
+    rect m1 [expr {[lindex $spans 0 1] - $bar / 2}] [expr {$top - $bar + $inset}] \
+        [expr {[lindex $spans 2 0] + $bar / 2}] [expr {$top - $inset}]
+    rect m1 [expr {[lindex $spans 1 1] - $bar / 2}] [expr {$bottom + $inset}] \
+        [expr {$last_x - $inset}] [expr {$bottom + $bar - $inset}]
+    set x [expr {$last_x - $bar / 2}]
+    rect m2 [expr {$x - 150}] [expr {$bottom}] [expr {$x + 150}] $top
+    via_at 1 $x [expr {$bottom + $bar / 2}]
+    via_at 1 $x [expr {$top - $bar / 2}]
+    dict set pins vss [list m1 [expr {$first_x + $inset}] $inset [expr {$last_x - $inset}] [expr {$bar - $inset}]]
+    dict set pins vdd [list m1 [expr {$first_x + $inset}] [expr {$top - $bar + $inset}] \
+        [expr {[lindex $spans 0 1] - $inset}] [expr {$top - $inset}]]
 
     # ports in the order of the schematic
     foreach name $::sizer::netlist::ports {

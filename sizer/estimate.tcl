@@ -383,8 +383,15 @@ proc ::sizer::estimate::report {folder args} {
     }
     set wire [dict get $options -wire]
 
+    variable bound_corners
+    variable low_supply
     lassign [density_limit $folder] limit reason
     set lines [list [format "Density limit %.1f uA/um; above it %s" $limit $reason]]
+    foreach table_corner $bound_corners {
+        set load [unit_at $folder $table_corner $low_supply $limit]
+        lappend lines [format "  %-7s at %.2f V: vcm %.3f V, PMOS |Vds| %.3f V, Vdsat %.3f V" \
+            $table_corner $low_supply [dict get $load vcm] [dict get $load vds_p] [dict get $load vdsat_p]]
+    }
     foreach budget [dict get $options -budgets] {
         set result [search $folder $budget -wire $wire]
         lappend lines [format "BUDGET %.1f mA, %g fF of wiring a node" $budget $wire]

@@ -46,7 +46,7 @@ proc ::sizer::netlist::core_lines {sizes} {
                     [dict get $entry device] [expr {[dict get $entry w] / 2.0}] \
                     [dict get $entry l] [expr {[dict get $entry fingers] / 2}]]
             }
-            if {[dict get $stage neutral]} {
+            if {[dict get $stage neutral] eq "nmos"} {
                 foreach half {A B} {
                     set entry [dict get $devices neutral]
                     lappend lines [instance XMC$index${suffix}_$half $output $opposite $output vss \
@@ -54,11 +54,18 @@ proc ::sizer::netlist::core_lines {sizes} {
                         [dict get $entry l] [expr {[dict get $entry fingers] / 2}]]
                 }
             }
+
+            # The top plate is on the output, the bottom plate on the input
+            if {[dict get $stage neutral] eq "mim"} {
+                set entry [dict get $devices mim]
+                lappend lines [format "%-9s %s %s %s w=%s l=%s" XMC$index$suffix $output $opposite \
+                    [dict get $entry device] [um [dict get $entry w]] [um [dict get $entry l]]]
+            }
         }
 
         # Row-end dummies, one finger each, held off on their own rail
         set rows {input MN vss load MP vdd}
-        if {[dict get $stage neutral]} {
+        if {[dict get $stage neutral] eq "nmos"} {
             lappend rows neutral MC vss
         }
         foreach {role prefix rail} $rows {

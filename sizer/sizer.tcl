@@ -6,6 +6,7 @@ proc usage {} {
     puts stderr "usage: tclsh sizer/sizer.tcl netlist SIZES OUT"
     puts stderr "       tclsh sizer/sizer.tcl tables ?-kit KIT? ?-jobs N? OUT"
     puts stderr "       tclsh sizer/sizer.tcl estimate ?-kit KIT? ?-wire FF? ?-budgets MA_LIST? TABLES"
+    puts stderr "       tclsh sizer/sizer.tcl wiring EXTRACTED_NETLIST"
     exit 2
 }
 
@@ -42,6 +43,10 @@ switch -- $command {
         if {[llength $words] % 2 != 1} usage
         set folder [lindex $words end]
         run {puts [::sizer::estimate::report $folder {*}[lrange $words 0 end-1]]}
+    }
+    wiring {
+        if {[llength $argv] != 2} usage
+        run {puts [::sizer::wiring::report [lindex $argv 1]]}
     }
     default usage
 }

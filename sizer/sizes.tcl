@@ -5,9 +5,18 @@ namespace eval ::sizer::sizes {
         load    sg13_lv_pmos
         neutral sg13_lv_nmos
     }
+    variable neutral_kinds {none nmos mim}
     variable grid 0.005
     variable min_length 0.13
     variable min_finger 0.15
+
+    # cap_cmim: 1.5 fF/um2 of plate and 40 aF/um of edge, square plates of
+    # at least 2 um a side. Sides stay on 10 nm because the kit's generator
+    # centres the plate on the 5 nm grid.
+    variable mim_area_ff 1.5
+    variable mim_edge_ff 0.04
+    variable mim_min_side 2.0
+    variable mim_grid 0.01
 }
 
 proc ::sizer::sizes::fail {path message} {
@@ -41,11 +50,35 @@ proc ::sizer::sizes::on_grid {value} {
     return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
+# Side of the square cap_cmim plate that gives a capacitance, on 10 nm
+proc ::sizer::sizes::mim_side {capacitance} {
+    variable mim_area_ff
+    variable mim_edge_ff
+    variable mim_min_side
+    variable mim_grid
+    set least [mim_capacitance $mim_min_side]
+    if {$capacitance < $least - 1e-9} {
+        return -code error [format "MIM of %.3f fF is below the %.3f fF of the smallest plate (%.1f um a side)" \
+            $capacitance $least $mim_min_side]
+    }
+    set side [expr {(-4 * $mim_edge_ff + sqrt(16 * $mim_edge_ff ** 2 + 4 * $mim_area_ff * $capacitance)) \
+        / (2 * $mim_area_ff)}]
+    set side [expr {max($mim_min_side, $mim_grid * round($side / $mim_grid))}]
+    return [format %.3f $side]
+}
+
+proc ::sizer::sizes::mim_capacitance {side} {
+    variable mim_area_ff
+    variable mim_edge_ff
+    return [expr {$mim_area_ff * $side * $side + 4 * $mim_edge_ff * $side}]
+}
+
 # Reads and checks a sizes file, and returns it as a dict with the
 # derived device sizes of every stage under the key 'devices'.
 proc ::sizer::sizes::load {path} {
     variable kits
     variable devices
+    variable neutral_kinds
     variable min_length
     variable min_finger
 
@@ -79,7 +112,16 @@ proc ::sizer::sizes::load {path} {
     if {[catch {dict size $unit}]} {
         fail $path "unit is not a dict"
     }
+    # The neutralisers' units are needed only where a stage uses them
+    set kinds {}
+    set stages [require $path $sizes stages "the file"]
+    foreach stage $stages {
+        if {![catch {dict get $stage neutral} kind]} {
+            lappend kinds $kind
+        }
+    }
     foreach {role device} $devices {
+        if {$role eq "neutral" && "nmos" ni $kinds && ![dict exists $unit neutral]} continue
         set entry [require $path $unit $role "unit"]
         if {[catch {dict size $entry}]} {
             fail $path "unit $role is not a dict"
@@ -103,8 +145,19 @@ proc ::sizer::sizes::load {path} {
         }
     }
 
+    if {"mim" in $kinds || [dict exists $unit mim]} {
+        set entry [require $path $unit mim "unit"]
+        if {[catch {dict size $entry}]} {
+            fail $path "unit mim is not a dict"
+        }
+        set name [require $path $entry device "unit mim"]
+        if {$name ne "cap_cmim"} {
+            fail $path "unit mim must be a cap_cmim, got '$name'"
+        }
+        positive $path [require $path $entry cap_ff "unit mim"] "unit mim cap_ff"
+    }
+
     # STAGES
-    set stages [require $path $sizes stages "the file"]
     if {[llength $stages] != 3} {
         fail $path "stages must list exactly 3 stages, got [llength $stages]"
     }
@@ -117,11 +170,11 @@ proc ::sizer::sizes::load {path} {
         }
         set scale [count $path [require $path $stage scale "stage $index"] "stage $index scale"]
         set neutral [require $path $stage neutral "stage $index"]
-        if {$neutral ni {0 1}} {
-            fail $path "stage $index neutral must be 0 or 1, got '$neutral'"
+        if {$neutral ni $neutral_kinds} {
+            fail $path "stage $index neutral must be one of [join $neutral_kinds {, }], got '$neutral'"
         }
         set roles {input load}
-        if {$neutral} {
+        if {$neutral eq "nmos"} {
             lappend roles neutral
         }
         set stage_devices {}
@@ -139,6 +192,14 @@ proc ::sizer::sizes::load {path} {
                 l [dict get $entry l] \
                 fingers $fingers \
                 finger_w [expr {double([dict get $entry w]) / [dict get $entry fingers]}]]
+        }
+        if {$neutral eq "mim"} {
+            set capacitance [expr {$scale * [dict get $unit mim cap_ff]}]
+            if {[catch {mim_side $capacitance} side]} {
+                fail $path "stage $index $side"
+            }
+            dict set stage_devices mim [dict create device cap_cmim w $side l $side \
+                cap_ff $capacitance]
         }
         lappend derived [dict create scale $scale neutral $neutral devices $stage_devices]
     }

@@ -63,14 +63,21 @@ test ports-1 {the subcircuit ports come in the documented order} -body {
     subckt_ports $out
 } -result {inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd vss}
 
-test count-1 {each stage has two halves of every device a side and two dummies a row} -body {
+test count-1 {each stage has two halves of every transistor a side, a MIM a side where neutralised and two dummies a row} -body {
     set out [scratch]
     write $design $out
     set all [instances $out]
     list [llength $all] \
         [llength [lsearch -all $all XMN*]] [llength [lsearch -all $all XMP*]] \
         [llength [lsearch -all $all XMC*]] [llength [lsearch -all $all XD*]]
-} -result {48 12 12 8 16}
+} -result {40 12 12 4 12}
+
+test count-2 {an NMOS neutraliser has two halves a side and its own row of dummies} -body {
+    set out [scratch]
+    write [file join $cases scaled.sizes] $out
+    set all [instances $out]
+    list [llength [lsearch -all $all XMC*]] [llength [lsearch -all $all XDMC*]]
+} -result {8 4}
 
 test scale-1 {input widths a side follow the stage scale} -body {
     set out [scratch]
@@ -91,11 +98,45 @@ test scale-2 {finger counts follow the stage scale} -body {
     set fingers
 } -result {2 6 10}
 
-test neutral-1 {a neutraliser has its gate on the opposite input and its source on its drain} -body {
+test neutral-1 {an NMOS neutraliser has its gate on the opposite input and its source on its drain} -body {
     set out [scratch]
-    write $design $out
+    write [file join $cases scaled.sizes] $out
     lrange [lsearch -inline [instances $out] {XMC1P_A *}] 1 4
 } -result {n1p inp n1p vss}
+
+test mim-1 {a MIM neutraliser has its top plate on the output and its bottom plate on the opposite input} -body {
+    set out [scratch]
+    write $design $out
+    lrange [lsearch -inline [instances $out] {XMC2N *}] 1 3
+} -result {n2n n1n cap_cmim}
+
+# 4 units of 2.547 fF are 10.19 fF: 1.5 fF/um2 x 2.55^2 + 0.04 fF/um x 4 x 2.55 = 10.16 fF
+test mim-2 {the MIM plate gives scale times the unit's capacitance} -body {
+    set out [scratch]
+    write $design $out
+    set line [lsearch -inline [instances $out] {XMC1P *}]
+    regexp {w=([0-9.]+)u l=([0-9.]+)u} $line -> width length
+    list $width $length [format %.2f [::sizer::sizes::mim_capacitance $width]]
+} -result {2.55 2.55 10.16}
+
+test mim-3 {a MIM below the smallest 2 um plate fails} -body {
+    fails_cleanly [file join $cases small_mim.sizes] {*stage 1 MIM of 6.300 fF is below the 6.320 fF of the smallest plate*}
+} -result {1 1 0 0}
+
+test mim-4 {a MIM of exactly the smallest plate is drawn 2 um a side} -body {
+    set out [scratch]
+    write [file join $cases least_mim.sizes] $out
+    regexp {w=([0-9.]+)u l=([0-9.]+)u} [lsearch -inline [instances $out] {XMC1P *}] -> width length
+    list $width $length
+} -result {2 2}
+
+test mim-5 {a stage with a MIM neutraliser needs the unit's MIM} -body {
+    fails_cleanly [file join $cases missing_mim.sizes] {*unit has no key 'mim'*}
+} -result {1 1 0 0}
+
+test mim-6 {an unknown neutraliser kind fails} -body {
+    fails_cleanly [file join $cases bad_neutral.sizes] {*stage 2 neutral must be one of none, nmos, mim, got '1'*}
+} -result {1 1 0 0}
 
 test neutral-2 {a stage without neutralisation has no neutraliser} -body {
     set out [scratch]

@@ -95,6 +95,20 @@ proc disagreements {device corner measured} {
     return $result
 }
 
+# The part of each capacitance that the model gives every instance
+# whatever its width, from the 5 um entry and the 20 um bench
+proc per_instance {device corner measured} {
+    global bench_width
+    set line "$device $corner, fixed share per instance (fF):"
+    foreach figure {cgg cgd cdg cdd} {
+        set small [expr {5.0 * [table_at $device $corner ${figure}_fF_per_um]}]
+        set large [expr {$bench_width * [dict get $measured $device $figure]}]
+        set slope [expr {($large - $small) / ($bench_width - 5.0)}]
+        append line [format " %s %.3f" $figure [expr {$small - 5.0 * $slope}]]
+    }
+    return $line
+}
+
 # Mistakes of the kind the check is for must fall outside the tolerance
 proc blind_spots {device corner measured} {
     global tolerance
@@ -131,6 +145,7 @@ foreach corner [dict keys $::sizer::tables::corners] {
 
     foreach device {sg13_lv_nmos sg13_lv_pmos} {
         test agree-$device-$corner "table of $device at $corner agrees with a 20 um device" -body {
+            puts [per_instance $device $corner $measured($corner)]
             disagreements $device $corner $measured($corner)
         } -result {}
 
