@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/dcamp.sizes
 SIZER := $(wildcard sizer/*.tcl)
 
-.PHONY: all tables estimate forms netlist update-netlist layout rings node-wiring signoff unit test clean
+.PHONY: all tables estimate forms netlist update-netlist layout rings node-wiring signoff prediction unit test clean
 
 all: netlist layout signoff
 
@@ -33,16 +33,18 @@ forms:
 	tclsh benches/table_chain.tcl build/forms
 
 # NETLIST
-# The committed netlist is the sign-off schematic. CI rebuilds it into
-# build/ and signoff holds the two equal.
-netlist: build/netlist/dcamp_core.spice
+# The committed netlists are the sign-off schematic and the benches' bias
+# cell. CI rebuilds them into build/ and signoff holds each pair equal.
+NETLISTS := build/netlist/dcamp_core.spice build/netlist/dcamp_bias.spice
 
-build/netlist/dcamp_core.spice: $(SIZES) $(SIZER)
+netlist: $(NETLISTS)
+
+$(NETLISTS): build/netlist/%.spice: $(SIZES) $(SIZER)
 	@mkdir -p $(@D)
-	tclsh sizer/sizer.tcl netlist $(SIZES) $@
+	tclsh sizer/sizer.tcl netlist -cell $* $(SIZES) $@
 
-update-netlist: build/netlist/dcamp_core.spice
-	cp $< netlist/dcamp_core.spice
+update-netlist: $(NETLISTS)
+	cp $^ netlist/
 
 # LAYOUT
 layout: build/gds/dcamp_core.gds
@@ -60,9 +62,44 @@ node-wiring: build/gds/dcamp_core.gds
 	signoff extract signoff/dcamp.toml dcamp_core
 	tclsh sizer/sizer.tcl wiring build/extracted/dcamp_core.spice
 
+# WIRING
+# The core drawn and extracted at every scale set of design/wiring/, and
+# the wiring of each node kind fitted against the stage scales. The fit is
+# written to build/wiring/fit.csv only when every node is within 20 %.
+WIRING_POINTS := $(patsubst design/wiring/%.sizes,%,$(wildcard design/wiring/*.sizes))
+WIRING_GDS := $(WIRING_POINTS:%=build/wiring/%/dcamp_core.gds)
+WIRING_SCHEMATICS := $(WIRING_POINTS:%=build/wiring/%/schematic/dcamp_core.spice)
+WIRING_EXTRACTED := $(WIRING_POINTS:%=build/wiring/%/extracted/dcamp_core.spice)
+
+.PHONY: wiring
+
+wiring: $(WIRING_GDS) $(WIRING_SCHEMATICS) $(WIRING_EXTRACTED)
+	tclsh sizer/sizer.tcl wiring-fit -like $(SIZES) build/wiring/fit.csv \
+	    $(foreach point,$(WIRING_POINTS),design/wiring/$(point).sizes build/wiring/$(point)/extracted/dcamp_core.spice)
+
+build/wiring/%/schematic/dcamp_core.spice: design/wiring/%.sizes $(SIZER)
+	@mkdir -p $(@D)
+	tclsh sizer/sizer.tcl netlist $< $@
+
+build/wiring/%/dcamp_core.gds: design/wiring/%.sizes layout/dcamp_core.tcl $(SIZER)
+	@mkdir -p $(@D)
+	DCAMP_SIZES=$< DCAMP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/dcamp_core.tcl \
+	    < /dev/null > $(@D)/magic.log 2>&1 || { tail -n 20 $(@D)/magic.log; exit 1; }
+
+# One core a run, so make -j3 stays on three cores
+build/wiring/%/extracted/dcamp_core.spice: build/wiring/%/dcamp_core.gds build/wiring/%/schematic/dcamp_core.spice signoff/wiring.toml
+	signoff extract signoff/wiring.toml -D scales=$* -j 1 --to $(@D) --out build/wiring/$*/signoff dcamp_core
+
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/dcamp.toml
+
+# PREDICTION
+# The gain model against core_ac on the schematic and against the extracted
+# figures of the last sign-off run, at every corner
+prediction: build/tables/.done wiring
+	tclsh sizer/sizer.tcl prediction build/tables $(SIZES) build/wiring/fit.csv \
+	    build/signoff/dcamp/spec/values.csv
 
 # UNIT DEVICES
 # The deck has no corner of its own; each run gets its models, temperature

@@ -1,12 +1,12 @@
 * dcamp_core gain at 1.9 GHz with ideal bias
 
 * SUPPLY AND COMMON MODE
-* vcm comes from a unit input device at the design density of the sizes
-* file (28 uA/um on 5 um), so the stages carry scale times that current.
+* vcm comes from dcamp_bias, the replica input units that the sizes file
+* names, fed at its design density. The stages then carry scale times the
+* unit current. The feed is drawn from vref to keep it out of idd_ma.
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref vcm 140u
-xreplica vcm vcm 0 0 sg13_lv_nmos w=5u l=0.13u ng=2
+xbias vcm vref 0 dcamp_bias
 
 * SOURCE, 500 OHM PER SIDE
 vsp sp vcm dc 0 ac 0.5

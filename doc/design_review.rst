@@ -29,7 +29,7 @@ First review
      - The model's operating-point capacitances are intrinsic only, so the gain budget at ss_hot was optimistic.
      - high
      - Capacitances from AC admittances. The first-order note ("dcamp_core, first slice") takes every capacitance from AC currents, and separates Cgd (gate current from the drain) from Cdg (drain current from the gate), which differ by a third. Neutralisation is decided stage by stage.
-     - ``tests/table_check.test`` holds every table to a second simulation of a 20 um device at all seven table corners (``make test``). The feasibility estimate (``make estimate``, "Device tables and gain feasibility") gives 27.05 dB at ss_hot for 4.9 mA in the stages at 10 fF of wiring a node and 25.55 dB at 20 fF. It is held to ngspice on the same chain within 0.3 dB (``tests/estimate.test``). Its tables read 1.3 to 1.8 dB below the drawn devices (``make forms``), which the gain model step must account for.
+     - ``make prediction`` holds the gain model, built from the tables and the wiring table, to core_ac within 1.5 dB at every corner on the schematic and extracted; at the hand-sized point it reads within 0.2 dB ("Gain model"). ``tests/table_check.test`` holds every table to a second simulation of a 20 um device at all seven table corners (``make test``). The feasibility estimate (``make estimate``, "Device tables and gain feasibility") gives 27.05 dB at ss_hot for 4.9 mA in the stages at 10 fF of wiring a node and 25.55 dB at 20 fF. It is held to ngspice on the same chain within 0.3 dB (``tests/estimate.test``). Its 5 um units read 1.3 to 1.8 dB below the drawn devices (``make forms``), which the gain model accounts for.
    * - R4
      - About 90 core-minutes of CI work exceed 60 minutes on two cores.
      - high
@@ -143,8 +143,8 @@ This review worked the plan as revised after the first slice, and the work items
    * - T2
      - ``core_ac`` feeds a fixed 140 uA into a fixed 5 um replica, so a core sized at another density runs at the wrong current in the reference bench.
      - high
-     - The netlist writer writes the bias of the sizes as a cell of its own, and ``core_ac`` instantiates it, with a test that holds its current to the model's within 2 %.
-     - Not built yet. The bias cell comes with the gain model step.
+     - The netlist writer writes the bias of the sizes as a cell of its own (``netlist/dcamp_bias.spice``: the replica as whole input units and its feed at the design density), supplied to the benches through the configuration's spice include, and ``core_ac`` instantiates it. The cell is a bench cell, so its ideal feed never enters a signed-off block.
+     - ``tests/bias.test`` holds core_ac's idd_ma at tt to the model's stage current within 2 % (4.497 against 4.480 mA), and a [[rebuilt]] entry holds the committed cell to the sizes.
    * - T3
      - The wiring table, the design point and the perturbation grid would be fitted to a floorplan that is redrawn at once, and the tables, three extracted cores and an extracted grid would swell CI.
      - high
@@ -153,10 +153,10 @@ This review worked the plan as revised after the first slice, and the work items
    * - T4
      - The worksheet's low reading, the double-counted NMOS neutraliser junction and a loop allowance cancel against the extracted core, so the prediction proof passes while the model is 1.1 dB off.
      - medium
-     - The model is compared in the bench's own configuration, its error on the schematic, the wiring term and the rest of the extraction loss are printed apart, and both agreements are required. The MIM neutralisers remove the double count. The device form of the tables is a further term that the model must carry, 1.3 to 1.8 dB at the first slice (``make forms``).
-     - Not built yet. The prediction comparison comes with the gain model step.
+     - The model is compared in the bench's own configuration, its error on the schematic, the wiring term and the rest of the extraction loss are printed apart, and both agreements are required. The MIM neutralisers remove the double count. The device form is a further term, 1.3 to 1.8 dB at the first slice (``make forms``), which the model carries through the tables' wide twins.
+     - ``make prediction`` in CI prints the schematic error, the wiring term and the rest of the extraction loss apart at every corner, and fails when either error passes 1.5 dB. At the hand-sized point each term is within 0.21 dB ("Gain model").
    * - T5
      - The tables hold neither ss at -40 C nor |Vds| below 0.4 V, so they cannot judge where the load leaves saturation at the slow, cold, low-supply crossing.
      - medium
      - The tables hold ss at -40 C and |Vds| from 0.25 to 0.85 V. In them the load's bound is 44.7 uA/um, set by ss at 125 C and 1.08 V, and the cold crossing keeps 12 mV of margin there (``make estimate``).
-     - ``tests/estimate.test`` (bound-just-past) refuses a density just past the bound. The search's own constraint test comes with the optimiser step.
+     - ``make tables`` in CI holds ss at -40 C and |Vds| down to 0.25 V, and ``tests/estimate.test`` (bound-just-past) refuses a density just past the bound. The gain model reports the load's saturation margin at every corner. The search's own constraint test comes with the optimiser step.

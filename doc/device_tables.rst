@@ -22,11 +22,13 @@ Sweep
    * - L
      - 0.13, 0.18, 0.25, 0.35, 0.5, 1.0 um
    * - Unit width and fingers
-     - 5 um with ng = 1, 2 and 4
+     - 5 um with ng = 1, 2 and 4, and a wide twin of 20 um with 4, 8 and 16 fingers
    * - Vsb
      - 0
 
 The |Vds| axis reaches past the 0.4 to 0.7 V first planned at both ends. At ff_cold the PMOS load sits at about 0.72 V (1.32 V less a vcm near 0.60 V), and at 1.08 V a dense stage pushes it below 0.4 V, where the saturation bound of the estimate below is decided. The slow, cold corner (ss_m40) is swept for the same bound, at the crossing of slow transistors, -40 C and 1.08 V.
+
+The wide twins have the fingers of their 5 um units, four times over. They go to ``DEVICE_CORNER_w20.csv`` and serve to split a capacitance into its part per um and its part per instance (section Device form below).
 
 The PMOS is swept with source and bulk at 0 V and gate and drain negative, and its table holds magnitudes. Each deck holds every length, finger count and drain voltage as its own instance, so one run covers a device and corner. The figures at each point are taken as follows:
 
@@ -62,7 +64,7 @@ The model's operating-point capacitances are intrinsic only and are not used.
      - fF/um
      - imaginary parts of the gate and drain admittances at 1.9 GHz
 
-A run whose log holds an error, lacks a line or holds a non-number writes no table, and the table of an earlier run is removed first. On this machine (8 cores) ``make tables`` takes about 20 s for the 14 runs.
+A run whose log holds an error, lacks a line or holds a non-number writes no table, and the table of an earlier run is removed first. On this machine (8 cores) ``make tables`` takes about 40 s for the 14 runs in CI (``.ci/run``, tables step).
 
 Reader
 ------
@@ -147,7 +149,7 @@ The same chain therefore has a different gain in each device form. ``make forms`
      - 27.82
      - 27.55
 
-A model built on the tables as they stand reads 1.3 to 1.8 dB below the drawn devices of the same chain. This also accounts for most of the 0.7 to 1.2 dB by which the first-order worksheet of "dcamp_core, first slice" read low. The gain model must carry the per-instance share and the drawn form, or take its tables in the drawn form, before its prediction is held to 1.5 dB of the extracted core.
+A model built on the 5 um entries alone reads 1.3 to 1.8 dB below the drawn devices of the same chain. This also accounts for most of the error of the first-order worksheet of "dcamp_core, first slice". The part per instance grows with the finger width, not with the finger count: an instance with fingers of 2.5 um carries 1.0 fF of Cgg whatever its width. ``::sizer::tables::instance_parts`` therefore takes the part per um and the part per instance of every figure from a 5 um entry and its wide twin, and the gain model counts the latter once for each instance that the netlist writer draws ("Gain model").
 
 Gain feasibility
 ----------------

@@ -431,7 +431,17 @@ proc dcamp::main {} {
     lappend ::auto_path [file join [pwd] sizer]
     package require sizer
     load_rules
-    set stages [dict get [::sizer::sizes::load design/dcamp.sizes] stages]
+
+    # DCAMP_SIZES and DCAMP_GDS point a run at other sizes and another GDS (make wiring)
+    set sizes_path design/dcamp.sizes
+    set gds_path build/gds/dcamp_core.gds
+    if {[info exists ::env(DCAMP_SIZES)]} {
+        set sizes_path $::env(DCAMP_SIZES)
+    }
+    if {[info exists ::env(DCAMP_GDS)]} {
+        set gds_path $::env(DCAMP_GDS)
+    }
+    set stages [dict get [::sizer::sizes::load $sizes_path] stages]
     set entries [role_entries $stages]
     set last [llength $stages]
 
@@ -676,8 +686,8 @@ proc dcamp::main {} {
         pin $name {*}[dict get $pins $name]
     }
 
-    file mkdir build/gds
-    gds write build/gds/dcamp_core.gds
+    file mkdir [file dirname $gds_path]
+    gds write $gds_path
     if {[feedback count] > 0} {
         error "Magic reported [feedback count] problems while writing the GDS"
     }

@@ -19,10 +19,8 @@ namespace eval ::sizer::estimate {
     variable unit_width 5.0
     variable unit_fingers 2
     variable length 0.13
-    variable source_ohm 500.0
     variable load_ff 400.0
     variable wire_ff 10.0
-    variable frequency 1.9e9
 
     # Coarse search grid
     variable budgets_ma {3.0 4.0 4.9}
@@ -103,101 +101,26 @@ proc ::sizer::estimate::density_at {folder vov} {
     return $density
 }
 
-# COMPLEX CHAIN
-# Half circuit of the three stages, solved exactly: node 0 is the first
-# gate behind the source resistor, node i the output of stage i. Each stage
-# inverts, and a neutraliser ties its input to the opposite output, so it
-# carries jwC (v_in + v_out). Cgd and Cdg enter where they apply, so both
-# Miller directions are counted without iteration.
+# CHAIN
+# Every stage is N copies of the unit, and a neutraliser is a fixed
+# capacitor from each input to the opposite output. The half circuit is
+# solved by the gain model's solver, which counts Cgd and Cdg each where
+# it applies and both Miller directions.
 proc ::sizer::estimate::chain {unit scales neutrals cn {wire {}}} {
-    variable source_ohm
-    variable load_ff
     variable wire_ff
-    variable frequency
+    variable load_ff
     if {$wire eq ""} {
         set wire $wire_ff
     }
-    set w [expr {2 * acos(-1) * $frequency * 1e-15}]
-    dict with unit {}
-
-    # Admittance matrix, bands of real and imaginary parts (S)
-    foreach band {lower_re lower_im diag_re diag_im upper_re upper_im} {
-        set $band {0 0 0 0}
-    }
-    lset diag_re 0 [expr {1.0 / $source_ohm}]
-    for {set node 0} {$node < 4} {incr node} {
-        lset diag_im $node [expr {[lindex $diag_im $node] + $w * $wire}]
-    }
-    lset diag_im 3 [expr {[lindex $diag_im 3] + $w * $load_ff}]
-    for {set stage 1} {$stage <= 3} {incr stage} {
-        set n [lindex $scales [expr {$stage - 1}]]
-        set c [expr {[lindex $neutrals [expr {$stage - 1}]] ? $n * $cn : 0.0}]
-        set in [expr {$stage - 1}]
-        set out $stage
-
-        # Gate side
-        lset diag_im $in [expr {[lindex $diag_im $in] + $w * ($n * $cgg + $c)}]
-        lset upper_im $in [expr {[lindex $upper_im $in] + $w * (-$n * $cgd + $c)}]
-
-        # Drain side
-        lset lower_re $out [expr {[lindex $lower_re $out] + $n * $gm * 1e-6}]
-        lset lower_im $out [expr {[lindex $lower_im $out] + $w * (-$n * $cdg + $c)}]
-        lset diag_re $out [expr {[lindex $diag_re $out] + $n * ($gds_n + $gds_p) * 1e-6}]
-        lset diag_im $out [expr {[lindex $diag_im $out] + $w * ($n * ($cdd_n + $cdd_p) + $c)}]
-    }
-
-    # Thomas elimination with the source as 1 V behind the resistor
-    set rhs_re [list [expr {1.0 / $source_ohm}] 0 0 0]
-    set rhs_im {0 0 0 0}
-    set up_re {}
-    set up_im {}
-    set y_re {}
-    set y_im {}
-    set previous_up_re 0.0
-    set previous_up_im 0.0
-    set previous_y_re 0.0
-    set previous_y_im 0.0
-    for {set node 0} {$node < 4} {incr node} {
-        set a_re [lindex $lower_re $node]
-        set a_im [lindex $lower_im $node]
-        set d_re [expr {[lindex $diag_re $node] - ($a_re * $previous_up_re - $a_im * $previous_up_im)}]
-        set d_im [expr {[lindex $diag_im $node] - ($a_re * $previous_up_im + $a_im * $previous_up_re)}]
-        set r_re [expr {[lindex $rhs_re $node] - ($a_re * $previous_y_re - $a_im * $previous_y_im)}]
-        set r_im [expr {[lindex $rhs_im $node] - ($a_re * $previous_y_im + $a_im * $previous_y_re)}]
-        set magnitude [expr {$d_re * $d_re + $d_im * $d_im}]
-        set inv_re [expr {$d_re / $magnitude}]
-        set inv_im [expr {-$d_im / $magnitude}]
-        set c_re [lindex $upper_re $node]
-        set c_im [lindex $upper_im $node]
-        set previous_up_re [expr {$c_re * $inv_re - $c_im * $inv_im}]
-        set previous_up_im [expr {$c_re * $inv_im + $c_im * $inv_re}]
-        set previous_y_re [expr {$r_re * $inv_re - $r_im * $inv_im}]
-        set previous_y_im [expr {$r_re * $inv_im + $r_im * $inv_re}]
-        lappend up_re $previous_up_re
-        lappend up_im $previous_up_im
-        lappend y_re $previous_y_re
-        lappend y_im $previous_y_im
-    }
-    set v_re [lindex $y_re 3]
-    set v_im [lindex $y_im 3]
-    set voltages [list [list $v_re $v_im]]
-    for {set node 2} {$node >= 0} {incr node -1} {
-        set u_re [lindex $up_re $node]
-        set u_im [lindex $up_im $node]
-        set next_re [expr {[lindex $y_re $node] - ($u_re * $v_re - $u_im * $v_im)}]
-        set next_im [expr {[lindex $y_im $node] - ($u_re * $v_im + $u_im * $v_re)}]
-        set v_re $next_re
-        set v_im $next_im
-        set voltages [linsert $voltages 0 [list $v_re $v_im]]
-    }
-
-    set magnitudes [lmap v $voltages {expr {hypot([lindex $v 0], [lindex $v 1])}}]
     set stages {}
-    for {set node 1} {$node < 4} {incr node} {
-        lappend stages [expr {20 * log10([lindex $magnitudes $node] / [lindex $magnitudes [expr {$node - 1}]])}]
+    foreach n $scales neutral $neutrals {
+        dict with unit {
+            lappend stages [dict create gm [expr {$n * $gm}] gds [expr {$n * ($gds_n + $gds_p)}] \
+                cgg [expr {$n * $cgg}] cgd [expr {$n * $cgd}] cdg [expr {$n * $cdg}] \
+                cdd [expr {$n * ($cdd_n + $cdd_p)}] cn [expr {$neutral ? $n * $cn : 0.0}]]
+        }
     }
-    return [dict create gain_db [expr {20 * log10([lindex $magnitudes 3])}] \
-        input_db [expr {20 * log10([lindex $magnitudes 0])}] stages_db $stages]
+    return [::sizer::model::solve $stages [list $wire $wire $wire [expr {$wire + $load_ff}]]]
 }
 
 # Supply current of the stages in mA: two sides of N units each

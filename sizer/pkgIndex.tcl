@@ -4,5 +4,6 @@ package ifneeded sizer 0.1 [list apply {{dir} {
     source [file join $dir tables.tcl]
     source [file join $dir estimate.tcl]
     source [file join $dir wiring.tcl]
+    source [file join $dir model.tcl]
     package provide sizer 0.1
 }} $dir]

@@ -204,5 +204,12 @@ proc ::sizer::sizes::load {path} {
         lappend derived [dict create scale $scale neutral $neutral devices $stage_devices]
     }
     dict set sizes stages $derived
+
+    # REPLICA
+    set replica [require $path $sizes replica "the file"]
+    if {[catch {dict size $replica}]} {
+        fail $path "replica is not a dict"
+    }
+    count $path [require $path $replica units "replica"] "replica units"
     return $sizes
 }

@@ -18,6 +18,12 @@ namespace eval ::sizer::tables {
     variable drains {0.25 0.4 0.55 0.7 0.85}
     variable fingers {1 2 4}
     variable unit_width 5.0
+
+    # Every unit also has a wide twin of four times its width and fingers,
+    # so that the share of capacitance that the kit's model gives each
+    # instance whatever its width can be told from the share per um
+    variable wide_width 20.0
+    variable wide_factor 4
     variable gate_start 0.20
     variable gate_step 0.02
     variable gate_points 41
@@ -100,15 +106,17 @@ proc ::sizer::tables::admittances {kind instances} {
 }
 
 # DECK
-# Every length, finger count and drain voltage is one instance in the same
-# deck, fed through its own zero-volt sources so that each terminal current
-# can be read. The PMOS keeps source and bulk at 0 V with gate and drain
+# Every length, finger count, drain voltage and width is one instance in
+# the same deck, fed through its own zero-volt sources so that each terminal
+# current can be read. The PMOS keeps source and bulk at 0 V with gate and drain
 # negative, which is the same bias as a source on vdd.
 proc ::sizer::tables::deck {device corner_name} {
     variable lengths
     variable drains
     variable fingers
     variable unit_width
+    variable wide_width
+    variable wide_factor
 
     set sign [polarity $device]
     set corner [corner $corner_name]
@@ -128,14 +136,17 @@ proc ::sizer::tables::deck {device corner_name} {
     set number 0
     foreach length $lengths {
         foreach count $fingers {
-            set index 0
-            foreach vds $drains {
-                incr index
-                incr number
-                lappend lines "vgm$number g g$number 0"
-                lappend lines "vdm$number d$index dr$number 0"
-                lappend lines "x$number dr$number g$number 0 0 $device w=${unit_width}u l=${length}u ng=$count"
-                lappend instances [list $number $length $count $vds]
+            foreach width [list $unit_width $wide_width] \
+                    instance_fingers [list $count [expr {$wide_factor * $count}]] {
+                set index 0
+                foreach vds $drains {
+                    incr index
+                    incr number
+                    lappend lines "vgm$number g g$number 0"
+                    lappend lines "vdm$number d$index dr$number 0"
+                    lappend lines "x$number dr$number g$number 0 0 $device w=${width}u l=${length}u ng=$instance_fingers"
+                    lappend instances [list $number $length $instance_fingers $vds $width]
+                }
             }
         }
     }
@@ -180,7 +191,6 @@ proc ::sizer::tables::deck {device corner_name} {
 # Turns the echoed lines of one run into table rows. The log must hold no
 # error line and exactly one line of each kind for every point.
 proc ::sizer::tables::parse_log {text instances device} {
-    variable unit_width
     variable frequency
 
     set number 0
@@ -212,10 +222,10 @@ proc ::sizer::tables::parse_log {text instances device} {
         dict set records $key [lrange $fields 3 end]
     }
 
-    set scale [expr {1.0 / $unit_width}]
     set rows {}
     foreach instance $instances {
-        lassign $instance index length count vds
+        lassign $instance index length count vds width
+        set scale [expr {1.0 / $width}]
         foreach vgs [gate_voltages] {
             foreach kind {op gate drain} {
                 if {![dict exists $records [list $vgs $index $kind]]} {
@@ -227,7 +237,7 @@ proc ::sizer::tables::parse_log {text instances device} {
             lassign [dict get $records [list $vgs $index drain]] drain_ig drain_idr drain_idi
 
             set abs_vth [expr {abs($vth)}]
-            lappend rows [list $length $count $vds $vgs $abs_vth \
+            lappend rows [list $width $length $count $vds $vgs $abs_vth \
                 [expr {$vgs - $abs_vth}] [expr {abs($vdsat)}] \
                 [expr {abs($id) * 1e6 * $scale}] \
                 [expr {$gate_idr * 1e6 * $scale}] \
@@ -241,20 +251,31 @@ proc ::sizer::tables::parse_log {text instances device} {
     return $rows
 }
 
-proc ::sizer::tables::write_csv {path rows} {
+# Writes the rows of one width, which lead each row, without that field
+proc ::sizer::tables::write_csv {path rows width} {
     variable columns
     set temporary $path.partial
     set channel [open $temporary w]
     puts $channel [join $columns ,]
     foreach row $rows {
+        if {[lindex $row 0] != $width} continue
         set fields {}
-        foreach value $row {
+        foreach value [lrange $row 1 end] {
             lappend fields [format %.6g $value]
         }
         puts $channel [join $fields ,]
     }
     close $channel
     file rename -force $temporary $path
+}
+
+# Table file of a device and corner; the wide twins have a file of their own
+proc ::sizer::tables::file_name {device corner_name {width {}}} {
+    variable unit_width
+    if {$width eq "" || $width == $unit_width} {
+        return ${device}_$corner_name.csv
+    }
+    return ${device}_${corner_name}_w[format %g $width].csv
 }
 
 proc ::sizer::tables::processors {} {
@@ -271,6 +292,8 @@ proc ::sizer::tables::processors {} {
 proc ::sizer::tables::build {args} {
     variable devices
     variable corners
+    variable unit_width
+    variable wide_width
 
     set options [dict merge [dict create \
         -kit ihp-sg13g2 -out build/tables -devices $devices \
@@ -320,7 +343,8 @@ proc ::sizer::tables::build {args} {
                 lassign $job device corner_name text instances
                 set name ${device}_$corner_name
                 set folder [file join $out run $name]
-                file delete -force $folder [file join $out $name.csv]
+                file delete -force $folder [file join $out $name.csv] \
+                    [file join $out [file_name $device $corner_name $wide_width]]
                 file mkdir $folder
                 file copy [file join $setup .spiceinit] $folder
                 set channel [open [file join $folder run.sp] w]
@@ -348,8 +372,11 @@ proc ::sizer::tables::build {args} {
                     lappend failures "$name: $rows ([file join $folder run.log])"
                     continue
                 }
-                write_csv [file join $out $name.csv] $rows
-                lappend written [file join $out $name.csv]
+                foreach width [list $unit_width $wide_width] {
+                    set path [file join $out [file_name $device $corner_name $width]]
+                    write_csv $path $rows $width
+                    lappend written $path
+                }
             }
             set finished {}
         }
@@ -481,12 +508,13 @@ proc ::sizer::tables::by {column left right} {
     expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}
 }
 
-# Loads DEVICE_CORNER.csv from a folder, once a session
-proc ::sizer::tables::load {folder device corner_name} {
+# Loads DEVICE_CORNER.csv, or the table of the wide twins, from a folder,
+# once a session
+proc ::sizer::tables::load {folder device corner_name {width {}}} {
     variable cache
     polarity $device
     corner $corner_name
-    set path [file normalize [file join $folder ${device}_$corner_name.csv]]
+    set path [file normalize [file join $folder [file_name $device $corner_name $width]]]
     if {![dict exists $cache $path]} {
         dict set cache $path [read_csv $path]
     }
@@ -601,4 +629,19 @@ proc ::sizer::tables::solve_vov {table column target length vds count} {
         }
     }
     return [expr {0.5 * ($low + $high)}]
+}
+
+# SHARE PER INSTANCE
+# A figure of one instance is a part per um and a part that the kit's model
+# gives every instance whatever its width (the outer fringe, for one finger
+# width). Both come from the 5 um unit with 'count' fingers and its wide
+# twin, whose fingers are as wide. Returns {per_um per_instance}.
+proc ::sizer::tables::instance_parts {unit wide column vov length vds count} {
+    variable unit_width
+    variable wide_width
+    variable wide_factor
+    set small [expr {$unit_width * [value $unit $column $vov $length $vds $count]}]
+    set large [expr {$wide_width * [value $wide $column $vov $length $vds [expr {$wide_factor * $count}]]}]
+    set per_um [expr {($large - $small) / ($wide_width - $unit_width)}]
+    return [list $per_um [expr {$small - $unit_width * $per_um}]]
 }

@@ -95,6 +95,24 @@ proc disagreements {device corner measured} {
     return $result
 }
 
+# The wide twin of the 4-finger entry is the bench's own device, so only
+# the interpolation in Vov stands between them
+proc wide_disagreements {device corner measured} {
+    global columns tables point bench_width
+    set table [::sizer::tables::load $tables $device $corner $bench_width]
+    set result {}
+    foreach {figure column scale} $columns {
+        dict with point {
+            set tabulated [::sizer::tables::value $table $column $vov $length $vds [expr {4 * $fingers}]]
+        }
+        set simulated [dict get $measured $device $figure]
+        if {[relative $tabulated $simulated] > 0.01} {
+            lappend result [format "%s %.4g %.4g" $figure $tabulated $simulated]
+        }
+    }
+    return $result
+}
+
 # The part of each capacitance that the model gives every instance
 # whatever its width, from the 5 um entry and the 20 um bench
 proc per_instance {device corner measured} {
@@ -147,6 +165,10 @@ foreach corner [dict keys $::sizer::tables::corners] {
         test agree-$device-$corner "table of $device at $corner agrees with a 20 um device" -body {
             puts [per_instance $device $corner $measured($corner)]
             disagreements $device $corner $measured($corner)
+        } -result {}
+
+        test wide-$device-$corner "the wide twin of $device at $corner is the 20 um device itself" -body {
+            wide_disagreements $device $corner $measured($corner)
         } -result {}
 
         test tight-$device-$corner "a doubled or swapped figure of $device at $corner fails the check" -body {

@@ -72,8 +72,8 @@ proc leaves_no {pattern folder script} {
     return -code $code $message
 }
 
-# Fixture log: instance 1 (L 0.13 um, ng 1, |Vds| 0.4 V) of sg13_lv_nmos at tt_27
-set first {{1 0.13 1 0.4}}
+# Fixture log: instance 1 (L 0.13 um, ng 1, |Vds| 0.4 V, 5 um) of sg13_lv_nmos at tt_27
+set first {{1 0.13 1 0.4 5.0}}
 
 proc good_log {} {
     set lines [split [read_text [file join $::cases ngspice_error.log]] \n]
@@ -306,8 +306,8 @@ test log-error {a log with an ngspice error line among good lines fails} -body {
 
 test log-good {the same log without its error line gives one row a gate voltage} -body {
     set rows [tables parse_log [good_log] $first sg13_lv_nmos]
-    list [llength $rows] [lrange [lindex $rows 20] 0 4]
-} -result {41 {0.13 1 0.4 0.600 0.435052}}
+    list [llength $rows] [lrange [lindex $rows 20] 0 5]
+} -result {41 {5.0 0.13 1 0.4 0.600 0.435052}}
 
 test log-missing-line {a log without one gate line fails and names it} -body {
     set text [regsub -line {^gate 0\.600 1 .*\n} [good_log] {}]

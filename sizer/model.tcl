@@ -1,0 +1,369 @@
+namespace eval ::sizer::model {
+    variable source_ohm 500.0
+    variable load_ff 400.0
+    variable frequency 1.9e9
+
+    # cap_cmim: 1.5 fF/um2 of plate scaled at the cap corners, 40 aF/um of edge
+    variable mim_area_ff 1.5
+    variable mim_edge_ff 0.04
+    variable cap_scale {tt 1.0 ss_hot 1.1 ff_cold 0.9 sf 1.0 fs 1.0 ss_125 1.1}
+
+    variable figures {gm gds cgg cgd cdg cdd}
+    variable nodes {input n1 n2 output}
+}
+
+proc ::sizer::model::fail {message} {
+    return -code error -errorcode {SIZER MODEL} $message
+}
+
+# SOLVER
+# Half circuit of the chain at one frequency: node 0 is the first gate
+# behind the source resistor, node i the output of stage i. Each stage is a
+# dict of its totals a side (gm and gds in uS, capacitances in fF, with the
+# load's drain in cdd) and its neutraliser cn from input to the opposite
+# output. grounded holds the capacitance from each node to ground in fF.
+# The Miller terms are solved exactly, which is the fixed point that an
+# iteration of the stage gains would reach.
+proc ::sizer::model::solve {stages grounded} {
+    variable source_ohm
+    variable frequency
+    if {[llength $stages] != 3 || [llength $grounded] != 4} {
+        fail "the chain needs 3 stages and 4 node capacitances"
+    }
+    set w [expr {2 * acos(-1) * $frequency * 1e-15}]
+
+    foreach band {lower_re lower_im diag_re diag_im upper_re upper_im} {
+        set $band {0 0 0 0}
+    }
+    lset diag_re 0 [expr {1.0 / $source_ohm}]
+    for {set node 0} {$node < 4} {incr node} {
+        lset diag_im $node [expr {$w * [lindex $grounded $node]}]
+    }
+    set out 0
+    foreach stage $stages {
+        set in $out
+        incr out
+        dict with stage {}
+
+        # Gate side
+        lset diag_im $in [expr {[lindex $diag_im $in] + $w * ($cgg + $cn)}]
+        lset upper_im $in [expr {[lindex $upper_im $in] + $w * (-$cgd + $cn)}]
+
+        # Drain side
+        lset lower_re $out [expr {[lindex $lower_re $out] + $gm * 1e-6}]
+        lset lower_im $out [expr {[lindex $lower_im $out] + $w * (-$cdg + $cn)}]
+        lset diag_re $out [expr {[lindex $diag_re $out] + $gds * 1e-6}]
+        lset diag_im $out [expr {[lindex $diag_im $out] + $w * ($cdd + $cn)}]
+    }
+
+    # Thomas elimination with the source as 1 V behind the resistor
+    set rhs_re [list [expr {1.0 / $source_ohm}] 0 0 0]
+    set up_re {}
+    set up_im {}
+    set y_re {}
+    set y_im {}
+    set previous_up_re 0.0
+    set previous_up_im 0.0
+    set previous_y_re 0.0
+    set previous_y_im 0.0
+    for {set node 0} {$node < 4} {incr node} {
+        set a_re [lindex $lower_re $node]
+        set a_im [lindex $lower_im $node]
+        set d_re [expr {[lindex $diag_re $node] - ($a_re * $previous_up_re - $a_im * $previous_up_im)}]
+        set d_im [expr {[lindex $diag_im $node] - ($a_re * $previous_up_im + $a_im * $previous_up_re)}]
+        set r_re [expr {[lindex $rhs_re $node] - ($a_re * $previous_y_re - $a_im * $previous_y_im)}]
+        set r_im [expr {-($a_re * $previous_y_im + $a_im * $previous_y_re)}]
+        set magnitude [expr {$d_re * $d_re + $d_im * $d_im}]
+        set inv_re [expr {$d_re / $magnitude}]
+        set inv_im [expr {-$d_im / $magnitude}]
+        set c_re [lindex $upper_re $node]
+        set c_im [lindex $upper_im $node]
+        set previous_up_re [expr {$c_re * $inv_re - $c_im * $inv_im}]
+        set previous_up_im [expr {$c_re * $inv_im + $c_im * $inv_re}]
+        set previous_y_re [expr {$r_re * $inv_re - $r_im * $inv_im}]
+        set previous_y_im [expr {$r_re * $inv_im + $r_im * $inv_re}]
+        lappend up_re $previous_up_re
+        lappend up_im $previous_up_im
+        lappend y_re $previous_y_re
+        lappend y_im $previous_y_im
+    }
+    set v_re [lindex $y_re 3]
+    set v_im [lindex $y_im 3]
+    set magnitudes [list [expr {hypot($v_re, $v_im)}]]
+    for {set node 2} {$node >= 0} {incr node -1} {
+        set u_re [lindex $up_re $node]
+        set u_im [lindex $up_im $node]
+        set next_re [expr {[lindex $y_re $node] - ($u_re * $v_re - $u_im * $v_im)}]
+        set next_im [expr {[lindex $y_im $node] - ($u_re * $v_im + $u_im * $v_re)}]
+        set v_re $next_re
+        set v_im $next_im
+        set magnitudes [linsert $magnitudes 0 [expr {hypot($v_re, $v_im)}]]
+    }
+
+    set stages_db {}
+    for {set node 1} {$node < 4} {incr node} {
+        lappend stages_db [expr {20 * log10([lindex $magnitudes $node] / [lindex $magnitudes [expr {$node - 1}]])}]
+    }
+    return [dict create gain_db [expr {20 * log10([lindex $magnitudes 3])}] \
+        input_db [expr {20 * log10([lindex $magnitudes 0])}] stages_db $stages_db]
+}
+
+# DEVICES
+# Table finger count of a unit whose fingers are as wide as those of the
+# 5 um table entry with that count
+proc ::sizer::model::table_fingers {entry} {
+    set finger [expr {double([dict get $entry w]) / [dict get $entry fingers]}]
+    foreach count $::sizer::tables::fingers {
+        if {abs($finger - $::sizer::tables::unit_width / $count) < 1e-6} {
+            return $count
+        }
+    }
+    fail [format "a finger of %.3f um (%s) has no table; the tables hold fingers of %s um" $finger \
+        [dict get $entry device] [join [lmap count $::sizer::tables::fingers {
+            format %g [expr {$::sizer::tables::unit_width / $count}]}] {, }]]
+}
+
+# Figures of one side of a stage as the netlist writer draws it: two
+# halves, each an instance of half the side's width, so that the share
+# each instance gets is counted twice
+proc ::sizer::model::side {unit wide entry vov vds} {
+    variable figures
+    set count [table_fingers $entry]
+    set width [dict get $entry w]
+    set length [dict get $entry l]
+    set columns {gm gm_uS_per_um gds gds_uS_per_um cgg cgg_fF_per_um cgd cgd_fF_per_um
+        cdg cdg_fF_per_um cdd cdd_fF_per_um}
+    set result {}
+    foreach {figure column} $columns {
+        lassign [::sizer::tables::instance_parts $unit $wide $column $vov $length $vds $count] per_um share
+        dict set result $figure [expr {$per_um * $width + 2 * $share}]
+    }
+    return $result
+}
+
+# BIAS
+# The replica holds every stage at the design density, so the NMOS sits at
+# Vgs = Vds = vcm and the load at |Vds| = vdd - vcm with the same current
+proc ::sizer::model::bias {folder sizes table_corner vdd} {
+    set input [dict get $sizes unit input]
+    set load [dict get $sizes unit load]
+    set density [dict get $sizes density_ua_um]
+    set nmos [::sizer::tables::load $folder sg13_lv_nmos $table_corner]
+    set pmos [::sizer::tables::load $folder sg13_lv_pmos $table_corner]
+    set count_n [table_fingers $input]
+    set count_p [table_fingers $load]
+
+    set vcm 0.55
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set vov_n [::sizer::tables::solve_vov $nmos id_uA_per_um $density [dict get $input l] $vcm $count_n]
+        set next [::sizer::tables::value $nmos abs_vgs_V $vov_n [dict get $input l] $vcm $count_n]
+        if {abs($next - $vcm) < 1e-7} break
+        set vcm $next
+    }
+    set vds_p [expr {$vdd - $vcm}]
+    set density_p [expr {$density * [dict get $input w] / [dict get $load w]}]
+    set vov_p [::sizer::tables::solve_vov $pmos id_uA_per_um $density_p [dict get $load l] $vds_p $count_p]
+    set vsg_p [::sizer::tables::value $pmos abs_vgs_V $vov_p [dict get $load l] $vds_p $count_p]
+    set vdsat_p [::sizer::tables::value $pmos vdsat_V $vov_p [dict get $load l] $vds_p $count_p]
+    return [dict create vcm $vcm vov_n $vov_n vds_p $vds_p vov_p $vov_p \
+        vdsat_p $vdsat_p load_gate [expr {$vdd - $vsg_p}]]
+}
+
+proc ::sizer::model::mim_ff {entry corner} {
+    variable mim_area_ff
+    variable mim_edge_ff
+    variable cap_scale
+    set side [dict get $entry w]
+    set length [dict get $entry l]
+    return [expr {[dict get $cap_scale $corner] * $mim_area_ff * $side * $length
+        + 2 * $mim_edge_ff * ($side + $length)}]
+}
+
+# CHAIN
+# Gain, stage gains, current and constraints of a sizes dict at a corner.
+# Options:
+#   -wiring  a dict of node (input n1 n2 output) to {ground twin others}
+#            in fF; a twin coupling counts twice in the half circuit, and
+#            coupling to other nodes is taken to ground
+#   -loops   the loops' load on each node (input n1 n2 output) in fF, a
+#            term of its own that the comparison with core_ac leaves out
+proc ::sizer::model::evaluate {folder sizes corner args} {
+    variable nodes
+    variable load_ff
+    variable cap_scale
+    set options [dict create -wiring {} -loops {0 0 0 0}]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            fail "unknown option '$key' (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    if {[dict get $sizes kit] ni $::sizer::tables::kits} {
+        fail "kit '[dict get $sizes kit]' has no device tables"
+    }
+    if {![dict exists $::sizer::estimate::corners $corner]} {
+        fail "corner '$corner' is unknown (known: [join [dict keys $::sizer::estimate::corners] {, }])"
+    }
+    set table_corner [dict get $::sizer::estimate::corners $corner table]
+    set vdd [dict get $::sizer::estimate::corners $corner vdd]
+
+    set point [bias $folder $sizes $table_corner $vdd]
+    set tables {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        dict set tables $device [list [::sizer::tables::load $folder $device $table_corner] \
+            [::sizer::tables::load $folder $device $table_corner $::sizer::tables::wide_width]]
+    }
+
+    # Stages a side
+    set stages {}
+    set current 0.0
+    set index 0
+    foreach stage [dict get $sizes stages] {
+        incr index
+        set devices [dict get $stage devices]
+        set input [side {*}[dict get $tables sg13_lv_nmos] [dict get $devices input] \
+            [dict get $point vov_n] [dict get $point vcm]]
+        set load [side {*}[dict get $tables sg13_lv_pmos] [dict get $devices load] \
+            [dict get $point vov_p] [dict get $point vds_p]]
+        switch -- [dict get $stage neutral] {
+            none {set cn 0.0}
+            mim {set cn [mim_ff [dict get $devices mim] $corner]}
+            nmos {
+                fail "stage $index: the tables hold no point for an NMOS neutraliser, whose gate, drain and source sit at one voltage"
+            }
+        }
+        lappend stages [dict create gm [dict get $input gm] \
+            gds [expr {[dict get $input gds] + [dict get $load gds]}] \
+            cgg [dict get $input cgg] cgd [dict get $input cgd] cdg [dict get $input cdg] \
+            cdd [expr {[dict get $input cdd] + [dict get $load cdd]}] cn $cn]
+        set current [expr {$current + 2 * [dict get $devices input w] * [dict get $sizes density_ua_um] * 1e-3}]
+    }
+
+    # Node capacitance to ground
+    set wiring [dict get $options -wiring]
+    set grounded {}
+    foreach node $nodes loops [dict get $options -loops] {
+        set total $loops
+        if {$wiring ne ""} {
+            if {![dict exists $wiring $node]} {
+                fail "the wiring holds no node '$node'"
+            }
+            lassign [dict get $wiring $node] ground twin others
+            set total [expr {$total + $ground + 2 * $twin + $others}]
+        }
+        lappend grounded $total
+    }
+    lset grounded 3 [expr {[lindex $grounded 3] + $load_ff}]
+
+    set result [solve $stages $grounded]
+    dict set result current_ma $current
+    dict set result constraints [dict create vcm [dict get $point vcm] \
+        load_vds [dict get $point vds_p] load_vdsat [dict get $point vdsat_p] \
+        saturation_margin [expr {[dict get $point vds_p] - [dict get $point vdsat_p]}] \
+        load_gate [dict get $point load_gate]]
+    return $result
+}
+
+# Wiring a node kind from the nodes of an extracted netlist, p and n averaged
+proc ::sizer::model::extracted_wiring {path} {
+    set parts [::sizer::wiring::nodes [::sizer::wiring::read $path]]
+    set result {}
+    foreach {node pair} {input {inp inn} n1 {n1p n1n} n2 {n2p n2n} output {outp outn}} {
+        set values {}
+        foreach part {ground twin others} {
+            set sum 0.0
+            foreach net $pair {
+                set sum [expr {$sum + [dict get $parts $net $part]}]
+            }
+            lappend values [expr {$sum / 2}]
+        }
+        dict set result $node $values
+    }
+    return $result
+}
+
+# PROOF OF THE PREDICTION
+# Holds the model to core_ac on the schematic and after extraction at
+# every corner. The schematic error, the wiring term and the rest of the
+# extraction loss are given apart, so that errors cannot cancel unseen.
+# schematic and extracted are dicts of corner to gain in dB.
+proc ::sizer::model::compare {folder sizes wiring schematic extracted {limit 1.5}} {
+    set lines [list [format "%-8s %8s %8s %7s | %8s %7s %8s %7s %7s | %7s" corner \
+        model ngspice error "+wiring" wiring extract loss rest error]]
+    set failures {}
+    dict for {corner simulated} $schematic {
+        if {![dict exists $extracted $corner]} {
+            fail "no extracted gain at $corner"
+        }
+        set bare [dict get [evaluate $folder $sizes $corner] gain_db]
+        set wired [dict get [evaluate $folder $sizes $corner -wiring $wiring] gain_db]
+        set measured [dict get $extracted $corner]
+        set error [expr {$bare - $simulated}]
+        set wiring_term [expr {$wired - $bare}]
+        set loss [expr {$measured - $simulated}]
+        set error_extracted [expr {$wired - $measured}]
+        lappend lines [format "%-8s %8.2f %8.2f %+7.2f | %8.2f %+7.2f %8.2f %+7.2f %+7.2f | %+7.2f" \
+            $corner $bare $simulated $error $wired $wiring_term $measured $loss \
+            [expr {$loss - $wiring_term}] $error_extracted]
+        if {abs($error) > $limit} {
+            lappend failures [format "%s: %.2f dB off the schematic" $corner $error]
+        }
+        if {abs($error_extracted) > $limit} {
+            lappend failures [format "%s: %.2f dB off the extracted core" $corner $error_extracted]
+        }
+    }
+    return [list [join $lines \n] $failures]
+}
+
+# Extracted gains of core_gain_1g9 from the sign-off run's spec values
+proc ::sizer::model::signoff_values {path row} {
+    if {![file readable $path]} {
+        fail "sign-off values $path cannot be read; run signoff first"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path does not start with the header row,where,value,unit,netlist"
+    }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] name where value unit netlist
+        if {$name ne $row} continue
+        if {![string is double -strict $value] || $netlist ne "layout"} {
+            fail "$path: row $row at $where is '$value' on '$netlist', not an extracted figure"
+        }
+        dict set result $where $value
+    }
+    if {[dict size $result] == 0} {
+        fail "$path holds no row $row"
+    }
+    return $result
+}
+
+# core_ac's gain on the schematic at each corner, from signoff sim
+proc ::sizer::model::schematic_gains {config corners} {
+    set result {}
+    foreach corner $corners {
+        if {[catch {exec signoff sim $config core_ac --schematic --corner $corner 2>@1} output]} {
+            fail "signoff sim of core_ac at $corner failed: [lindex [split $output \n] end]"
+        }
+        if {![regexp {gain_1g9_db=([-0-9.eE+]+)} $output -> gain]} {
+            fail "signoff sim of core_ac at $corner printed no gain_1g9_db"
+        }
+        dict set result $corner $gain
+    }
+    return $result
+}
+
+# Wiring a node kind from the wiring table at the sizes' own scales
+proc ::sizer::model::fitted_wiring {path sizes} {
+    set coefficients [::sizer::wiring::read_fit $path]
+    set scales [lmap stage [dict get $sizes stages] {dict get $stage scale}]
+    set result {}
+    foreach {node net} {input inp n1 n1p n2 n2p output outp} {
+        set parts [::sizer::wiring::fitted $coefficients $net $scales]
+        dict set result $node [list [dict get $parts ground] [dict get $parts twin] [dict get $parts others]]
+    }
+    return $result
+}

@@ -1,0 +1,191 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root sizer]
+package require sizer
+
+set tables [file join $root build tables]
+set design [::sizer::sizes::load [file join $root design dcamp.sizes]]
+set omega [expr {2 * acos(-1) * 1.9e9}]
+
+# HELPERS
+proc with {path value} {
+    global design
+    set sizes $design
+    dict set sizes {*}$path $value
+    return $sizes
+}
+
+# The design with every stage's input device changed by a script
+proc with_input {key value} {
+    global design
+    set sizes $design
+    set stages {}
+    foreach stage [dict get $sizes stages] {
+        dict set stage devices input $key $value
+        lappend stages $stage
+    }
+    dict set sizes stages $stages
+    dict set sizes unit input $key $value
+    return $sizes
+}
+
+proc gain {sizes {corner tt}} {
+    return [dict get [::sizer::model::evaluate $::tables $sizes $corner] gain_db]
+}
+
+# HAND CALCULATION
+# Stage 3 drives 400 fF alone, so A3 = -(gm - jw Cdg) / (gds + jw (Cdd + CL)).
+# Stage 2 sees stage 3's gate through its Miller term,
+# A2 = -(gm - jw Cdg) / (gds + jw Cdd + jw (Cgg - Cgd A3)).
+set stage {gm 10000.0 gds 1000.0 cgg 60.0 cgd 10.0 cdg 30.0 cdd 40.0 cn 0.0}
+
+proc complex_divide {a_re a_im b_re b_im} {
+    set d [expr {$b_re * $b_re + $b_im * $b_im}]
+    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $d}] [expr {($a_im * $b_re - $a_re * $b_im) / $d}]]
+}
+
+proc hand_stage_gains {stage} {
+    global omega
+    dict with stage {}
+    set w [expr {$omega * 1e-15}]
+    lassign [complex_divide [expr {-$gm * 1e-6}] [expr {$w * $cdg}] \
+        [expr {$gds * 1e-6}] [expr {$w * ($cdd + 400.0)}]] a3_re a3_im
+    set load_re [expr {$gds * 1e-6 - $w * $cgd * -$a3_im}]
+    set load_im [expr {$w * ($cdd + $cgg) - $w * $cgd * $a3_re}]
+    lassign [complex_divide [expr {-$gm * 1e-6}] [expr {$w * $cdg}] $load_re $load_im] a2_re a2_im
+    return [list [expr {20 * log10(hypot($a2_re, $a2_im))}] [expr {20 * log10(hypot($a3_re, $a3_im))}]]
+}
+
+proc solver_stage_gains {stage} {
+    set result [::sizer::model::solve [list $stage $stage $stage] {0 0 0 400.0}]
+    return [lrange [dict get $result stages_db] 1 2]
+}
+
+test hand-stages "stages 2 and 3 agree with a hand calculation" -body {
+    lmap model [solver_stage_gains $stage] hand [hand_stage_gains $stage] {
+        expr {abs($model - $hand) < 0.01}
+    }
+} -result {1 1}
+
+test hand-swapped "Cgd and Cdg swapped move stage 2 off the hand calculation" -body {
+    set swapped $stage
+    dict set swapped cgd [dict get $stage cdg]
+    dict set swapped cdg [dict get $stage cgd]
+    set model [lindex [solver_stage_gains $swapped] 0]
+    set hand [lindex [hand_stage_gains $stage] 0]
+    expr {abs($model - $hand) > 0.2}
+} -result 1
+
+test hand-doubled "a doubled gm moves stage 3 by about 6 dB" -body {
+    set doubled $stage
+    dict set doubled gm [expr {2 * [dict get $stage gm]}]
+    set model [lindex [solver_stage_gains $doubled] 1]
+    set hand [lindex [hand_stage_gains $stage] 1]
+    expr {abs($model - $hand - 6.02) < 0.05}
+} -result 1
+
+# DESIGN POINT
+test design-current "the model's current is that of the sizes" -body {
+    format %.3f [dict get [::sizer::model::evaluate $tables $design tt] current_ma]
+} -result 4.480
+
+test design-constraints "the model reports the load's saturation margin and gate" -body {
+    set constraints [dict get [::sizer::model::evaluate $tables $design ss_hot] constraints]
+    list [expr {[dict get $constraints saturation_margin] > 0}] \
+        [expr {[dict get $constraints load_gate] > 0.15}]
+} -result {1 1}
+
+test design-loops "the loops' load is a term of its own that lowers the gain" -body {
+    set bare [gain $design]
+    set loaded [dict get [::sizer::model::evaluate $tables $design tt -loops {0 20 20 0}] gain_db]
+    expr {$loaded < $bare - 0.5}
+} -result 1
+
+# OUTSIDE THE TABLES
+test outside-length "a length just past the tables fails" -body {
+    gain [with_input l 1.01]
+} -returnCodes error -match glob -result {*L 1.01 um is outside the table*}
+
+test outside-vds "a density whose vcm lies past the tables' |Vds| fails" -body {
+    gain [with density_ua_um 400]
+} -returnCodes error -match glob -result {*outside the table*}
+
+test outside-vov "a density past the top of the overdrive sweep fails" -body {
+    gain [with density_ua_um 2000]
+} -returnCodes error -match glob -result {*outside the table*}
+
+test outside-finger "a finger width that no table holds fails" -body {
+    gain [with_input fingers 3]
+} -returnCodes error -match glob -result {*has no table*}
+
+# INPUT
+test missing-table "a folder without tables fails" -body {
+    ::sizer::tables::forget
+    ::sizer::model::evaluate [makeDirectory model_empty] $design tt
+} -returnCodes error -match glob -result {*cannot be read*}
+
+test garbled-table "a garbled table fails" -setup {
+    ::sizer::tables::forget
+    set folder [makeDirectory model_garbled]
+    foreach path [glob -directory $tables *.csv] {
+        file copy -force $path $folder
+    }
+    set channel [open [file join $folder sg13_lv_nmos_tt_27.csv] a]
+    puts $channel "0.13,2,0.55,0.6,0.45,0.15,0.2,x,1,1,1,1,1,1"
+    close $channel
+} -body {
+    ::sizer::model::evaluate $folder $design tt
+} -cleanup {
+    ::sizer::tables::forget
+} -returnCodes error -match glob -result {*id_uA_per_um is not a number ('x')*}
+
+test missing-corner "an unknown corner fails" -body {
+    ::sizer::model::evaluate $tables $design nocorner
+} -returnCodes error -match glob -result {*corner 'nocorner' is unknown*}
+
+test nokit "the kit nokit fails" -body {
+    gain [with kit nokit]
+} -returnCodes error -match glob -result {*kit 'nokit' has no device tables*}
+
+test nmos-neutraliser "an NMOS neutraliser, which the tables cannot describe, fails" -body {
+    set sizes [::sizer::sizes::load [file join $root tests cases scaled.sizes]]
+    gain $sizes
+} -returnCodes error -match glob -result {*no point for an NMOS neutraliser*}
+
+test wiring-missing-node "wiring without a node of the chain fails" -body {
+    ::sizer::model::evaluate $tables $design tt -wiring {input {1 0 0} n1 {1 0 0} n2 {1 0 0}}
+} -returnCodes error -match glob -result {*the wiring holds no node 'output'*}
+
+# SIGN-OFF VALUES
+test values-read "extracted gains are read per corner" -body {
+    set path [makeFile "row,where,value,unit,netlist\ncore_gain_1g9,tt,28.5,dB,layout\nother,tt,1,mA,layout\ncore_gain_1g9,ss_hot,26.5,dB,layout" values_good.csv]
+    ::sizer::model::signoff_values $path core_gain_1g9
+} -result {tt 28.5 ss_hot 26.5}
+
+test values-schematic "a schematic figure is refused as an extracted one" -body {
+    set path [makeFile "row,where,value,unit,netlist\ncore_gain_1g9,tt,28.5,dB,schematic" values_schematic.csv]
+    ::sizer::model::signoff_values $path core_gain_1g9
+} -returnCodes error -match glob -result {*not an extracted figure*}
+
+test values-missing "a missing values file fails" -body {
+    ::sizer::model::signoff_values [file join $root no_such.csv] core_gain_1g9
+} -returnCodes error -match glob -result {*cannot be read*}
+
+test values-garbled "a values file with another header fails" -body {
+    set path [makeFile "corner,gain\ntt,28.5" values_garbled.csv]
+    ::sizer::model::signoff_values $path core_gain_1g9
+} -returnCodes error -match glob -result {*does not start with the header*}
+
+test compare-limit "an error just past 1.5 dB fails the comparison and one just inside passes" -body {
+    set bare [gain $design]
+    set wired [dict get [::sizer::model::evaluate $tables $design tt -wiring {input {0 0 0} n1 {0 0 0} n2 {0 0 0} output {0 0 0}}] gain_db]
+    set inside [lindex [::sizer::model::compare $tables $design {input {0 0 0} n1 {0 0 0} n2 {0 0 0} output {0 0 0}} \
+        [dict create tt [expr {$bare - 1.49}]] [dict create tt [expr {$wired + 1.49}]]] 1]
+    set outside [lindex [::sizer::model::compare $tables $design {input {0 0 0} n1 {0 0 0} n2 {0 0 0} output {0 0 0}} \
+        [dict create tt [expr {$bare - 1.51}]] [dict create tt [expr {$wired + 1.51}]]] 1]
+    list [llength $inside] [llength $outside]
+} -result {0 2}
+
+cleanupTests
