@@ -30,6 +30,8 @@ The |Vds| axis reaches past the 0.4 to 0.7 V first planned at both ends. At ff_c
 
 The wide twins have the fingers of their 5 um units, four times over. They go to ``DEVICE_CORNER_w20.csv`` and serve to split a capacitance into its part per um and its part per instance (section Device form below).
 
+For the NMOS, each run also sweeps the neutraliser: a device with gate, drain and source at one voltage from 0.25 to 0.85 V over the bulk, at every length and finger count and both widths. Its table (``sg13_lv_nmos_CORNER_neutral.csv``) holds per um the capacitance from the gate to drain and source, from the gate to the bulk, and from drain and source to the bulk.
+
 The PMOS is swept with source and bulk at 0 V and gate and drain negative, and its table holds magnitudes. Each deck holds every length, finger count and drain voltage as its own instance, so one run covers a device and corner. The figures at each point are taken as follows:
 
 - Id from the drain source at the operating point.
@@ -64,7 +66,7 @@ The model's operating-point capacitances are intrinsic only and are not used.
      - fF/um
      - imaginary parts of the gate and drain admittances at 1.9 GHz
 
-A run whose log holds an error, lacks a line or holds a non-number writes no table, and the table of an earlier run is removed first. On this machine (8 cores) ``make tables`` takes about 40 s for the 14 runs in CI (``.ci/run``, tables step).
+A run whose log holds an error, lacks a line or holds a non-number writes no table, and the table of an earlier run is removed first. On this machine (8 cores) ``make tables`` takes about 50 s for the 14 runs in CI (``.ci/run``, tables step).
 
 Reader
 ------

@@ -17,7 +17,7 @@ The model takes a sizes file and a corner and builds the half circuit of the thr
 
 The model returns the gain, each stage's gain, the supply current of the stages and the values that the constraints need: vcm, the load's |Vds| and Vdsat with their margin, and the load gate voltage.
 
-The model cannot evaluate an NMOS neutraliser. Its gate, drain and source sit at one voltage, and the tables hold no point with |Vds| below 0.25 V. A stage with one fails with a message, and the design uses MIM neutralisers.
+An NMOS neutraliser has its gate, drain and source at vcm, so the tables hold it apart (``sg13_lv_nmos_CORNER_neutral.csv``): the capacitance from the gate to drain and source, which is the neutralising one, from the gate to the bulk, and from drain and source to the bulk, per um at every length, finger count and voltage. Its finger width is free, so the model interpolates between the tables' finger widths. On the first slice, which had NMOS neutralisers, the model gives 29.89, 27.63 and 31.31 dB at tt, ss_hot and ff_cold, against 29.97, 27.79 and 31.38 dB from ``core_ac`` on that schematic (``tests/model.test``).
 
 Wiring table
 ------------
@@ -145,4 +145,4 @@ The model reads within 0.2 dB of the schematic and of the extracted core at ever
 Tests
 -----
 
-``tests/model.test`` checks stages 2 and 3 against a hand calculation within 0.01 dB, and shows that Cgd and Cdg swapped (1.7 dB) or a doubled gm (6 dB) would miss it. It also checks that a length, density or finger width outside the tables, a missing or garbled table, an unknown corner, the kit nokit, an NMOS neutraliser and wiring without a node each fail with a message, and that an error just past 1.5 dB fails the comparison. ``tests/wiring.test`` checks the fit on hand-made netlists with known coefficients, its failure on fewer than three scale sets or a missing node, and the 20 % bound on both sides.
+``tests/model.test`` checks stages 2 and 3 against a hand calculation within 0.01 dB, and shows that Cgd and Cdg swapped (1.7 dB) or a doubled gm (6 dB) would miss it. It holds the first slice with NMOS neutralisers to ngspice within 0.3 dB. It also checks that a length, density, finger width or neutraliser bias outside the tables, a missing or garbled table, an unknown corner, the kit nokit and wiring without a node each fail with a message, and that an error just past 1.5 dB fails the comparison. ``tests/wiring.test`` checks the fit on hand-made netlists with known coefficients, its failure on fewer than three scale sets or a missing node, and the 20 % bound on both sides.

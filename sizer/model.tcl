@@ -169,6 +169,35 @@ proc ::sizer::model::bias {folder sizes table_corner vdd} {
         vdsat_p $vdsat_p load_gate [expr {$vdd - $vsg_p}]]
 }
 
+# An NMOS neutraliser of one side, drawn as two halves: gate to drain and
+# source (cn), gate to bulk (cgb) and drain and source to bulk (cj), all
+# three terminals at vcm. Its finger width is free, so the parts per um and
+# per um of finger width are interpolated between the tables' finger widths.
+proc ::sizer::model::neutraliser {table entry bias} {
+    set finger [expr {double([dict get $entry w]) / [dict get $entry fingers]}]
+    set widths {}
+    foreach count $::sizer::tables::fingers {
+        dict set widths [expr {$::sizer::tables::unit_width / $count}] $count
+    }
+    set sorted [lsort -real [dict keys $widths]]
+    lassign [::sizer::tables::bracket $sorted $finger "neutraliser finger" um [dict get $table path]] \
+        low high weight
+    set result {}
+    foreach column {cn_fF_per_um cgb_fF_per_um cj_fF_per_um} key {cn cgb cj} {
+        set parts {}
+        foreach width [list $low $high] {
+            lassign [::sizer::tables::neutral_parts $table $column $bias [dict get $entry l] \
+                [dict get $widths $width]] per_um share
+            lappend parts [list $per_um [expr {$share / $width}]]
+        }
+        lassign $parts first second
+        set per_um [expr {[lindex $first 0] + $weight * ([lindex $second 0] - [lindex $first 0])}]
+        set per_finger_um [expr {[lindex $first 1] + $weight * ([lindex $second 1] - [lindex $first 1])}]
+        dict set result $key [expr {$per_um * [dict get $entry w] + 2 * $per_finger_um * $finger}]
+    }
+    return $result
+}
+
 proc ::sizer::model::mim_ff {entry corner} {
     variable mim_area_ff
     variable mim_edge_ff
@@ -214,10 +243,11 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
             [::sizer::tables::load $folder $device $table_corner $::sizer::tables::wide_width]]
     }
 
-    # Stages a side
+    # Stages a side, and what their neutralisers put on the nodes
     set stages {}
     set current 0.0
     set index 0
+    set extra {0.0 0.0 0.0 0.0}
     foreach stage [dict get $sizes stages] {
         incr index
         set devices [dict get $stage devices]
@@ -229,7 +259,11 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
             none {set cn 0.0}
             mim {set cn [mim_ff [dict get $devices mim] $corner]}
             nmos {
-                fail "stage $index: the tables hold no point for an NMOS neutraliser, whose gate, drain and source sit at one voltage"
+                set parts [neutraliser [::sizer::tables::load_neutral $folder $table_corner] \
+                    [dict get $devices neutral] [dict get $point vcm]]
+                set cn [dict get $parts cn]
+                lset extra [expr {$index - 1}] [expr {[lindex $extra $index-1] + [dict get $parts cgb]}]
+                lset extra $index [expr {[lindex $extra $index] + [dict get $parts cj]}]
             }
         }
         lappend stages [dict create gm [dict get $input gm] \
@@ -242,8 +276,8 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
     # Node capacitance to ground
     set wiring [dict get $options -wiring]
     set grounded {}
-    foreach node $nodes loops [dict get $options -loops] {
-        set total $loops
+    foreach node $nodes loops [dict get $options -loops] added $extra {
+        set total [expr {$loops + $added}]
         if {$wiring ne ""} {
             if {![dict exists $wiring $node]} {
                 fail "the wiring holds no node '$node'"

@@ -39,6 +39,8 @@ namespace eval ::sizer::tables {
         cgg_fF_per_um cgd_fF_per_um cdg_fF_per_um cdd_fF_per_um
     }
 
+    variable neutral_columns {w_um l_um ng v_V cn_fF_per_um cgb_fF_per_um cj_fF_per_um}
+
     variable cache {}
     variable finished {}
 }
@@ -117,6 +119,7 @@ proc ::sizer::tables::deck {device corner_name} {
     variable unit_width
     variable wide_width
     variable wide_factor
+    variable frequency
 
     set sign [polarity $device]
     set corner [corner $corner_name]
@@ -146,6 +149,24 @@ proc ::sizer::tables::deck {device corner_name} {
                     lappend lines "vdm$number d$index dr$number 0"
                     lappend lines "x$number dr$number g$number 0 0 $device w=${width}u l=${length}u ng=$instance_fingers"
                     lappend instances [list $number $length $instance_fingers $vds $width]
+                }
+            }
+        }
+    }
+
+    # NMOS neutralisers: gate, drain and source at one voltage over the bulk
+    set neutrals {}
+    if {$device eq "sg13_lv_nmos"} {
+        lappend lines "vng ng 0 dc 0 ac 0" "vns ns 0 dc 0 ac 0"
+        foreach length $lengths {
+            foreach count $fingers {
+                foreach width [list $unit_width $wide_width] \
+                        instance_fingers [list $count [expr {$wide_factor * $count}]] {
+                    incr number
+                    lappend lines "vgm$number ng ng$number 0"
+                    lappend lines "vsm$number ns ns$number 0"
+                    lappend lines "x$number ns$number ng$number ns$number 0 $device w=${width}u l=${length}u ng=$instance_fingers"
+                    lappend neutrals [list $number $length $instance_fingers $width]
                 }
             }
         }
@@ -183,8 +204,24 @@ proc ::sizer::tables::deck {device corner_name} {
     }
 
     # Plots are dropped each step to keep the run small
-    lappend lines "destroy all" "end" ".endc" ".end"
-    return [list [join $lines \n]\n $instances]
+    lappend lines "destroy all" "end"
+
+    if {[llength $neutrals] > 0} {
+        lappend lines "foreach bias $drains"
+        lappend lines "alter vng dc = \$bias" "alter vns dc = \$bias" "op"
+        foreach {source kind} {vng ngate vns nsd} {
+            lappend lines "alter $source ac = 1" "ac lin 1 $frequency $frequency"
+            foreach neutral $neutrals {
+                lassign $neutral number
+                lappend lines "let ig = imag(i(vgm$number))" "let isd = imag(i(vsm$number))"
+                lappend lines "echo \"$kind \$bias $number \$&ig \$&isd\""
+            }
+            lappend lines "alter $source ac = 0"
+        }
+        lappend lines "destroy all" "end"
+    }
+    lappend lines ".endc" ".end"
+    return [list [join $lines \n]\n $instances $neutrals]
 }
 
 # LOG
@@ -249,6 +286,60 @@ proc ::sizer::tables::parse_log {text instances device} {
         }
     }
     return $rows
+}
+
+# Rows of the NMOS neutralisers: per um of width, the capacitance from the
+# gate to drain and source (cn), from the gate to the bulk (cgb) and from
+# drain and source to the bulk (cj), with all three terminals at one voltage
+proc ::sizer::tables::parse_neutral {text neutrals} {
+    variable frequency
+    variable drains
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set records {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ni {ngate nsd}} continue
+        if {[llength $fields] != 5} {
+            fail "ngspice log line '[string trim $line]' does not have 5 fields"
+        }
+        foreach field [lrange $fields 1 end] {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                fail "ngspice log line '[string trim $line]' holds '$field', which is not a number"
+            }
+        }
+        lassign $fields kind bias instance
+        dict set records [list [format %g $bias] $instance $kind] [lrange $fields 3 end]
+    }
+    set rows {}
+    foreach neutral $neutrals {
+        lassign $neutral index length count width
+        foreach bias $drains {
+            foreach kind {ngate nsd} {
+                if {![dict exists $records [list [format %g $bias] $index $kind]]} {
+                    fail "ngspice log has no $kind line for $bias V, neutraliser $index"
+                }
+            }
+            lassign [dict get $records [list [format %g $bias] $index ngate]] gate_ig gate_isd
+            lassign [dict get $records [list [format %g $bias] $index nsd]] sd_ig sd_isd
+            set scale [expr {1e15 / $omega / $width}]
+            set cn [expr {-$gate_isd * $scale}]
+            lappend rows [list $width $length $count $bias $cn \
+                [expr {$gate_ig * $scale - $cn}] [expr {$sd_isd * $scale - $cn}]]
+        }
+    }
+    return $rows
+}
+
+proc ::sizer::tables::write_neutral {path rows} {
+    variable neutral_columns
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts $channel [join $neutral_columns ,]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format %.6g $value}] ,]
+    }
+    close $channel
+    file rename -force $temporary $path
 }
 
 # Writes the rows of one width, which lead each row, without that field
@@ -317,8 +408,8 @@ proc ::sizer::tables::build {args} {
     set queue {}
     foreach device [dict get $options -devices] {
         foreach corner_name [dict get $options -corners] {
-            lassign [deck $device $corner_name] text instances
-            lappend queue [list $device $corner_name $text $instances]
+            lassign [deck $device $corner_name] text instances neutrals
+            lappend queue [list $device $corner_name $text $instances $neutrals]
         }
     }
 
@@ -340,11 +431,12 @@ proc ::sizer::tables::build {args} {
         while {[llength $queue] > 0 || [dict size $running] > 0} {
             while {[llength $queue] > 0 && [dict size $running] < $jobs} {
                 set queue [lassign $queue job]
-                lassign $job device corner_name text instances
+                lassign $job device corner_name text instances neutrals
                 set name ${device}_$corner_name
                 set folder [file join $out run $name]
                 file delete -force $folder [file join $out $name.csv] \
-                    [file join $out [file_name $device $corner_name $wide_width]]
+                    [file join $out [file_name $device $corner_name $wide_width]] \
+                    [file join $out ${name}_neutral.csv]
                 file mkdir $folder
                 file copy [file join $setup .spiceinit] $folder
                 set channel [open [file join $folder run.sp] w]
@@ -357,7 +449,7 @@ proc ::sizer::tables::build {args} {
             }
             vwait ::sizer::tables::finished
             foreach {pipe status} $finished {
-                lassign [dict get $running $pipe] device corner_name text instances
+                lassign [dict get $running $pipe] device corner_name text instances neutrals
                 dict unset running $pipe
                 set name ${device}_$corner_name
                 set folder [file join $out run $name]
@@ -371,6 +463,15 @@ proc ::sizer::tables::build {args} {
                 if {[catch {parse_log $log $instances $device} rows]} {
                     lappend failures "$name: $rows ([file join $folder run.log])"
                     continue
+                }
+                if {[llength $neutrals] > 0} {
+                    if {[catch {parse_neutral $log $neutrals} neutral_rows]} {
+                        lappend failures "$name: $neutral_rows ([file join $folder run.log])"
+                        continue
+                    }
+                    set path [file join $out ${name}_neutral.csv]
+                    write_neutral $path $neutral_rows
+                    lappend written $path
                 }
                 foreach width [list $unit_width $wide_width] {
                     set path [file join $out [file_name $device $corner_name $width]]
@@ -642,6 +743,91 @@ proc ::sizer::tables::instance_parts {unit wide column vov length vds count} {
     variable wide_factor
     set small [expr {$unit_width * [value $unit $column $vov $length $vds $count]}]
     set large [expr {$wide_width * [value $wide $column $vov $length $vds [expr {$wide_factor * $count}]]}]
+    set per_um [expr {($large - $small) / ($wide_width - $unit_width)}]
+    return [list $per_um [expr {$small - $unit_width * $per_um}]]
+}
+
+# NMOS NEUTRALISERS
+proc ::sizer::tables::read_neutral {path} {
+    variable neutral_columns
+    if {![file readable $path]} {
+        fail "table $path cannot be read"
+    }
+    set channel [open $path r]
+    set lines [lsearch -all -inline -not -exact [split [read $channel] \n] ""]
+    close $channel
+    if {[llength $lines] < 2} {
+        fail "table $path has no rows"
+    }
+    if {[split [lindex $lines 0] ,] ne $neutral_columns} {
+        fail "table $path does not have the columns [join $neutral_columns ,]"
+    }
+    set groups {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $neutral_columns]} {
+            fail "table $path line $number has [llength $fields] fields"
+        }
+        foreach field $fields column $neutral_columns {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                fail "table $path line $number: $column is not a number ('$field')"
+            }
+        }
+        lassign $fields width length count bias
+        dict lappend groups [list [format %g $width] [expr {int($count)}] [format %g $length]] $fields
+    }
+    set lengths [lsort -real -unique [lmap key [dict keys $groups] {lindex $key 2}]]
+    set table [dict create path $path lengths $lengths groups {}]
+    dict for {key rows} $groups {
+        set rows [lsort -real -index 3 $rows]
+        foreach column [lrange $neutral_columns 3 end] index {3 4 5 6} {
+            dict set table groups $key $column [lmap row $rows {lindex $row $index}]
+        }
+    }
+    return $table
+}
+
+proc ::sizer::tables::load_neutral {folder corner_name} {
+    variable cache
+    corner $corner_name
+    set path [file normalize [file join $folder sg13_lv_nmos_${corner_name}_neutral.csv]]
+    if {![dict exists $cache $path]} {
+        dict set cache $path [read_neutral $path]
+    }
+    return [dict get $cache $path]
+}
+
+# A neutraliser figure at a bias, length, finger count and instance width
+proc ::sizer::tables::neutral_value {table column bias length count width} {
+    set path [dict get $table path]
+    lassign [bracket [dict get $table lengths] $length L um $path] l_low l_high l_weight
+    set sum 0.0
+    foreach l [list $l_low $l_high] weight [list [expr {1 - $l_weight}] $l_weight] {
+        if {$weight == 0} continue
+        set key [list [format %g $width] $count [format %g $l]]
+        if {![dict exists $table groups $key]} {
+            fail "table $path has no neutraliser of $width um in $count fingers at L $l um"
+        }
+        set biases [dict get $table groups $key v_V]
+        set values [dict get $table groups $key $column]
+        lassign [bracket $biases $bias "neutraliser bias" V $path] low high bias_weight
+        set a [lindex $values [lsearch -exact -real $biases $low]]
+        set b [lindex $values [lsearch -exact -real $biases $high]]
+        set sum [expr {$sum + $weight * ($a + $bias_weight * ($b - $a))}]
+    }
+    return $sum
+}
+
+# A neutraliser figure split into its part per um and its part per instance
+proc ::sizer::tables::neutral_parts {table column bias length count} {
+    variable unit_width
+    variable wide_width
+    variable wide_factor
+    set small [expr {$unit_width * [neutral_value $table $column $bias $length $count $unit_width]}]
+    set large [expr {$wide_width * [neutral_value $table $column $bias $length \
+        [expr {$wide_factor * $count}] $wide_width]}]
     set per_um [expr {($large - $small) / ($wide_width - $unit_width)}]
     return [list $per_um [expr {$small - $unit_width * $per_um}]]
 }

@@ -149,10 +149,36 @@ test nokit "the kit nokit fails" -body {
     gain [with kit nokit]
 } -returnCodes error -match glob -result {*kit 'nokit' has no device tables*}
 
-test nmos-neutraliser "an NMOS neutraliser, which the tables cannot describe, fails" -body {
-    set sizes [::sizer::sizes::load [file join $root tests cases scaled.sizes]]
-    gain $sizes
-} -returnCodes error -match glob -result {*no point for an NMOS neutraliser*}
+# core_ac on the schematic of the first slice, with NMOS neutralisers and
+# the same bias (signoff sim signoff/dcamp.toml core_ac --schematic at
+# commit 8ac88d1)
+foreach {corner simulated} {tt 29.97 ss_hot 27.79 ff_cold 31.38} {
+    test nmos-neutraliser-$corner "the first slice with NMOS neutralisers agrees with ngspice at $corner" -body {
+        set sizes [::sizer::sizes::load [file join $root tests cases first_slice.sizes]]
+        set model [gain $sizes $corner]
+        expr {abs($model - $simulated) < 0.3 ? "agrees" : "model $model dB"}
+    } -result agrees
+}
+
+test neutral-outside "a neutraliser bias past the tables fails" -body {
+    set table [::sizer::tables::load_neutral $tables tt_27]
+    ::sizer::tables::neutral_value $table cn_fF_per_um 0.86 0.13 2 5.0
+} -returnCodes error -match glob -result {*neutraliser bias 0.86 V is outside the table*}
+
+test neutral-finger-outside "a neutraliser finger wider than any table fails" -body {
+    set table [::sizer::tables::load_neutral $tables tt_27]
+    ::sizer::model::neutraliser $table {w 6.0 l 0.13 fingers 1} 0.6
+} -returnCodes error -match glob -result {*neutraliser finger 6.0 um is outside the table*}
+
+test neutral-garbled "a neutraliser table with other columns fails" -body {
+    set path [makeFile "w_um,l_um,ng,v_V,cn_fF_per_um\n5,0.13,2,0.4,1.0" neutral_garbled.csv]
+    ::sizer::tables::read_neutral $path
+} -returnCodes error -match glob -result {*does not have the columns*}
+
+test neutral-missing "a missing neutraliser table fails" -body {
+    ::sizer::tables::forget
+    ::sizer::tables::load_neutral [makeDirectory model_no_neutral] tt_27
+} -returnCodes error -match glob -result {*cannot be read*}
 
 test wiring-missing-node "wiring without a node of the chain fails" -body {
     ::sizer::model::evaluate $tables $design tt -wiring {input {1 0 0} n1 {1 0 0} n2 {1 0 0}}
