@@ -225,6 +225,24 @@ proc ::sizer::tables::deck {device corner_name} {
 }
 
 # LOG
+# Fields of a line that the deck echoed with one of the given kinds, every
+# one after the kind a number, or nothing for any other line
+proc ::sizer::tables::echoed {line kinds count} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 0] ni $kinds} {
+        return {}
+    }
+    if {[llength $fields] != $count} {
+        fail "ngspice log line '[string trim $line]' does not have $count fields"
+    }
+    foreach field [lrange $fields 1 end] {
+        if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+            fail "ngspice log line '[string trim $line]' holds '$field', which is not a number"
+        }
+    }
+    return $fields
+}
+
 # Turns the echoed lines of one run into table rows. The log must hold no
 # error line and exactly one line of each kind for every point.
 proc ::sizer::tables::parse_log {text instances device} {
@@ -241,16 +259,8 @@ proc ::sizer::tables::parse_log {text instances device} {
     set omega [expr {2 * acos(-1) * $frequency}]
     set records {}
     foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ni {op gate drain}} continue
-        if {[llength $fields] != 6} {
-            fail "ngspice log line '[string trim $line]' does not have 6 fields"
-        }
-        foreach field [lrange $fields 1 end] {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
-                fail "ngspice log line '[string trim $line]' holds '$field', which is not a number"
-            }
-        }
+        set fields [echoed $line {op gate drain} 6]
+        if {$fields eq ""} continue
         lassign $fields kind vgs instance
         set key [list [format %.3f $vgs] $instance $kind]
         if {[dict exists $records $key]} {
@@ -297,16 +307,8 @@ proc ::sizer::tables::parse_neutral {text neutrals} {
     set omega [expr {2 * acos(-1) * $frequency}]
     set records {}
     foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ni {ngate nsd}} continue
-        if {[llength $fields] != 5} {
-            fail "ngspice log line '[string trim $line]' does not have 5 fields"
-        }
-        foreach field [lrange $fields 1 end] {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
-                fail "ngspice log line '[string trim $line]' holds '$field', which is not a number"
-            }
-        }
+        set fields [echoed $line {ngate nsd} 5]
+        if {$fields eq ""} continue
         lassign $fields kind bias instance
         dict set records [list [format %g $bias] $instance $kind] [lrange $fields 3 end]
     }
