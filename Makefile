@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/dcamp.sizes
 SIZER := $(wildcard sizer/*.tcl)
 
-.PHONY: all tables estimate forms netlist update-netlist layout rings node-wiring signoff prediction unit test clean
+.PHONY: all tables estimate forms size update-size netlist update-netlist layout rings node-wiring signoff prediction unit test clean
 
 all: netlist layout signoff
 
@@ -94,12 +94,60 @@ build/wiring/%/extracted/dcamp_core.spice: build/wiring/%/dcamp_core.gds build/w
 signoff: netlist layout
 	signoff run signoff/dcamp.toml
 
+# SIZING
+# The least current whose worst-corner gain meets 22 dB and the guard band,
+# from the tables and the wiring table, within the cap that the design's
+# current spread leaves. The committed sizes are the sign-off's, and a
+# [[rebuilt]] entry holds them equal to this build.
+size: build/size/dcamp.sizes
+
+build/size/dcamp.sizes: build/tables/.done wiring $(SIZER)
+	@mkdir -p $(@D)
+	tclsh sizer/sizer.tcl size build/tables build/wiring/fit.csv $@
+
+update-size: build/size/dcamp.sizes
+	cp $< $(SIZES)
+
 # PREDICTION
 # The gain model against core_ac on the schematic and against the extracted
 # figures of the last sign-off run, at every corner
 prediction: build/tables/.done wiring
 	tclsh sizer/sizer.tcl prediction build/tables $(SIZES) build/wiring/fit.csv \
 	    build/signoff/dcamp/spec/values.csv
+
+# PERTURBATION
+# N2 and N3 of the design point moved by up to 30 % at its budget, on the
+# schematic with the wiring table (CI) and drawn and extracted, at tt and
+# ss_hot. A point more than 0.5 dB above the design is printed as a miss,
+# and only a failed run fails. PERTURB_JOBS caps the ngspice runs at once
+# (0 takes nproc).
+PERTURB_JOBS ?= 0
+
+.PHONY: perturb perturb-extracted bench-optimiser
+
+perturb: build/tables/.done wiring
+	tclsh sizer/sizer.tcl perturb -jobs $(PERTURB_JOBS) build/tables build/wiring/fit.csv $(SIZES)
+
+perturb-extracted: build/tables/.done wiring
+	tclsh sizer/sizer.tcl perturb -extracted -jobs $(PERTURB_JOBS) build/tables build/wiring/fit.csv $(SIZES)
+
+# Brute-force ngspice sweep of N2 and N3 at the design's budget against the
+# gain model's best point on the same grid
+bench-optimiser: build/tables/.done
+	tclsh sizer/sizer.tcl bench-optimiser -jobs $(PERTURB_JOBS) build/tables $(SIZES)
+
+# SPREAD
+# The supply current's spread from the kit's mismatch figures and the
+# budget cap that it leaves, and the computed sigma against spread_dc over
+# 40 mismatch samples at the corner of the largest gm/Id. The check fails
+# when the two differ by more than two standard errors of the sampled sigma.
+.PHONY: spread spread-check
+
+spread: build/tables/.done
+	tclsh sizer/sizer.tcl spread $(SIZES) build/tables
+
+spread-check: build/tables/.done
+	tclsh sizer/sizer.tcl spread -check build/spread $(SIZES) build/tables
 
 # UNIT DEVICES
 # The deck has no corner of its own; each run gets its models, temperature

@@ -22,13 +22,16 @@ cloadn outn 0 400f
 
 * IDEAL SERVO
 * Each load gate is driven so that its stage output sits at vcm. The
-* 1 F capacitor holds the gate at every AC frequency of interest.
-eservo1p drive1p 0 xdut.n1p vcm 1000
-eservo1n drive1n 0 xdut.n1n vcm 1000
-eservo2p drive2p 0 xdut.n2p vcm 1000
-eservo2n drive2n 0 xdut.n2n vcm 1000
-eservo3p drive3p 0 outp vcm 1000
-eservo3n drive3n 0 outn vcm 1000
+* 1 F capacitor holds the gate at every AC frequency of interest. The
+* drive has a gain of 1000 at vcm but stays between the rails, because an
+* unbounded one let the operating point settle with a load gate hundreds
+* of volts high at some corners.
+bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1p) - v(vcm)) / {vdd}))
+bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1n) - v(vcm)) / {vdd}))
+bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2p) - v(vcm)) / {vdd}))
+bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2n) - v(vcm)) / {vdd}))
+bservo3p drive3p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outp) - v(vcm)) / {vdd}))
+bservo3n drive3n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outn) - v(vcm)) / {vdd}))
 rservo1p drive1p pg1p 1meg
 rservo1n drive1n pg1n 1meg
 rservo2p drive2p pg2p 1meg

@@ -104,7 +104,7 @@ These cases were raised from the architecture and the specification alone. We ra
      - The replica moves all three stages together, and the supply_current row has no mismatch samples, so the 3-sigma spread is never judged.
      - high
      - The case holds. With the unit replica in the bench, 40 mismatch samples at tt give a core current with a mean of 4.48 mA and a sigma of 0.22 mA, or 4.9 %, over a range of 4.06 to 4.93 mA (``signoff sim signoff/dcamp.toml core_ac --schematic --corner tt --samples 40``). Mean plus 3 sigma is 5.14 mA for the stages alone. A binding row supply_current_mc (dc.idd_ma, 3 sigma of 40 samples, every corner, at most 5.0 mA) is added to our configuration. The tool must reserve this spread when it sets the stage current, and the replica's area (and so its Vth sigma) is a free variable of that choice.
-     - The row supply_current_mc, open under ``dcamp:spec:*`` until the dc bench exists in the loops step.
+     - ``make spread`` computes the sigma from every source at ff_cold, and ``make size`` designs within the cap it leaves: 3.876 mA with 3.75 sigma at the design point ("Optimiser and design point"). ``make spread-check`` holds the computed sigma to 40 samples of a dc bench with the up-mirror (ratio 0.936). The row supply_current_mc stays open under ``dcamp:spec:*`` until the dc bench of the block exists in the loops step.
    * - S2
      - The chain's mid-band gain is far above 22 dB, so the noise at the latch is far above what scaling the 1.9 GHz density suggests, and a majority vote sized for a few mV picks wrong codes.
      - high
@@ -139,7 +139,7 @@ This review worked the plan as revised after the first slice, and the work items
      - The budget cap counts only the replica's spread and the nominal 3-sigma point, so the up-mirror, the stage devices, the loops' offsets, the largest gm/Id (ff_cold) and the scatter of a 40-sample estimate are left out.
      - high
      - The cap is computed at the corner with the largest gm/Id from every spread source, keeps a further 0.75 sigma below 5.0 mA, and is checked by a 40-sample dc run of the bias cell with its up-mirror and the core.
-     - Not built yet. The current spread item comes with the optimiser step, and supply_current_mc with the loops step.
+     - ``make spread`` (``sizer/spread.tcl``) takes the replica, the up-mirror, every stage and the loops' offsets at the corner of the largest gm/Id, adds the stated allowances and 0.75 sigma, and gives the cap (4.000 mA at the design's scales). ``make spread-check`` compares it with 40 samples of ``benches/spread_dc.sp``, and ``tests/spread.test`` checks each term by hand. supply_current_mc comes with the loops step.
    * - T2
      - ``core_ac`` feeds a fixed 140 uA into a fixed 5 um replica, so a core sized at another density runs at the wrong current in the reference bench.
      - high
@@ -149,7 +149,7 @@ This review worked the plan as revised after the first slice, and the work items
      - The wiring table, the design point and the perturbation grid would be fitted to a floorplan that is redrawn at once, and the tables, three extracted cores and an extracted grid would swell CI.
      - high
      - The core is redrawn first with MIM neutralisers and short output nodes, and the optimiser is split into the gain model and the search. The tables run one ngspice process a device and corner, and the extracted perturbation grid is a recorded run outside CI.
-     - ``make tables`` runs 14 ngspice processes in 18 s in CI (``.ci/run``, wall time of the tables step). The redraw is in "dcamp_core, first slice", sections Layout and Gain after extraction. Each closing note gives CI's wall time.
+     - ``make tables`` runs 14 ngspice processes in 18 s in CI (``.ci/run``, wall time of the tables step). The redraw is in "dcamp_core, first slice", sections Layout and Gain after extraction. The search uses the wiring table of the redrawn core, ``make perturb`` runs on the schematic with the wiring table's capacitances in CI, and ``make perturb-extracted`` is a recorded run outside CI ("Optimiser and design point"). Each closing note gives CI's wall time.
    * - T4
      - The worksheet's low reading, the double-counted NMOS neutraliser junction and a loop allowance cancel against the extracted core, so the prediction proof passes while the model is 1.1 dB off.
      - medium

@@ -71,12 +71,12 @@ Reference bias
 
 The netlist writer also writes ``dcamp_bias`` (``netlist/dcamp_bias.spice``): the replica as whole input units of the sizes (one today), diode-connected, with its feed of units times unit width times density (140 uA). It is a bench cell, given to every bench through the spice include of ``signoff/dcamp.toml``, and never a library cell, so its ideal feed never enters a signed-off block. ``core_ac`` instantiates it, and the feed is drawn from the bench's own reference source, so idd_ma counts the stages alone. ``tests/bias.test`` holds idd_ma at tt to the model's stage current within 2 % (4.497 against 4.480 mA).
 
-Prediction at the hand-sized point
-----------------------------------
+Prediction
+----------
 
 ``make prediction`` runs the model at every corner without wiring and with the wiring table, runs ``core_ac`` on the schematic (``signoff sim signoff/dcamp.toml core_ac --schematic``), and reads the extracted gains of the last ``signoff run`` (``build/signoff/dcamp/spec/values.csv``). It fails when either error is past 1.5 dB at any corner.
 
-.. list-table:: Gain at 1.9 GHz in dB (``make prediction``)
+.. list-table:: Gain at 1.9 GHz in dB at the hand-sized point (N = 4, 4, 8), from ``make prediction`` before the optimiser
    :header-rows: 1
 
    * - Corner
@@ -140,7 +140,7 @@ Prediction at the hand-sized point
      - -0.00
      - -0.09
 
-The model reads within 0.2 dB of the schematic and of the extracted core at every corner. The schematic error, the wiring term and the rest of the extraction loss are each small, so the agreement does not rest on a cancellation. The rest of the loss (the extracted device form, with each finger its own device and the drawn diffusion) stays within 0.21 dB. This is the committed, hand-sized point. The proof at the optimiser's design point comes with the optimiser, so proof:prediction stays open.
+The model reads within 0.2 dB of the schematic and of the extracted core at every corner. The schematic error, the wiring term and the rest of the extraction loss are each small, so the agreement does not rest on a cancellation. The rest of the loss (the extracted device form, with each finger its own device and the drawn diffusion) stays within 0.21 dB. This was the hand-sized point. At the optimiser's design point the model agrees within 0.38 dB ("Optimiser and design point"), and proof:prediction is closed.
 
 Tests
 -----

@@ -91,14 +91,7 @@ proc ::sizer::estimate::unit {folder corner density} {
 # Density at which the tt unit has a given overdrive
 proc ::sizer::estimate::density_at {folder vov} {
     variable length
-    variable unit_fingers
-    set nmos [::sizer::tables::load $folder sg13_lv_nmos tt_27]
-    set vcm 0.55
-    for {set pass 0} {$pass < 40} {incr pass} {
-        set density [::sizer::tables::value $nmos id_uA_per_um $vov $length $vcm $unit_fingers]
-        set vcm [::sizer::tables::value $nmos abs_vgs_V $vov $length $vcm $unit_fingers]
-    }
-    return $density
+    return [::sizer::optimise::density_at $folder $vov $length]
 }
 
 # CHAIN

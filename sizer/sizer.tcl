@@ -8,6 +8,11 @@ proc usage {} {
     puts stderr "       tclsh sizer/sizer.tcl estimate ?-kit KIT? ?-wire FF? ?-budgets MA_LIST? TABLES"
     puts stderr "       tclsh sizer/sizer.tcl wiring EXTRACTED_NETLIST"
     puts stderr "       tclsh sizer/sizer.tcl prediction TABLES SIZES WIRING_FIT SIGNOFF_VALUES"
+    puts stderr "       tclsh sizer/sizer.tcl spread ?-check OUT? SIZES TABLES"
+    puts stderr "       tclsh sizer/sizer.tcl size TABLES WIRING_FIT OUT"
+    puts stderr "       tclsh sizer/sizer.tcl unlimited TABLES"
+    puts stderr "       tclsh sizer/sizer.tcl perturb ?-extracted? ?-jobs N? TABLES WIRING_FIT ?SIZES?"
+    puts stderr "       tclsh sizer/sizer.tcl bench-optimiser ?-jobs N? TABLES ?SIZES?"
     puts stderr "       tclsh sizer/sizer.tcl wiring-fit ?-like SIZES? OUT SIZES EXTRACTED_NETLIST ?SIZES EXTRACTED_NETLIST ...?"
     exit 2
 }
@@ -100,6 +105,92 @@ switch -- $command {
             exit 1
         }
         puts "sizer: the model is within 1.5 dB of core_ac at every corner, on the schematic and extracted"
+    }
+    size {
+        if {[llength $argv] != 4} usage
+        lassign $argv -> tables fit_path out_path
+        set started [clock milliseconds]
+        set limit 5.0
+        run {
+            set fit [::sizer::wiring::read_fit $fit_path]
+
+            # The cap depends on the scales, so the search first runs up to
+            # the limit itself, and the design's own spread then decides
+            set result [::sizer::optimise::design $tables $fit $limit]
+            set design [dict get $result design]
+            set spread {}
+            if {$design ne ""} {
+                ::sizer::optimise::write_sizes $design $out_path.spread "make size"
+                set spread [::sizer::spread::analyse $out_path.spread $tables]
+                file delete $out_path.spread
+                set cap [dict get $spread cap_ma]
+                if {![dict get $result met] || [dict get $design current_ma] > $cap} {
+                    set result [::sizer::optimise::design $tables $fit $cap]
+                    set design [dict get $result design]
+                }
+            }
+        }
+        puts "Best worst-corner gain at the limit, by length:"
+        dict for {length gain} [dict get $result leaders] {
+            if {$gain eq "none"} {
+                puts [format "  L %-5s no candidate inside the tables and bounds" $length]
+            } else {
+                puts [format "  L %-5s %6.2f dB" $length $gain]
+            }
+        }
+        if {$spread ne ""} {
+            puts [format "Budget cap at the design's scales: %.3f mA of stage current, from its spread" \
+                [dict get $spread cap_ma]]
+        }
+        if {![dict get $result met]} {
+            puts stderr [format "sizer: no budget up to the cap reaches %.1f dB; the best falls %.2f dB short" \
+                [dict get $result goal] [dict get $result shortfall]]
+            if {$design eq ""} {
+                exit 1
+            }
+            puts "Designing for the most worst-corner gain at the cap."
+        }
+        dict with design {
+            puts [format "Design: %.3f mA, N %s, L %g um, Vov at tt %.3f V, %.2f uA/um, neutralisers %s, MIM %.4f fF a unit" \
+                $current_ma $scales $length $vov $density $neutrals $cap_ff]
+            puts -nonewline "Gain (dB):"
+            dict for {corner gain} $gains {
+                puts -nonewline [format " %s %.2f" $corner $gain]
+            }
+            puts ""
+        }
+        puts "Margins, the least bound the design:"
+        foreach margin [lsort -real -index 1 [::sizer::optimise::margins $tables $design]] {
+            lassign $margin name value unit
+            puts [format "  %-46s %8.3f %s" $name $value $unit]
+        }
+        run {::sizer::optimise::write_sizes $design $out_path "make size"}
+        puts [format "sizer: wrote %s in %.1f s" $out_path [expr {([clock milliseconds] - $started) / 1000.0}]]
+    }
+    spread {
+        set words [lrange $argv 1 end]
+        set out ""
+        if {[lindex $words 0] eq "-check"} {
+            set words [lassign $words -> out]
+        }
+        if {[llength $words] != 2} usage
+        lassign $words sizes_path tables
+        if {$out eq ""} {
+            run {puts [::sizer::spread::report $sizes_path $tables]}
+        } else {
+            run {lassign [::sizer::spread::check $sizes_path $tables $out] text passed}
+            puts $text
+            if {!$passed} {
+                exit 1
+            }
+        }
+    }
+    unlimited {
+        if {[llength $argv] < 2 || [llength $argv] > 3} usage
+        run {puts [::sizer::unlimited::report {*}[lrange $argv 1 end]]}
+    }
+    perturb - bench-optimiser {
+        run {::sizer::perturb::command $command [lrange $argv 1 end]}
     }
     default usage
 }

@@ -399,10 +399,10 @@ proc ::sizer::tables::build {args} {
     set kit [dict get $options -kit]
     set setup [kit_setup $kit]
     set out [dict get $options -out]
-    set jobs [dict get $options -jobs]
+    set jobs_at_once [dict get $options -jobs]
     set most [processors]
-    if {$jobs < 1 || $jobs > $most} {
-        set jobs $most
+    if {$jobs_at_once < 1 || $jobs_at_once > $most} {
+        set jobs_at_once $most
     }
 
     # Decks are made before anything runs, so a bad device or corner fails
@@ -416,86 +416,91 @@ proc ::sizer::tables::build {args} {
     }
 
     file mkdir $out
-    variable finished {}
+    set jobs {}
+    foreach job $queue {
+        lassign $job device corner_name text
+        set name ${device}_$corner_name
+        set folder [file join $out run $name]
+        file delete -force $folder [file join $out $name.csv] \
+            [file join $out [file_name $device $corner_name $wide_width]] \
+            [file join $out ${name}_neutral.csv]
+        file mkdir $folder
+        file copy [file join $setup .spiceinit] $folder
+        set channel [open [file join $folder run.sp] w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend jobs [list $folder "ngspice -b run.sp" run.log]
+    }
+    set failed [run_jobs $jobs $jobs_at_once $kit]
+
     set failures {}
     set written {}
-    set running {}
-    set saved {}
-    foreach name {PDK OMP_NUM_THREADS} {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
+    foreach job $queue {
+        lassign $job device corner_name text instances neutrals
+        set name ${device}_$corner_name
+        set folder [file join $out run $name]
+        if {[dict exists $failed $folder]} {
+            lappend failures "$name: ngspice failed ([dict get $failed $folder])"
+            continue
         }
-    }
-    set ::env(PDK) $kit
-    set ::env(OMP_NUM_THREADS) 1
-
-    try {
-        while {[llength $queue] > 0 || [dict size $running] > 0} {
-            while {[llength $queue] > 0 && [dict size $running] < $jobs} {
-                set queue [lassign $queue job]
-                lassign $job device corner_name text instances neutrals
-                set name ${device}_$corner_name
-                set folder [file join $out run $name]
-                file delete -force $folder [file join $out $name.csv] \
-                    [file join $out [file_name $device $corner_name $wide_width]] \
-                    [file join $out ${name}_neutral.csv]
-                file mkdir $folder
-                file copy [file join $setup .spiceinit] $folder
-                set channel [open [file join $folder run.sp] w]
-                puts -nonewline $channel $text
-                close $channel
-                set pipe [open |[list sh -c {cd "$0" && exec ngspice -b run.sp >run.log 2>&1} $folder] r]
-                fconfigure $pipe -blocking 0
-                fileevent $pipe readable [list ::sizer::tables::reap $pipe]
-                dict set running $pipe $job
-            }
-            vwait ::sizer::tables::finished
-            foreach {pipe status} $finished {
-                lassign [dict get $running $pipe] device corner_name text instances neutrals
-                dict unset running $pipe
-                set name ${device}_$corner_name
-                set folder [file join $out run $name]
-                if {$status ne ""} {
-                    lappend failures "$name: ngspice failed ($status), see [file join $folder run.log]"
-                    continue
-                }
-                set channel [open [file join $folder run.log] r]
-                set log [read $channel]
-                close $channel
-                if {[catch {parse_log $log $instances $device} rows]} {
-                    lappend failures "$name: $rows ([file join $folder run.log])"
-                    continue
-                }
-                if {[llength $neutrals] > 0} {
-                    if {[catch {parse_neutral $log $neutrals} neutral_rows]} {
-                        lappend failures "$name: $neutral_rows ([file join $folder run.log])"
-                        continue
-                    }
-                    set path [file join $out ${name}_neutral.csv]
-                    write_neutral $path $neutral_rows
-                    lappend written $path
-                }
-                foreach width [list $unit_width $wide_width] {
-                    set path [file join $out [file_name $device $corner_name $width]]
-                    write_csv $path $rows $width
-                    lappend written $path
-                }
-            }
-            set finished {}
+        set channel [open [file join $folder run.log] r]
+        set log [read $channel]
+        close $channel
+        if {[catch {parse_log $log $instances $device} rows]} {
+            lappend failures "$name: $rows ([file join $folder run.log])"
+            continue
         }
-    } finally {
-        foreach name {PDK OMP_NUM_THREADS} {
-            if {[dict exists $saved $name]} {
-                set ::env($name) [dict get $saved $name]
-            } else {
-                unset -nocomplain ::env($name)
+        if {[llength $neutrals] > 0} {
+            if {[catch {parse_neutral $log $neutrals} neutral_rows]} {
+                lappend failures "$name: $neutral_rows ([file join $folder run.log])"
+                continue
             }
+            set path [file join $out ${name}_neutral.csv]
+            write_neutral $path $neutral_rows
+            lappend written $path
+        }
+        foreach width [list $unit_width $wide_width] {
+            set path [file join $out [file_name $device $corner_name $width]]
+            write_csv $path $rows $width
+            lappend written $path
         }
     }
     if {[llength $failures] > 0} {
         fail "no table written for [llength $failures] run(s):\n[join $failures \n]"
     }
     return $written
+}
+
+# RUNS
+# Each job is {folder command log}, run in its folder with the kit named
+# and one thread, at most 'most' at once. Returns a dict of the folders
+# that failed, with their messages.
+proc ::sizer::tables::run_jobs {jobs most {kit ihp-sg13g2}} {
+    variable finished
+    set finished {}
+    set running {}
+    set failures {}
+    while {[llength $jobs] > 0 || [dict size $running] > 0} {
+        while {[llength $jobs] > 0 && [dict size $running] < $most} {
+            set jobs [lassign $jobs job]
+            lassign $job folder command log
+            set script [format {cd "$0" && exec %s > %s 2>&1} $command $log]
+            set pipe [open |[list env PDK=$kit OMP_NUM_THREADS=1 sh -c $script $folder] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list ::sizer::tables::reap $pipe]
+            dict set running $pipe $job
+        }
+        vwait ::sizer::tables::finished
+        foreach {pipe status} $finished {
+            lassign [dict get $running $pipe] folder command log
+            dict unset running $pipe
+            if {$status ne ""} {
+                dict set failures $folder "$status, see [file join $folder $log]"
+            }
+        }
+        set finished {}
+    }
+    return $failures
 }
 
 proc ::sizer::tables::reap {pipe} {

@@ -238,11 +238,25 @@ proc ::sizer::wiring::same {first second} {
 }
 
 # A fit point must differ from the design in its stage scales only
+# A fit point must draw the design's devices. The density draws nothing,
+# and a MIM unit within 2 % of the design's moves the plate side by 1 % at
+# most, so neither has to match exactly.
 proc ::sizer::wiring::same_design {sizes_path design_path} {
     set sizes [::sizer::sizes::load $sizes_path]
     set design [::sizer::sizes::load $design_path]
-    foreach key {kit vdd density_ua_um unit} {
-        if {![same [dict get $sizes $key] [dict get $design $key]]} {
+    foreach key {kit vdd unit} {
+        set mine [dict get $sizes $key]
+        set theirs [dict get $design $key]
+        if {$key eq "unit" && [dict exists $mine mim] && [dict exists $theirs mim]} {
+            set own [dict get $mine mim cap_ff]
+            set design_ff [dict get $theirs mim cap_ff]
+            if {abs($own - $design_ff) > 0.02 * $design_ff} {
+                fail "$sizes_path: the MIM unit of $own fF is more than 2 % from the $design_ff fF of $design_path"
+            }
+            dict unset mine mim
+            dict unset theirs mim
+        }
+        if {![same $mine $theirs]} {
             fail "$sizes_path: '$key' differs from $design_path, and a fit point may change the stage scales only"
         }
     }

@@ -87,9 +87,15 @@ test hand-doubled "a doubled gm moves stage 3 by about 6 dB" -body {
 } -result 1
 
 # DESIGN POINT
+# 2 sides x (N1 + N2 + N3) units x 5 um x the density
 test design-current "the model's current is that of the sizes" -body {
-    format %.3f [dict get [::sizer::model::evaluate $tables $design tt] current_ma]
-} -result 4.480
+    set units 0
+    foreach stage [dict get $design stages] {
+        incr units [dict get $stage scale]
+    }
+    set hand [expr {2 * $units * 5.0 * [dict get $design density_ua_um] * 1e-3}]
+    expr {abs([dict get [::sizer::model::evaluate $tables $design tt] current_ma] - $hand) < 1e-9}
+} -result 1
 
 test design-constraints "the model reports the load's saturation margin and gate" -body {
     set constraints [dict get [::sizer::model::evaluate $tables $design ss_hot] constraints]

@@ -12,6 +12,13 @@ proc node {path net} {
     return [lmap key {ground twin others total} {format %.2f [dict get $parts $key]}]
 }
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # HAND-MADE CORE
 # n1p: 4 + 3 + 1 fF to vss, vdd and pg1p, 2 fF to n1n, 1.5 fF to n2n
 test hand-n1p "a node's wiring splits into ground, twin and others" -body {
@@ -178,6 +185,22 @@ test read-fit-header "a coefficient file with another header fails" -body {
 }
 
 # FIT POINTS
+test design-density "a fit point at another density still draws the design" -body {
+    set design [file join $root design dcamp.sizes]
+    set text [read_file $design]
+    regsub -line {^density_ua_um .*$} $text {density_ua_um 40} text
+    ::sizer::wiring::same_design [makeFile $text density_point.sizes] $design
+} -result {}
+
+test design-mim "a fit point whose MIM unit is 3 % off the design fails" -body {
+    set design [file join $root design dcamp.sizes]
+    set sizes [::sizer::sizes::load $design]
+    set text [read_file $design]
+    set changed [format %.4f [expr {1.03 * [dict get $sizes unit mim cap_ff]}]]
+    regsub -line {cap_ff [0-9.]+} $text "cap_ff $changed" text
+    ::sizer::wiring::same_design [makeFile $text mim_point.sizes] $design
+} -returnCodes error -match glob -result {*more than 2 % from*}
+
 test design-points "every fit point differs from the design in its stage scales only" -body {
     set paths [glob -directory [file join $root design wiring] *.sizes]
     foreach path $paths {

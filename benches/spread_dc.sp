@@ -1,0 +1,53 @@
+* dcamp_core supply current with the replica fed from ibias through an up-mirror
+
+* SUPPLY AND BIAS
+* vref of the bias cell is tied to vcm, which shorts its ideal feed on
+* itself, so the replica carries only what the up-mirror gives it. The
+* mirror is built of 4/1 um PMOS units, one on the diode side and
+* mirror_units on the output side, which must be the replica current over
+* ibias (7 for one unit at 28 uA/um). make spread-check sets it from the
+* sizes. The output side is one kit device with m=, so the kit draws its L
+* and W once for all units, which moves the computed sigma by under 1 uA.
+.param mirror_units = 7
+vdd vdd 0 {vdd}
+ibias pbias 0 20u
+xmi pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmo feed pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m={mirror_units}
+vfeed feed vcm 0
+xbias vcm vcm 0 dcamp_bias
+
+* INPUTS AT VCM
+rsp vcm inp 500
+rsn vcm inn 500
+
+xdut inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
+
+* IDEAL SERVO
+* As in core_ac, each load gate is driven so that its stage output sits at
+* vcm. Keep the 1 Mohm resistors: without them the operating point at
+* ff_cold can settle with a load gate at hundreds of volts, where the gate
+* current holds the output near vdd and the supply draws over 17 mA.
+eservo1p drive1p 0 xdut.n1p vcm 1000
+eservo1n drive1n 0 xdut.n1n vcm 1000
+eservo2p drive2p 0 xdut.n2p vcm 1000
+eservo2n drive2n 0 xdut.n2n vcm 1000
+eservo3p drive3p 0 outp vcm 1000
+eservo3n drive3n 0 outn vcm 1000
+rservo1p drive1p pg1p 1meg
+rservo1n drive1n pg1n 1meg
+rservo2p drive2p pg2p 1meg
+rservo2n drive2n pg2n 1meg
+rservo3p drive3p pg3p 1meg
+rservo3n drive3n pg3n 1meg
+
+.control
+op
+let idd_ma = -i(vdd) * 1000
+let vcm_v = v(vcm)
+let replica_ua = i(vfeed) * 1e6
+
+* Sum of the six outputs' distances from vcm
+let servo_error_mv = 1000 * (abs(v(xdut.n1p) - v(vcm)) + abs(v(xdut.n1n) - v(vcm)) + abs(v(xdut.n2p) - v(vcm)) + abs(v(xdut.n2n) - v(vcm)) + abs(v(outp) - v(vcm)) + abs(v(outn) - v(vcm)))
+print idd_ma vcm_v replica_ua servo_error_mv
+.endc
+.end

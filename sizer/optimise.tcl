@@ -1,0 +1,460 @@
+namespace eval ::sizer::optimise {
+    variable target_db 22.0
+    variable guard_db 1.5
+    variable unit_width 5.0
+    variable unit_fingers 2
+
+    # Search grid
+    variable overdrives {0.075 0.10 0.125 0.15 0.175 0.20 0.225 0.25}
+    variable scale_grid {2 4 8 12 16 20 24}
+    variable neutral_sets {{mim mim none} {mim mim mim} {mim none none} {none none none}}
+    variable mim_least_ff 6.32
+
+    # The loops hold the load gates 0.15 V from either rail at most, and
+    # the loads must stay in saturation at the slow, cold, low crossing too
+    variable gate_margin 0.15
+    variable crossings {ss_m40 1.08}
+
+    variable cache {}
+}
+
+proc ::sizer::optimise::fail {message} {
+    return -code error -errorcode {SIZER OPTIMISE} $message
+}
+
+# UNIT PARTS
+# Per-um and per-instance parts of the unit input and load at a corner,
+# length and density, with the bias point. Cached, since every candidate
+# of the search shares them.
+proc ::sizer::optimise::unit_parts {folder corner length density} {
+    variable cache
+    variable unit_width
+    variable unit_fingers
+    set key [list $folder $corner $length $density]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    lassign [corner_supply $corner] table_corner vdd
+    set sizes [unit_sizes $length $density]
+    set point [::sizer::model::bias $folder $sizes $table_corner $vdd]
+    set result [dict create point $point]
+    foreach {role device vov vds} [list input sg13_lv_nmos [dict get $point vov_n] [dict get $point vcm] \
+            load sg13_lv_pmos [dict get $point vov_p] [dict get $point vds_p]] {
+        set unit [::sizer::tables::load $folder $device $table_corner]
+        set wide [::sizer::tables::load $folder $device $table_corner $::sizer::tables::wide_width]
+        foreach {figure column} {gm gm_uS_per_um gds gds_uS_per_um cgg cgg_fF_per_um
+                cgd cgd_fF_per_um cdg cdg_fF_per_um cdd cdd_fF_per_um} {
+            dict set result $role $figure [::sizer::tables::instance_parts $unit $wide $column \
+                $vov $length $vds $unit_fingers]
+        }
+    }
+    dict set cache $key $result
+    return $result
+}
+
+proc ::sizer::optimise::unit_sizes {length density} {
+    variable unit_width
+    variable unit_fingers
+    return [dict create kit ihp-sg13g2 density_ua_um $density unit [dict create \
+        input [dict create device sg13_lv_nmos w $unit_width l $length fingers $unit_fingers] \
+        load [dict create device sg13_lv_pmos w $unit_width l $length fingers $unit_fingers]]]
+}
+
+proc ::sizer::optimise::corner_supply {corner} {
+    if {[dict exists $::sizer::estimate::corners $corner]} {
+        return [list [dict get $::sizer::estimate::corners $corner table] \
+            [dict get $::sizer::estimate::corners $corner vdd]]
+    }
+    fail "corner '$corner' is unknown (known: [join [dict keys $::sizer::estimate::corners] {, }])"
+}
+
+# Density of the tt unit at an overdrive and length
+proc ::sizer::optimise::density_at {folder vov length} {
+    variable unit_fingers
+    set nmos [::sizer::tables::load $folder sg13_lv_nmos tt_27]
+    set vcm 0.55
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set density [::sizer::tables::value $nmos id_uA_per_um $vov $length $vcm $unit_fingers]
+        set vcm [::sizer::tables::value $nmos abs_vgs_V $vov $length $vcm $unit_fingers]
+    }
+    return $density
+}
+
+# CONSTRAINTS
+# Every corner of the specification at its own supply, and the crossings,
+# as {name table vdd}
+proc ::sizer::optimise::bound_points {} {
+    variable crossings
+    set points {}
+    foreach corner $::sizer::estimate::spec_corners {
+        lassign [corner_supply $corner] table vdd
+        lappend points $corner $table $vdd
+    }
+    foreach {table vdd} $crossings {
+        lappend points "$table at $vdd V" $table $vdd
+    }
+    return $points
+}
+
+# Reasons why a density cannot be used at a length: a load out of
+# saturation or a load gate outside the loop amplifier's range, at every
+# corner of the specification at its own supply and at the crossing
+proc ::sizer::optimise::refusals {folder length density} {
+    variable gate_margin
+    set reasons {}
+    foreach {name table vdd} [bound_points] {
+        if {[catch {::sizer::model::bias $folder [unit_sizes $length $density] $table $vdd} point]} {
+            if {![string match "*outside the table*" $point]} {
+                fail $point
+            }
+            lappend reasons "$name: outside the tables"
+            continue
+        }
+        if {[dict get $point vds_p] < [dict get $point vdsat_p]} {
+            lappend reasons [format "%s: load |Vds| %.3f V below its Vdsat %.3f V" $name \
+                [dict get $point vds_p] [dict get $point vdsat_p]]
+        }
+        set gate [dict get $point load_gate]
+        if {$gate < $gate_margin || $gate > $vdd - $gate_margin} {
+            lappend reasons [format "%s: load gate at %.3f V, outside the loop amplifier's range" $name $gate]
+        }
+    }
+    return $reasons
+}
+
+# CANDIDATE
+# Worst-corner gain of a candidate; scales may be fractional in the search
+proc ::sizer::optimise::gains {folder length density scales neutrals cap_ff fit} {
+    variable unit_width
+    variable mim_least_ff
+    set result {}
+    foreach neutral $neutrals n $scales {
+        if {$neutral eq "mim" && $n * $cap_ff < $mim_least_ff - 1e-9} {
+            return {}
+        }
+    }
+    set wiring {}
+    foreach {node net} {input inp n1 n1p n2 n2p output outp} {
+        set parts [::sizer::wiring::fitted $fit $net $scales]
+        dict set wiring $node [list [dict get $parts ground] [dict get $parts twin] [dict get $parts others]]
+    }
+    foreach corner $::sizer::estimate::spec_corners {
+        set parts [unit_parts $folder $corner $length $density]
+        set stages {}
+        foreach n $scales neutral $neutrals {
+            set stage {}
+            foreach figure {gm gds cgg cgd cdg cdd} {
+                set value 0.0
+                set roles [expr {$figure in {gds cdd} ? {input load} : {input}}]
+                foreach role $roles {
+                    lassign [dict get $parts $role $figure] per_um share
+                    set value [expr {$value + $per_um * $unit_width * $n + 2 * $share}]
+                }
+                dict set stage $figure $value
+            }
+            dict set stage cn [expr {$neutral eq "mim" ? [mim_ff [expr {$n * $cap_ff}] $corner] : 0.0}]
+            lappend stages $stage
+        }
+        set grounded {}
+        foreach node {input n1 n2 output} {
+            lassign [dict get $wiring $node] ground twin others
+            lappend grounded [expr {$ground + 2 * $twin + $others}]
+        }
+        lset grounded 3 [expr {[lindex $grounded 3] + $::sizer::model::load_ff}]
+        dict set result $corner [dict get [::sizer::model::solve $stages $grounded] gain_db]
+    }
+    return $result
+}
+
+# Capacitance of the square plate the netlist writer would draw for a value
+proc ::sizer::optimise::mim_ff {capacitance corner} {
+    set side [expr {(-0.16 + sqrt(0.0256 + 6.0 * $capacitance)) / 3.0}]
+    return [::sizer::model::mim_ff [dict create w $side l $side] $corner]
+}
+
+proc ::sizer::optimise::worst {gains} {
+    if {$gains eq ""} {
+        return {}
+    }
+    return [::sizer::estimate::worst $gains $::sizer::estimate::spec_corners]
+}
+
+# Of two candidates, the one whose worst corner has more gain; the first
+# is kept on a tie, and an empty first loses
+proc ::sizer::optimise::better {first second} {
+    if {$second eq ""} {
+        return $first
+    }
+    if {$first eq "" || [lindex [dict get $second worst] 1] > [lindex [dict get $first worst] 1]} {
+        return $second
+    }
+    return $first
+}
+
+# The neutralising value a unit: the unit input device's Cgd at tt, as the
+# 5 um table entry gives it, at the candidate's length and density
+proc ::sizer::optimise::unit_cap {folder length density} {
+    variable unit_width
+    set parts [unit_parts $folder tt $length $density]
+    lassign [dict get $parts input cgd] per_um share
+    return [expr {$per_um * $unit_width + $share}]
+}
+
+# SEARCH AT A BUDGET
+# N1 takes what N2 and N3 leave of the budget. A coarse grid of N2 and N3
+# is refined by golden section along each in turn, at every length,
+# overdrive and neutraliser set, and every candidate is judged at its
+# worst corner.
+proc ::sizer::optimise::search {folder budget_ma fit args} {
+    variable overdrives
+    variable scale_grid
+    variable neutral_sets
+    variable unit_width
+    set options [dict create -lengths $::sizer::tables::lengths -overdrives $overdrives \
+        -neutrals $neutral_sets]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            fail "unknown option '$key'"
+        }
+        dict set options $key $value
+    }
+    set best {}
+    set refused {}
+    foreach length [dict get $options -lengths] {
+        foreach vov [dict get $options -overdrives] {
+            if {[catch {density_at $folder $vov $length} density]} {
+                if {![string match "*outside the table*" $density]} {
+                    fail $density
+                }
+                lappend refused [list $length $vov {} "outside the tables"]
+                continue
+            }
+            set reasons [refusals $folder $length $density]
+            if {[llength $reasons] > 0} {
+                lappend refused [list $length $vov $density [lindex $reasons 0]]
+                continue
+            }
+            set cap_ff [unit_cap $folder $length $density]
+            set total [expr {$budget_ma * 1e3 / (2 * $unit_width * $density)}]
+            foreach neutrals [dict get $options -neutrals] {
+                set local {}
+                foreach n2 $scale_grid {
+                    foreach n3 $scale_grid {
+                        set candidate [candidate $folder $length $vov $density $total $n2 $n3 $neutrals $cap_ff $fit]
+                        set local [better $local $candidate]
+                    }
+                }
+                if {$local eq ""} continue
+                set best [better $best [refine $folder $local $total $fit]]
+            }
+        }
+    }
+    return [dict create budget $budget_ma best $best refused $refused]
+}
+
+proc ::sizer::optimise::candidate {folder length vov density total n2 n3 neutrals cap_ff fit} {
+    set n1 [expr {$total - $n2 - $n3}]
+    if {$n1 < 2} {
+        return {}
+    }
+    set scales [list $n1 $n2 $n3]
+    set gains [gains $folder $length $density $scales $neutrals $cap_ff $fit]
+    if {$gains eq ""} {
+        return {}
+    }
+    return [dict create length $length vov $vov density $density scales $scales \
+        neutrals $neutrals cap_ff $cap_ff gains $gains worst [worst $gains]]
+}
+
+# Golden section along N2, then N3, around the best grid point
+proc ::sizer::optimise::refine {folder start total fit} {
+    set best $start
+    foreach index {1 2} {
+        dict with best {}
+        set centre [lindex $scales $index]
+        set low [expr {max(2.0, $centre - 4)}]
+        set high [expr {$centre + 4}]
+        set ratio [expr {(sqrt(5) - 1) / 2}]
+        for {set step 0} {$step < 12} {incr step} {
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set at_a [probe $folder $best $index $a $total $fit]
+            set at_b [probe $folder $best $index $b $total $fit]
+            if {[score $at_a] >= [score $at_b]} {
+                set high $b
+            } else {
+                set low $a
+            }
+            set best [better $best [better $at_a $at_b]]
+        }
+    }
+    return $best
+}
+
+proc ::sizer::optimise::probe {folder base index value total fit} {
+    dict with base {}
+    set others [lreplace $scales $index $index $value]
+    return [candidate $folder $length $vov $density $total [lindex $others 1] [lindex $others 2] \
+        $neutrals $cap_ff $fit]
+}
+
+proc ::sizer::optimise::score {candidate} {
+    if {$candidate eq ""} {
+        return -1e9
+    }
+    return [lindex [dict get $candidate worst] 1]
+}
+
+# DRAWABLE DESIGN
+# The layout draws even scales only. The refined point is rounded to the
+# even scales around it, and the density is set again so that each
+# rounding spends the whole budget.
+proc ::sizer::optimise::drawable {folder candidate budget_ma fit} {
+    variable unit_width
+    dict with candidate {}
+    set best {}
+    foreach n1 [even_around [lindex $scales 0]] {
+        foreach n2 [even_around [lindex $scales 1]] {
+            foreach n3 [even_around [lindex $scales 2]] {
+                set rounded [list $n1 $n2 $n3]
+                set spread [expr {$budget_ma * 1e3 / (2 * $unit_width * ($n1 + $n2 + $n3))}]
+                if {[llength [refusals $folder $length $spread]] > 0} continue
+                set unit_ff [unit_cap $folder $length $spread]
+                set gains [gains $folder $length $spread $rounded $neutrals $unit_ff $fit]
+                if {$gains eq ""} continue
+                set option [dict create length $length vov $vov density $spread scales $rounded \
+                    neutrals $neutrals cap_ff $unit_ff gains $gains worst [worst $gains] \
+                    current_ma $budget_ma]
+                set best [better $best $option]
+            }
+        }
+    }
+    return $best
+}
+
+proc ::sizer::optimise::even_around {value} {
+    set low [expr {2 * int(floor($value / 2.0))}]
+    return [lsort -unique -integer [list [expr {max(2, $low)}] [expr {max(2, $low + 2)}]]]
+}
+
+# DESIGN POINT
+# The least budget whose drawable worst-corner gain reaches the target and
+# guard band, by bisection up to the cap. Every length is searched at the
+# cap; the bisection keeps the lengths within 3 dB of the best there, since
+# a length that far behind at the cap cannot lead at a smaller budget.
+# Where the cap cannot reach the goal, the design is the best at the cap
+# with its shortfall.
+proc ::sizer::optimise::design {folder fit cap_ma args} {
+    variable target_db
+    variable guard_db
+    set goal [expr {$target_db + $guard_db}]
+    set options [dict merge [dict create -lengths $::sizer::tables::lengths] $args]
+    set lengths {}
+    set at_cap {}
+    set leaders {}
+    foreach length [dict get $options -lengths] {
+        set option [drawable_best $folder $cap_ma $fit {*}[dict replace $options -lengths [list $length]]]
+        if {$option eq ""} {
+            dict set leaders $length none
+            continue
+        }
+        dict set leaders $length [score $option]
+        set at_cap [better $at_cap $option]
+    }
+    if {$at_cap eq "" || [score $at_cap] < $goal} {
+        set shortfall [expr {$at_cap eq "" ? $goal : $goal - [score $at_cap]}]
+        return [dict create met 0 goal $goal cap $cap_ma design $at_cap shortfall $shortfall \
+            leaders $leaders]
+    }
+    dict for {length gain} $leaders {
+        if {$gain ne "none" && $gain >= [score $at_cap] - 3.0} {
+            lappend lengths $length
+        }
+    }
+    set low 1.0
+    set high $cap_ma
+    set design $at_cap
+    while {$high - $low > 0.02} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set option [drawable_best $folder $middle $fit {*}[dict replace $options -lengths $lengths]]
+        if {$option ne "" && [score $option] >= $goal} {
+            set high $middle
+            set design $option
+        } else {
+            set low $middle
+        }
+    }
+    return [dict create met 1 goal $goal cap $cap_ma design $design shortfall 0.0 leaders $leaders]
+}
+
+proc ::sizer::optimise::drawable_best {folder budget_ma fit args} {
+    set result [search $folder $budget_ma $fit {*}$args]
+    set best [dict get $result best]
+    if {$best eq ""} {
+        return {}
+    }
+    return [drawable $folder $best $budget_ma $fit]
+}
+
+# BOUNDS
+# Margins of the design against every constraint, the least first
+proc ::sizer::optimise::margins {folder design} {
+    variable gate_margin
+    variable mim_least_ff
+    dict with design {}
+    set result {}
+    lappend result [list "worst-corner gain over the goal" \
+        [expr {[lindex $worst 1] - $::sizer::optimise::target_db - $::sizer::optimise::guard_db}] dB]
+    set saturation 1e9
+    set gate 1e9
+    foreach {name table vdd} [bound_points] {
+        set point [::sizer::model::bias $folder [unit_sizes $length $density] $table $vdd]
+        set saturation [expr {min($saturation, [dict get $point vds_p] - [dict get $point vdsat_p])}]
+        set load_gate [dict get $point load_gate]
+        set gate [expr {min($gate, $load_gate - $gate_margin, $vdd - $gate_margin - $load_gate)}]
+    }
+    lappend result [list "load saturation, |Vds| over Vdsat" $saturation V]
+    lappend result [list "load gate inside the loop amplifier's range" $gate V]
+    foreach n $scales neutral $neutrals index {1 2 3} {
+        set least [expr {$neutral eq "mim" ? 4 : 2}]
+        lappend result [list "stage $index scale over the least drawable" [expr {$n - $least}] units]
+        if {$neutral eq "mim"} {
+            lappend result [list "stage $index MIM over the smallest plate" \
+                [expr {$n * $cap_ff - $mim_least_ff}] fF]
+        }
+    }
+    return $result
+}
+
+# SIZES FILE
+proc ::sizer::optimise::write_sizes {design path command} {
+    dict with design {}
+    set lines [list \
+        "# dcamp design point: three scaled pseudo-differential stages." \
+        "# Generated by sizer ($command) from the device tables and the" \
+        "# wiring table. Do not edit." \
+        [format "# Least current whose worst-corner gain, %.2f dB at %s, meets 22 dB and" \
+            [lindex $worst 1] [lindex $worst 0]] \
+        "# the guard band. Widths and lengths in um." \
+        "" "kit ihp-sg13g2" "vdd 1.2" [format "density_ua_um %.2f" $density] "" "unit \{" \
+        [format "    input \{device sg13_lv_nmos w 5.0 l %g fingers 2\}" $length] \
+        [format "    load  \{device sg13_lv_pmos w 5.0 l %g fingers 2\}" $length]]
+    if {"mim" in $neutrals} {
+        lappend lines [format "    mim   \{device cap_cmim cap_ff %.4f\}" $cap_ff]
+    }
+    lappend lines "\}" "" "stages \{"
+    foreach n $scales neutral $neutrals {
+        lappend lines "    \{scale $n neutral $neutral\}"
+    }
+    lappend lines "\}" "" "replica \{units 1\}"
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    if {[catch {::sizer::sizes::load $temporary} message]} {
+        file delete $temporary
+        fail "the written sizes do not load: $message"
+    }
+    file rename -force $temporary $path
+    return $path
+}
