@@ -24,15 +24,16 @@ xdut inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
 
 * IDEAL SERVO
 * As in core_ac, each load gate is driven so that its stage output sits at
-* vcm. Keep the 1 Mohm resistors: without them the operating point at
-* ff_cold can settle with a load gate at hundreds of volts, where the gate
-* current holds the output near vdd and the supply draws over 17 mA.
-eservo1p drive1p 0 xdut.n1p vcm 1000
-eservo1n drive1n 0 xdut.n1n vcm 1000
-eservo2p drive2p 0 xdut.n2p vcm 1000
-eservo2n drive2n 0 xdut.n2n vcm 1000
-eservo3p drive3p 0 outp vcm 1000
-eservo3n drive3n 0 outn vcm 1000
+* vcm, with a gain of 1000 at vcm and a drive that stays between the rails.
+* An unbounded drive let the operating point at ff_cold settle with a load
+* gate at hundreds of volts, where the gate current held the output near
+* vdd and the supply drew over 17 mA.
+bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1p) - v(vcm)) / {vdd}))
+bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1n) - v(vcm)) / {vdd}))
+bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2p) - v(vcm)) / {vdd}))
+bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2n) - v(vcm)) / {vdd}))
+bservo3p drive3p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outp) - v(vcm)) / {vdd}))
+bservo3n drive3n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outn) - v(vcm)) / {vdd}))
 rservo1p drive1p pg1p 1meg
 rservo1n drive1n pg1n 1meg
 rservo2p drive2p pg2p 1meg

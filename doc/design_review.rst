@@ -18,13 +18,13 @@ First review
    * - R1
      - A five-transistor OTA with an NMOS pair cannot pull the PMOS load gates below its tail node (0.48 to 0.56 V), while a load at ss_hot needs about 0.45 V. The loads starve and the outputs collapse.
      - high
-     - Symmetrical current-mirror OTA with an output range to about 0.15 V from either rail. The optimiser keeps every load gate inside that range. With the ideal servo the core's load gates sit at 0.31 V (ss_hot) to 0.68 V (ff_cold), from ``signoff sim signoff/dcamp.toml core_ac --schematic --corner CORNER``.
+     - Symmetrical current-mirror OTA with an output range to about 0.15 V from either rail. The optimiser keeps every load gate inside that range. With the ideal servo the core's load gates sit at 0.33 V (ss_hot) to 0.69 V (ff_cold) at the design point, from ``signoff sim signoff/dcamp.toml core_ac --schematic --corner CORNER``, and ``make size`` prints their least margin to that range (0.138 V).
      - Not built yet. The dc bench at ss_hot (cm_error), the range constraint test of the optimiser and the crossing runs come with the loops step and the optimiser step.
    * - R2
      - A tail source at vcm of 0.70 V has no headroom (source at 0.05 to 0.13 V), so a stage loses about 2 dB.
      - high
      - Pseudo-differential stages without a tail, biased through a replica of the unit device. ``dcamp_core`` is built so, and its current is a ratio of the replica current at every corner.
-     - ``core_ac`` prints idd_ma at all five corners in ``signoff run`` (4.49 to 4.50 mA on the schematic). The per-stage current check at the ss, -40 C, 1.08 V crossing comes with the benches step.
+     - ``core_ac`` prints idd_ma at all five corners in ``signoff run`` (3.042 to 3.048 mA on the schematic at the design point). The per-stage current check at the ss, -40 C, 1.08 V crossing comes with the benches step.
    * - R3
      - The model's operating-point capacitances are intrinsic only, so the gain budget at ss_hot was optimistic.
      - high
@@ -104,7 +104,7 @@ These cases were raised from the architecture and the specification alone. We ra
      - The replica moves all three stages together, and the supply_current row has no mismatch samples, so the 3-sigma spread is never judged.
      - high
      - The case holds. With the unit replica in the bench, 40 mismatch samples at tt give a core current with a mean of 4.48 mA and a sigma of 0.22 mA, or 4.9 %, over a range of 4.06 to 4.93 mA (``signoff sim signoff/dcamp.toml core_ac --schematic --corner tt --samples 40``). Mean plus 3 sigma is 5.14 mA for the stages alone. A binding row supply_current_mc (dc.idd_ma, 3 sigma of 40 samples, every corner, at most 5.0 mA) is added to our configuration. The tool must reserve this spread when it sets the stage current, and the replica's area (and so its Vth sigma) is a free variable of that choice.
-     - ``make spread`` computes the sigma from every source at ff_cold, and ``make size`` designs within the cap it leaves: 3.876 mA with 3.75 sigma at the design point ("Optimiser and design point"). ``make spread-check`` holds the computed sigma to 40 samples of a dc bench with the up-mirror (ratio 0.936). The row supply_current_mc stays open under ``dcamp:spec:*`` until the dc bench of the block exists in the loops step.
+     - ``make spread`` computes the sigma from every source at ff_cold, and ``make size`` designs within the cap it leaves: 3.876 mA with 3.75 sigma at the design point ("Optimiser and design point"). ``make spread-check`` holds the computed sigma to 40 samples of a dc bench with the up-mirror (ratio 0.933). The row supply_current_mc stays open under ``dcamp:spec:*`` until the dc bench of the block exists in the loops step.
    * - S2
      - The chain's mid-band gain is far above 22 dB, so the noise at the latch is far above what scaling the 1.9 GHz density suggests, and a majority vote sized for a few mV picks wrong codes.
      - high
@@ -144,7 +144,7 @@ This review worked the plan as revised after the first slice, and the work items
      - ``core_ac`` feeds a fixed 140 uA into a fixed 5 um replica, so a core sized at another density runs at the wrong current in the reference bench.
      - high
      - The netlist writer writes the bias of the sizes as a cell of its own (``netlist/dcamp_bias.spice``: the replica as whole input units and its feed at the design density), supplied to the benches through the configuration's spice include, and ``core_ac`` instantiates it. The cell is a bench cell, so its ideal feed never enters a signed-off block.
-     - ``tests/bias.test`` holds core_ac's idd_ma at tt to the model's stage current within 2 % (4.497 against 4.480 mA), and a [[rebuilt]] entry holds the committed cell to the sizes.
+     - ``tests/bias.test`` holds core_ac's idd_ma at tt to the model's stage current within 2 % (3.045 against 3.047 mA at the design point), and a [[rebuilt]] entry holds the committed cell to the sizes.
    * - T3
      - The wiring table, the design point and the perturbation grid would be fitted to a floorplan that is redrawn at once, and the tables, three extracted cores and an extracted grid would swell CI.
      - high

@@ -69,7 +69,7 @@ A stage output costs about 1.75 fF to ground a unit of its own scale and 0.4 fF 
 Reference bias
 --------------
 
-The netlist writer also writes ``dcamp_bias`` (``netlist/dcamp_bias.spice``): the replica as whole input units of the sizes (one today), diode-connected, with its feed of units times unit width times density (140 uA). It is a bench cell, given to every bench through the spice include of ``signoff/dcamp.toml``, and never a library cell, so its ideal feed never enters a signed-off block. ``core_ac`` instantiates it, and the feed is drawn from the bench's own reference source, so idd_ma counts the stages alone. ``tests/bias.test`` holds idd_ma at tt to the model's stage current within 2 % (4.497 against 4.480 mA).
+The netlist writer also writes ``dcamp_bias`` (``netlist/dcamp_bias.spice``): the replica as whole input units of the sizes (one today), diode-connected, with its feed of units times unit width times density (127 uA at the design point). It is a bench cell, given to every bench through the spice include of ``signoff/dcamp.toml``, and never a library cell, so its ideal feed never enters a signed-off block. ``core_ac`` instantiates it, and the feed is drawn from the bench's own reference source, so idd_ma counts the stages alone. ``tests/bias.test`` holds idd_ma at tt to the model's stage current within 2 % (3.045 against 3.047 mA at the design point).
 
 Prediction
 ----------

@@ -98,7 +98,7 @@ Current spread and cap
 
 The length term of each device is large, because the current at L = 0.13 um rises with L by about 11.6 /um at ff_cold and the kit draws 2 nm of L per instance. The design draws 3.047 mA, and with the replica (0.127 mA), the loops (0.010 mA), ibias (0.020 mA), the trim DAC's reference (0.010 mA) and 3.75 sigma (3 sigma and 0.75 sigma for the scatter of a 40-sample estimate) it comes to 3.876 mA. The cap at these scales is 4.000 mA of stage current, where the same sum reaches 5.0 mA.
 
-``make spread-check`` runs ``benches/spread_dc.sp`` (the bias cell fed from 20 uA through the PMOS up-mirror, and the core with its load gates held) over 40 mismatch samples at ff_cold. It gives a sigma of 161.7 uA against 172.9 uA computed without the loops, a ratio of 0.936, inside two standard errors of a 40-sample sigma (11.3 % each). The hand-sized first slice at 4.48 mA would have come to 5.607 mA, so the spread alone rules it out.
+``make spread-check`` runs ``benches/spread_dc.sp`` (the bias cell fed from 20 uA through the PMOS up-mirror, and the core with its load gates held) over 40 mismatch samples at ff_cold. It gives a sigma of 161.2 uA against 172.9 uA computed without the loops, a ratio of 0.933, inside two standard errors of a 40-sample sigma (11.3 % each). The hand-sized first slice at 4.48 mA would have come to 5.607 mA, so the spread alone rules it out.
 
 Unlimited budget
 ----------------

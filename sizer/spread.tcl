@@ -558,8 +558,8 @@ proc ::sizer::spread::netlists_match {sizes_path out} {
     }
 }
 
-# The servo's own error is the load gate's voltage over its gain of 1000,
-# under 1 mV an output, and a false operating point is hundreds of mV off
+# The servo's own error is well under 1 mV an output, and a false
+# operating point is hundreds of mV off
 proc ::sizer::spread::samples {folder corner} {
     set servo_limit 10.0
     set values {}
