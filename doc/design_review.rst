@@ -124,7 +124,7 @@ These cases were raised from the architecture and the specification alone. We ra
 Review before the optimiser
 ---------------------------
 
-This review worked the plan as revised after the first slice, and the work items that follow it, by reading.
+This review read the architecture as revised after the first slice, and the steps that follow it.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ This review worked the plan as revised after the first slice, and the work items
      - The budget cap counts only the replica's spread and the nominal 3-sigma point, so the up-mirror, the stage devices, the loops' offsets, the largest gm/Id (ff_cold) and the scatter of a 40-sample estimate are left out.
      - high
      - The cap is computed at the corner with the largest gm/Id from every spread source, keeps a further 0.75 sigma below 5.0 mA, and is checked by a 40-sample dc run of the bias cell with its up-mirror and the core.
-     - ``make spread`` (``sizer/spread.tcl``) takes the replica, the up-mirror, every stage and the loops' offsets at the corner of the largest gm/Id, adds the stated allowances and 0.75 sigma, and gives the cap (4.000 mA at the design's scales). ``make spread-check`` compares it with 40 samples of ``benches/spread_dc.sp``, and ``tests/spread.test`` checks each term by hand. supply_current_mc comes with the loops step.
+     - ``make spread`` (``sizer/spread.tcl``) takes the replica, the up-mirror, every stage and the loops' offsets at the corner of the largest gm/Id, adds the stated allowances and 0.75 sigma, and gives the cap (4.000 mA at the design's scales). ``make spread-check`` compares it with 40 samples of ``benches/spread_dc.sp``, and ``tests/spread.test`` holds each term to a hand calculation. supply_current_mc comes with the loops step.
    * - T2
      - ``core_ac`` feeds a fixed 140 uA into a fixed 5 um replica, so a core sized at another density runs at the wrong current in the reference bench.
      - high

@@ -26,7 +26,7 @@ Design point
    * - Area
      - 501.2 um2
 
-The design is bound by the gain goal at ss_hot and by the smallest scale that a MIM stage can draw. Stages 1 and 2 sit at 4, the least even scale whose MIM reaches the 6.32 fF of a 2 um plate, and the worst-corner gain is 0.008 dB over the goal in the model. The loads keep 0.145 V of |Vds| over Vdsat and their gates 0.138 V inside the loop amplifier's range, at every corner and at the crossing of slow transistors, -40 C and 1.08 V. ``make size`` prints every margin, the least first.
+The design is bound by the gain goal at ss_hot and by the smallest scale that a MIM stage can draw. Stages 1 and 2 sit at 4, the least even scale whose MIM reaches the 6.32 fF of a 2 um plate, and the worst-corner gain is 0.002 dB over the goal in the model. The loads keep 0.145 V of |Vds| over Vdsat and their gates 0.138 V inside the loop amplifier's range, at every corner and at the crossing of slow transistors, -40 C and 1.08 V. ``make size`` prints every margin, the least first.
 
 .. list-table:: Gain at 1.9 GHz in dB at the design point (``make prediction``)
    :header-rows: 1

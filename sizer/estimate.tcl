@@ -44,13 +44,7 @@ proc ::sizer::estimate::unit_at {folder table_corner vdd density} {
     set nmos [::sizer::tables::load $folder sg13_lv_nmos $table_corner]
     set pmos [::sizer::tables::load $folder sg13_lv_pmos $table_corner]
 
-    set vcm 0.55
-    for {set pass 0} {$pass < 40} {incr pass} {
-        set vov_n [::sizer::tables::solve_vov $nmos id_uA_per_um $density $length $vcm $unit_fingers]
-        set next [::sizer::tables::value $nmos abs_vgs_V $vov_n $length $vcm $unit_fingers]
-        if {abs($next - $vcm) < 1e-7} break
-        set vcm $next
-    }
+    lassign [::sizer::tables::diode $nmos $density $length $unit_fingers] vcm vov_n
     set vds_p [expr {$vdd - $vcm}]
     set vov_p [::sizer::tables::solve_vov $pmos id_uA_per_um $density $length $vds_p $unit_fingers]
 
@@ -78,14 +72,17 @@ proc ::sizer::estimate::unit_at {folder table_corner vdd density} {
     return $result
 }
 
-proc ::sizer::estimate::unit {folder corner density} {
+# Table corner and supply of a corner, as {table vdd}
+proc ::sizer::estimate::corner {name} {
     variable corners
-    if {![dict exists $corners $corner]} {
-        fail "corner '$corner' is unknown (known: [join [dict keys $corners] {, }])"
+    if {![dict exists $corners $name]} {
+        fail "corner '$name' is unknown (known: [join [dict keys $corners] {, }])"
     }
-    dict with corners $corner {
-        return [unit_at $folder $table $vdd $density]
-    }
+    return [list [dict get $corners $name table] [dict get $corners $name vdd]]
+}
+
+proc ::sizer::estimate::unit {folder corner density} {
+    return [unit_at $folder {*}[corner $corner] $density]
 }
 
 # Density at which the tt unit has a given overdrive
@@ -248,8 +245,11 @@ proc ::sizer::estimate::search {folder budget args} {
 }
 
 # Of two candidates, the one whose worst corner has more gain; the first
-# is kept on a tie, and an empty first loses
+# is kept on a tie, and an empty one loses
 proc ::sizer::estimate::better {first second} {
+    if {$second eq ""} {
+        return $first
+    }
     if {$first eq ""} {
         return $second
     }

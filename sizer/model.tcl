@@ -3,12 +3,9 @@ namespace eval ::sizer::model {
     variable load_ff 400.0
     variable frequency 1.9e9
 
-    # cap_cmim: 1.5 fF/um2 of plate scaled at the cap corners, 40 aF/um of edge
-    variable mim_area_ff 1.5
-    variable mim_edge_ff 0.04
+    # cap_cmim's plate capacitance at the cap corners of each corner
     variable cap_scale {tt 1.0 ss_hot 1.1 ff_cold 0.9 sf 1.0 fs 1.0 ss_125 1.1}
 
-    variable figures {gm gds cgg cgd cdg cdd}
     variable nodes {input n1 n2 output}
 }
 
@@ -123,22 +120,39 @@ proc ::sizer::model::table_fingers {entry} {
             format %g [expr {$::sizer::tables::unit_width / $count}]}] {, }]]
 }
 
-# Figures of one side of a stage as the netlist writer draws it: two
-# halves, each an instance of half the side's width, so that the share
-# each instance gets is counted twice
-proc ::sizer::model::side {unit wide entry vov vds} {
-    variable figures
-    set count [table_fingers $entry]
-    set width [dict get $entry w]
-    set length [dict get $entry l]
-    set columns {gm gm_uS_per_um gds gds_uS_per_um cgg cgg_fF_per_um cgd cgd_fF_per_um
-        cdg cdg_fF_per_um cdd cdd_fF_per_um}
+# Every figure of a device at its bias as {per_um per_instance}, from the
+# 5 um unit with 'count' fingers and its wide twin
+proc ::sizer::model::parts {unit wide length count vov vds} {
     set result {}
-    foreach {figure column} $columns {
-        lassign [::sizer::tables::instance_parts $unit $wide $column $vov $length $vds $count] per_um share
-        dict set result $figure [expr {$per_um * $width + 2 * $share}]
+    foreach {figure column} {gm gm_uS_per_um gds gds_uS_per_um cgg cgg_fF_per_um
+            cgd cgd_fF_per_um cdg cdg_fF_per_um cdd cdd_fF_per_um} {
+        dict set result $figure [::sizer::tables::instance_parts $unit $wide $column \
+            $vov $length $vds $count]
     }
     return $result
+}
+
+# One side of a stage as the netlist writer draws it: input and load each
+# as two halves, one instance each, so that the part per instance counts
+# twice. The load adds its gds and Cdd to the output.
+proc ::sizer::model::stage {input input_width load load_width cn} {
+    set result [dict create cn $cn]
+    foreach figure {gm gds cgg cgd cdg cdd} {
+        lassign [dict get $input $figure] per_um share
+        set value [expr {$per_um * $input_width + 2 * $share}]
+        if {$figure in {gds cdd}} {
+            lassign [dict get $load $figure] per_um share
+            set value [expr {$value + $per_um * $load_width + 2 * $share}]
+        }
+        dict set result $figure $value
+    }
+    return $result
+}
+
+# Capacitance of a node to ground in the half circuit: a coupling to the
+# twin node counts twice, and one to any other node is taken to ground
+proc ::sizer::model::node_ff {ground twin others} {
+    return [expr {$ground + 2 * $twin + $others}]
 }
 
 # BIAS
@@ -153,13 +167,7 @@ proc ::sizer::model::bias {folder sizes table_corner vdd} {
     set count_n [table_fingers $input]
     set count_p [table_fingers $load]
 
-    set vcm 0.55
-    for {set pass 0} {$pass < 60} {incr pass} {
-        set vov_n [::sizer::tables::solve_vov $nmos id_uA_per_um $density [dict get $input l] $vcm $count_n]
-        set next [::sizer::tables::value $nmos abs_vgs_V $vov_n [dict get $input l] $vcm $count_n]
-        if {abs($next - $vcm) < 1e-7} break
-        set vcm $next
-    }
+    lassign [::sizer::tables::diode $nmos $density [dict get $input l] $count_n] vcm vov_n
     set vds_p [expr {$vdd - $vcm}]
     set density_p [expr {$density * [dict get $input w] / [dict get $load w]}]
     set vov_p [::sizer::tables::solve_vov $pmos id_uA_per_um $density_p [dict get $load l] $vds_p $count_p]
@@ -199,13 +207,11 @@ proc ::sizer::model::neutraliser {table entry bias} {
 }
 
 proc ::sizer::model::mim_ff {entry corner} {
-    variable mim_area_ff
-    variable mim_edge_ff
     variable cap_scale
     set side [dict get $entry w]
     set length [dict get $entry l]
-    return [expr {[dict get $cap_scale $corner] * $mim_area_ff * $side * $length
-        + 2 * $mim_edge_ff * ($side + $length)}]
+    return [expr {[dict get $cap_scale $corner] * $::sizer::sizes::mim_area_ff * $side * $length
+        + 2 * $::sizer::sizes::mim_edge_ff * ($side + $length)}]
 }
 
 # CHAIN
@@ -230,11 +236,7 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
     if {[dict get $sizes kit] ni $::sizer::tables::kits} {
         fail "kit '[dict get $sizes kit]' has no device tables"
     }
-    if {![dict exists $::sizer::estimate::corners $corner]} {
-        fail "corner '$corner' is unknown (known: [join [dict keys $::sizer::estimate::corners] {, }])"
-    }
-    set table_corner [dict get $::sizer::estimate::corners $corner table]
-    set vdd [dict get $::sizer::estimate::corners $corner vdd]
+    lassign [::sizer::estimate::corner $corner] table_corner vdd
 
     set point [bias $folder $sizes $table_corner $vdd]
     set tables {}
@@ -251,10 +253,12 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
     foreach stage [dict get $sizes stages] {
         incr index
         set devices [dict get $stage devices]
-        set input [side {*}[dict get $tables sg13_lv_nmos] [dict get $devices input] \
-            [dict get $point vov_n] [dict get $point vcm]]
-        set load [side {*}[dict get $tables sg13_lv_pmos] [dict get $devices load] \
-            [dict get $point vov_p] [dict get $point vds_p]]
+        set input_entry [dict get $devices input]
+        set load_entry [dict get $devices load]
+        set input [parts {*}[dict get $tables sg13_lv_nmos] [dict get $input_entry l] \
+            [table_fingers $input_entry] [dict get $point vov_n] [dict get $point vcm]]
+        set load [parts {*}[dict get $tables sg13_lv_pmos] [dict get $load_entry l] \
+            [table_fingers $load_entry] [dict get $point vov_p] [dict get $point vds_p]]
         switch -- [dict get $stage neutral] {
             none {set cn 0.0}
             mim {set cn [mim_ff [dict get $devices mim] $corner]}
@@ -266,10 +270,7 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
                 lset extra $index [expr {[lindex $extra $index] + [dict get $parts cj]}]
             }
         }
-        lappend stages [dict create gm [dict get $input gm] \
-            gds [expr {[dict get $input gds] + [dict get $load gds]}] \
-            cgg [dict get $input cgg] cgd [dict get $input cgd] cdg [dict get $input cdg] \
-            cdd [expr {[dict get $input cdd] + [dict get $load cdd]}] cn $cn]
+        lappend stages [stage $input [dict get $input_entry w] $load [dict get $load_entry w] $cn]
         set current [expr {$current + 2 * [dict get $devices input w] * [dict get $sizes density_ua_um] * 1e-3}]
     }
 
@@ -282,8 +283,7 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
             if {![dict exists $wiring $node]} {
                 fail "the wiring holds no node '$node'"
             }
-            lassign [dict get $wiring $node] ground twin others
-            set total [expr {$total + $ground + 2 * $twin + $others}]
+            set total [expr {$total + [node_ff {*}[dict get $wiring $node]]}]
         }
         lappend grounded $total
     }
@@ -392,8 +392,12 @@ proc ::sizer::model::schematic_gains {config corners} {
 
 # Wiring a node kind from the wiring table at the sizes' own scales
 proc ::sizer::model::fitted_wiring {path sizes} {
-    set coefficients [::sizer::wiring::read_fit $path]
-    set scales [lmap stage [dict get $sizes stages] {dict get $stage scale}]
+    return [wiring_at [::sizer::wiring::read_fit $path] \
+        [lmap stage [dict get $sizes stages] {dict get $stage scale}]]
+}
+
+# Wiring a node kind, {ground twin others}, from the fit's coefficients
+proc ::sizer::model::wiring_at {coefficients scales} {
     set result {}
     foreach {node net} {input inp n1 n1p n2 n2p output outp} {
         set parts [::sizer::wiring::fitted $coefficients $net $scales]

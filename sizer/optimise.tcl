@@ -8,7 +8,7 @@ namespace eval ::sizer::optimise {
     variable overdrives {0.075 0.10 0.125 0.15 0.175 0.20 0.225 0.25}
     variable scale_grid {2 4 8 12 16 20 24}
     variable neutral_sets {{mim mim none} {mim mim mim} {mim none none} {none none none}}
-    variable mim_least_ff 6.32
+    variable mim_least_ff [::sizer::sizes::mim_capacitance $::sizer::sizes::mim_min_side]
 
     # The loops hold the load gates 0.15 V from either rail at most, and
     # the loads must stay in saturation at the slow, cold, low crossing too
@@ -34,7 +34,7 @@ proc ::sizer::optimise::unit_parts {folder corner length density} {
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
-    lassign [corner_supply $corner] table_corner vdd
+    lassign [::sizer::estimate::corner $corner] table_corner vdd
     set sizes [unit_sizes $length $density]
     set point [::sizer::model::bias $folder $sizes $table_corner $vdd]
     set result [dict create point $point]
@@ -42,11 +42,7 @@ proc ::sizer::optimise::unit_parts {folder corner length density} {
             load sg13_lv_pmos [dict get $point vov_p] [dict get $point vds_p]] {
         set unit [::sizer::tables::load $folder $device $table_corner]
         set wide [::sizer::tables::load $folder $device $table_corner $::sizer::tables::wide_width]
-        foreach {figure column} {gm gm_uS_per_um gds gds_uS_per_um cgg cgg_fF_per_um
-                cgd cgd_fF_per_um cdg cdg_fF_per_um cdd cdd_fF_per_um} {
-            dict set result $role $figure [::sizer::tables::instance_parts $unit $wide $column \
-                $vov $length $vds $unit_fingers]
-        }
+        dict set result $role [::sizer::model::parts $unit $wide $length $unit_fingers $vov $vds]
     }
     dict set cache $key $result
     return $result
@@ -58,14 +54,6 @@ proc ::sizer::optimise::unit_sizes {length density} {
     return [dict create kit ihp-sg13g2 density_ua_um $density unit [dict create \
         input [dict create device sg13_lv_nmos w $unit_width l $length fingers $unit_fingers] \
         load [dict create device sg13_lv_pmos w $unit_width l $length fingers $unit_fingers]]]
-}
-
-proc ::sizer::optimise::corner_supply {corner} {
-    if {[dict exists $::sizer::estimate::corners $corner]} {
-        return [list [dict get $::sizer::estimate::corners $corner table] \
-            [dict get $::sizer::estimate::corners $corner vdd]]
-    }
-    fail "corner '$corner' is unknown (known: [join [dict keys $::sizer::estimate::corners] {, }])"
 }
 
 # Density of the tt unit at an overdrive and length
@@ -87,7 +75,7 @@ proc ::sizer::optimise::bound_points {} {
     variable crossings
     set points {}
     foreach corner $::sizer::estimate::spec_corners {
-        lassign [corner_supply $corner] table vdd
+        lassign [::sizer::estimate::corner $corner] table vdd
         lappend points $corner $table $vdd
     }
     foreach {table vdd} $crossings {
@@ -133,34 +121,21 @@ proc ::sizer::optimise::gains {folder length density scales neutrals cap_ff fit}
             return {}
         }
     }
-    set wiring {}
-    foreach {node net} {input inp n1 n1p n2 n2p output outp} {
-        set parts [::sizer::wiring::fitted $fit $net $scales]
-        dict set wiring $node [list [dict get $parts ground] [dict get $parts twin] [dict get $parts others]]
+    set wiring [::sizer::model::wiring_at $fit $scales]
+    set grounded {}
+    foreach node {input n1 n2 output} {
+        lappend grounded [::sizer::model::node_ff {*}[dict get $wiring $node]]
     }
+    lset grounded 3 [expr {[lindex $grounded 3] + $::sizer::model::load_ff}]
     foreach corner $::sizer::estimate::spec_corners {
         set parts [unit_parts $folder $corner $length $density]
         set stages {}
         foreach n $scales neutral $neutrals {
-            set stage {}
-            foreach figure {gm gds cgg cgd cdg cdd} {
-                set value 0.0
-                set roles [expr {$figure in {gds cdd} ? {input load} : {input}}]
-                foreach role $roles {
-                    lassign [dict get $parts $role $figure] per_um share
-                    set value [expr {$value + $per_um * $unit_width * $n + 2 * $share}]
-                }
-                dict set stage $figure $value
-            }
-            dict set stage cn [expr {$neutral eq "mim" ? [mim_ff [expr {$n * $cap_ff}] $corner] : 0.0}]
-            lappend stages $stage
+            set width [expr {$unit_width * $n}]
+            set cn [expr {$neutral eq "mim" ? [mim_ff [expr {$n * $cap_ff}] $corner] : 0.0}]
+            lappend stages [::sizer::model::stage [dict get $parts input] $width \
+                [dict get $parts load] $width $cn]
         }
-        set grounded {}
-        foreach node {input n1 n2 output} {
-            lassign [dict get $wiring $node] ground twin others
-            lappend grounded [expr {$ground + 2 * $twin + $others}]
-        }
-        lset grounded 3 [expr {[lindex $grounded 3] + $::sizer::model::load_ff}]
         dict set result $corner [dict get [::sizer::model::solve $stages $grounded] gain_db]
     }
     return $result
@@ -168,7 +143,7 @@ proc ::sizer::optimise::gains {folder length density scales neutrals cap_ff fit}
 
 # Capacitance of the square plate the netlist writer would draw for a value
 proc ::sizer::optimise::mim_ff {capacitance corner} {
-    set side [expr {(-0.16 + sqrt(0.0256 + 6.0 * $capacitance)) / 3.0}]
+    set side [::sizer::sizes::mim_side $capacitance]
     return [::sizer::model::mim_ff [dict create w $side l $side] $corner]
 }
 
@@ -177,18 +152,6 @@ proc ::sizer::optimise::worst {gains} {
         return {}
     }
     return [::sizer::estimate::worst $gains $::sizer::estimate::spec_corners]
-}
-
-# Of two candidates, the one whose worst corner has more gain; the first
-# is kept on a tie, and an empty first loses
-proc ::sizer::optimise::better {first second} {
-    if {$second eq ""} {
-        return $first
-    }
-    if {$first eq "" || [lindex [dict get $second worst] 1] > [lindex [dict get $first worst] 1]} {
-        return $second
-    }
-    return $first
 }
 
 # The neutralising value a unit: the unit input device's Cgd at tt, as the
@@ -241,11 +204,11 @@ proc ::sizer::optimise::search {folder budget_ma fit args} {
                 foreach n2 $scale_grid {
                     foreach n3 $scale_grid {
                         set candidate [candidate $folder $length $vov $density $total $n2 $n3 $neutrals $cap_ff $fit]
-                        set local [better $local $candidate]
+                        set local [::sizer::estimate::better $local $candidate]
                     }
                 }
                 if {$local eq ""} continue
-                set best [better $best [refine $folder $local $total $fit]]
+                set best [::sizer::estimate::better $best [refine $folder $local $total $fit]]
             }
         }
     }
@@ -285,7 +248,7 @@ proc ::sizer::optimise::refine {folder start total fit} {
             } else {
                 set low $a
             }
-            set best [better $best [better $at_a $at_b]]
+            set best [::sizer::estimate::better $best [::sizer::estimate::better $at_a $at_b]]
         }
     }
     return $best
@@ -325,7 +288,7 @@ proc ::sizer::optimise::drawable {folder candidate budget_ma fit} {
                 set option [dict create length $length vov $vov density $spread scales $rounded \
                     neutrals $neutrals cap_ff $unit_ff gains $gains worst [worst $gains] \
                     current_ma $budget_ma]
-                set best [better $best $option]
+                set best [::sizer::estimate::better $best $option]
             }
         }
     }
@@ -359,7 +322,7 @@ proc ::sizer::optimise::design {folder fit cap_ma args} {
             continue
         }
         dict set leaders $length [score $option]
-        set at_cap [better $at_cap $option]
+        set at_cap [::sizer::estimate::better $at_cap $option]
     }
     if {$at_cap eq "" || [score $at_cap] < $goal} {
         set shortfall [expr {$at_cap eq "" ? $goal : $goal - [score $at_cap]}]
@@ -428,33 +391,27 @@ proc ::sizer::optimise::margins {folder design} {
 
 # SIZES FILE
 proc ::sizer::optimise::write_sizes {design path command} {
+    variable unit_width
+    variable unit_fingers
     dict with design {}
-    set lines [list \
-        "# dcamp design point: three scaled pseudo-differential stages." \
-        "# Generated by sizer ($command) from the device tables and the" \
-        "# wiring table. Do not edit." \
-        [format "# Least current whose worst-corner gain, %.2f dB at %s, meets 22 dB and" \
-            [lindex $worst 1] [lindex $worst 0]] \
-        "# the guard band. Widths and lengths in um." \
-        "" "kit ihp-sg13g2" "vdd 1.2" [format "density_ua_um %.2f" $density] "" "unit \{" \
-        [format "    input \{device sg13_lv_nmos w 5.0 l %g fingers 2\}" $length] \
-        [format "    load  \{device sg13_lv_pmos w 5.0 l %g fingers 2\}" $length]]
+    set unit [dict create \
+        input [dict create device sg13_lv_nmos w $unit_width l $length fingers $unit_fingers] \
+        load [dict create device sg13_lv_pmos w $unit_width l $length fingers $unit_fingers]]
     if {"mim" in $neutrals} {
-        lappend lines [format "    mim   \{device cap_cmim cap_ff %.4f\}" $cap_ff]
+        dict set unit mim [dict create device cap_cmim cap_ff [format %.4f $cap_ff]]
     }
-    lappend lines "\}" "" "stages \{"
-    foreach n $scales neutral $neutrals {
-        lappend lines "    \{scale $n neutral $neutral\}"
+    set stages [lmap n $scales neutral $neutrals {dict create scale $n neutral $neutral}]
+    set comments [list \
+        "dcamp design point: three scaled pseudo-differential stages." \
+        "Generated by sizer ($command) from the device tables and the" \
+        "wiring table. Do not edit." \
+        [format "Least current whose worst-corner gain, %.2f dB at %s, meets 22 dB and" \
+            [lindex $worst 1] [lindex $worst 0]] \
+        "the guard band. Widths and lengths in um."]
+    if {[catch {::sizer::sizes::write $path $comments [dict create kit ihp-sg13g2 vdd 1.2 \
+            density_ua_um [format %.2f $density] unit $unit stages $stages \
+            replica [dict create units 1]]} message]} {
+        fail $message
     }
-    lappend lines "\}" "" "replica \{units 1\}"
-    set temporary $path.partial
-    set channel [open $temporary w]
-    puts $channel [join $lines \n]
-    close $channel
-    if {[catch {::sizer::sizes::load $temporary} message]} {
-        file delete $temporary
-        fail "the written sizes do not load: $message"
-    }
-    file rename -force $temporary $path
     return $path
 }

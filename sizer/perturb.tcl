@@ -88,15 +88,7 @@ proc ::sizer::perturb::bench_grid {sizes} {
 # The design's sizes file as a dict, without its comment lines
 proc ::sizer::perturb::raw_sizes {path} {
     ::sizer::sizes::load $path
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match #* [string trimleft $line]]} continue
-        append body $line \n
-    }
-    return $body
+    return [::sizer::sizes::raw $path]
 }
 
 proc ::sizer::perturb::write_sizes {raw scales path design_path} {
@@ -106,16 +98,7 @@ proc ::sizer::perturb::write_sizes {raw scales path design_path} {
         lappend stages $stage
     }
     dict set raw stages $stages
-    set lines [list "# Perturbation point N [join $scales {, }] of $design_path" ""]
-    dict for {key value} $raw {
-        lappend lines [list $key $value]
-    }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    ::sizer::sizes::load $path
-    return $path
+    return [::sizer::sizes::write $path [list "Perturbation point N [join $scales {, }] of $design_path"] $raw]
 }
 
 proc ::sizer::perturb::point_name {scales} {
@@ -191,12 +174,6 @@ proc ::sizer::perturb::parse_log {text} {
     return [dict create gain_db $gain idd_ma $current]
 }
 
-# RUNS
-# Each job is {folder command log}; the tables' runner starts them
-proc ::sizer::perturb::run_jobs {jobs most} {
-    return [::sizer::tables::run_jobs $jobs $most]
-}
-
 proc ::sizer::perturb::jobs {requested} {
     set most [::sizer::tables::processors]
     if {![string is entier -strict $requested] || $requested < 1 || $requested > $most} {
@@ -212,15 +189,9 @@ proc ::sizer::perturb::run_decks {decks most} {
     set jobs {}
     foreach entry $decks {
         lassign $entry folder text
-        file delete -force $folder
-        file mkdir $folder
-        file copy [file join $setup .spiceinit] $folder
-        set channel [open [file join $folder run.sp] w]
-        puts -nonewline $channel $text
-        close $channel
-        lappend jobs [list $folder "ngspice -b run.sp" run.log]
+        lappend jobs [::sizer::tables::ngspice_job $folder $text $setup]
     }
-    set failures [run_jobs $jobs $most]
+    set failures [::sizer::tables::run_jobs $jobs $most]
     set results {}
     foreach entry $decks {
         set folder [lindex $entry 0]
@@ -275,7 +246,7 @@ proc ::sizer::perturb::extract {points folder most} {
         close $channel
         lappend jobs [list [pwd] "sh $script" [file join $point extract.log]]
     }
-    set failures [run_jobs $jobs $most]
+    set failures [::sizer::tables::run_jobs $jobs $most]
     if {[dict size $failures] > 0} {
         fail "drawing or extraction failed:\n[join [dict values $failures] \n]"
     }
@@ -430,7 +401,7 @@ proc ::sizer::perturb::perturb {tables fit_path design_path out form most} {
     foreach scales $points {
         set name [point_name $scales]
         set point [::sizer::sizes::load [file join $folder $name dcamp.sizes]]
-        set wiring [::sizer::model::fitted_wiring $fit_path $point]
+        set wiring [::sizer::model::wiring_at $fit $scales]
         foreach corner $::sizer::perturb::corners {
             dict set gains $name $corner model \
                 [dict get [::sizer::model::evaluate $tables $point $corner -wiring $wiring] gain_db]

@@ -73,6 +73,72 @@ proc ::sizer::sizes::mim_capacitance {side} {
     return [expr {$mim_area_ff * $side * $side + 4 * $mim_edge_ff * $side}]
 }
 
+# A sizes file as written, a dict without its comments, which are whole
+# lines starting with '#'
+proc ::sizer::sizes::raw {path} {
+    if {![file readable $path]} {
+        fail $path "cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match #* [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body} size] || $size == 0} {
+        fail $path "is not a Tcl dict of keys and values"
+    }
+    return $body
+}
+
+# Writes a sizes dict in the form of a raw sizes file after its comment
+# lines, the unit devices and the stages one a line, and replaces the file
+# only once the text written loads
+proc ::sizer::sizes::write {path comments sizes} {
+    set lines [lmap line $comments {expr {$line eq "" ? "#" : "# $line"}}]
+    set previous block
+    dict for {key value} $sizes {
+        if {$key in {unit stages} || $previous eq "block"} {
+            lappend lines ""
+        }
+        switch -- $key {
+            unit {
+                lappend lines "unit \{"
+                dict for {role entry} $value {
+                    lappend lines [format "    %-5s %s" $role [list $entry]]
+                }
+                lappend lines "\}"
+                set previous block
+            }
+            stages {
+                lappend lines "stages \{"
+                foreach stage $value {
+                    lappend lines "    [list $stage]"
+                }
+                lappend lines "\}"
+                set previous block
+            }
+            default {
+                lappend lines [list $key $value]
+                set previous value
+            }
+        }
+    }
+    file mkdir [file dirname $path]
+    set temporary $path.partial
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    if {[catch {load $temporary} message]} {
+        file delete $temporary
+        return -code error -errorcode {SIZER SIZES} "the sizes written for $path do not load: $message"
+    }
+    file rename -force $temporary $path
+    return $path
+}
+
 # Reads and checks a sizes file, and returns it as a dict with the
 # derived device sizes of every stage under the key 'devices'.
 proc ::sizer::sizes::load {path} {
@@ -82,23 +148,7 @@ proc ::sizer::sizes::load {path} {
     variable min_length
     variable min_finger
 
-    if {![file readable $path]} {
-        fail $path "cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Comments are whole lines starting with '#'
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match #* [string trimleft $line]]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body} size] || $size == 0} {
-        fail $path "is not a Tcl dict of keys and values"
-    }
-    set sizes $body
+    set sizes [raw $path]
 
     set kit [require $path $sizes kit "the file"]
     if {$kit ni $kits} {

@@ -127,14 +127,6 @@ proc ::sizer::spread::table {folder device table_corner} {
     return $table
 }
 
-proc ::sizer::spread::corner {name} {
-    set corners $::sizer::estimate::corners
-    if {![dict exists $corners $name]} {
-        fail "corner '$name' is unknown (known: [join [dict keys $corners] {, }])"
-    }
-    return [dict get $corners $name]
-}
-
 # Slope at x of the parabola through three {x f} points
 proc ::sizer::spread::quadratic_slope {points x} {
     lassign $points first second third
@@ -170,24 +162,18 @@ proc ::sizer::spread::length_slope {table vgs vds length fingers} {
 # Unit input device at its density with gate and drain on vcm, as the
 # replica and every stage hold it
 proc ::sizer::spread::input_point {folder corner sizes {density {}}} {
-    set settings [corner $corner]
+    lassign [::sizer::estimate::corner $corner] table_corner vdd
     if {$density eq ""} {
         set density [dict get $sizes density_ua_um]
     }
     set unit [dict get $sizes unit input]
     set length [dict get $unit l]
     set fingers [dict get $unit fingers]
-    set nmos [table $folder [dict get $unit device] [dict get $settings table]]
+    set nmos [table $folder [dict get $unit device] $table_corner]
 
-    set vcm 0.55
-    for {set pass 0} {$pass < 40} {incr pass} {
-        set vov [::sizer::tables::solve_vov $nmos id_uA_per_um $density $length $vcm $fingers]
-        set next [::sizer::tables::value $nmos abs_vgs_V $vov $length $vcm $fingers]
-        if {abs($next - $vcm) < 1e-7} break
-        set vcm $next
-    }
+    lassign [::sizer::tables::diode $nmos $density $length $fingers] vcm vov
     set current [::sizer::tables::value $nmos id_uA_per_um $vov $length $vcm $fingers]
-    return [dict create corner $corner vdd [dict get $settings vdd] density $density vcm $vcm \
+    return [dict create corner $corner vdd $vdd density $density vcm $vcm \
         gm_id [expr {[::sizer::tables::value $nmos gm_uS_per_um $vov $length $vcm $fingers] / $current}] \
         gds_id [expr {[::sizer::tables::value $nmos gds_uS_per_um $vov $length $vcm $fingers] / $current}] \
         slope [length_slope $nmos $vcm $vcm $length $fingers]]
@@ -196,17 +182,11 @@ proc ::sizer::spread::input_point {folder corner sizes {density {}}} {
 # Diode side of the up-mirror carrying ibias. Its table is the single
 # finger one, so a device is taken as one finger of its whole width.
 proc ::sizer::spread::mirror_point {folder corner ibias area length} {
-    set settings [corner $corner]
+    lassign [::sizer::estimate::corner $corner] table_corner
     set width [expr {double($area) / $length}]
     set density [expr {$ibias / $width}]
-    set pmos [table $folder sg13_lv_pmos [dict get $settings table]]
-    set vsg 0.6
-    for {set pass 0} {$pass < 40} {incr pass} {
-        set vov [::sizer::tables::solve_vov $pmos id_uA_per_um $density $length $vsg 1]
-        set next [::sizer::tables::value $pmos abs_vgs_V $vov $length $vsg 1]
-        if {abs($next - $vsg) < 1e-7} break
-        set vsg $next
-    }
+    set pmos [table $folder sg13_lv_pmos $table_corner]
+    lassign [::sizer::tables::diode $pmos $density $length 1] vsg vov
     set current [::sizer::tables::value $pmos id_uA_per_um $vov $length $vsg 1]
     return [dict create width $width length $length vsg $vsg \
         gm_id [expr {[::sizer::tables::value $pmos gm_uS_per_um $vov $length $vsg 1] / $current}] \

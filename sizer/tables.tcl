@@ -421,15 +421,10 @@ proc ::sizer::tables::build {args} {
         lassign $job device corner_name text
         set name ${device}_$corner_name
         set folder [file join $out run $name]
-        file delete -force $folder [file join $out $name.csv] \
+        file delete -force [file join $out $name.csv] \
             [file join $out [file_name $device $corner_name $wide_width]] \
             [file join $out ${name}_neutral.csv]
-        file mkdir $folder
-        file copy [file join $setup .spiceinit] $folder
-        set channel [open [file join $folder run.sp] w]
-        puts -nonewline $channel $text
-        close $channel
-        lappend jobs [list $folder "ngspice -b run.sp" run.log]
+        lappend jobs [ngspice_job $folder $text $setup]
     }
     set failed [run_jobs $jobs $jobs_at_once $kit]
 
@@ -472,6 +467,17 @@ proc ::sizer::tables::build {args} {
 }
 
 # RUNS
+# A fresh run folder with the kit's .spiceinit and the deck, as a job
+proc ::sizer::tables::ngspice_job {folder text setup} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $setup .spiceinit] $folder
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $folder "ngspice -b run.sp" run.log]
+}
+
 # Each job is {folder command log}, run in its folder with the kit named
 # and one thread, at most 'most' at once. Returns a dict of the folders
 # that failed, with their messages.
@@ -737,6 +743,24 @@ proc ::sizer::tables::solve_vov {table column target length vds count} {
         }
     }
     return [expr {0.5 * ($low + $high)}]
+}
+
+# DIODE BIAS
+# Gate and drain at one voltage, as a diode-connected replica holds them
+# and as every loop holds a stage that the replica biases: the Vgs at which
+# the device carries a current density, found with Vds = Vgs. Returns
+# {vgs vov}.
+proc ::sizer::tables::diode {table density length count} {
+    set vgs 0.55
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set vov [solve_vov $table id_uA_per_um $density $length $vgs $count]
+        set next [value $table abs_vgs_V $vov $length $vgs $count]
+        if {abs($next - $vgs) < 1e-7} {
+            return [list $next $vov]
+        }
+        set vgs $next
+    }
+    fail "no diode bias of $density uA/um at L $length um in the table [dict get $table path] after 60 passes"
 }
 
 # SHARE PER INSTANCE

@@ -210,15 +210,9 @@ proc ::sizer::unlimited::golden {low high function {tolerance 0.01}} {
 # The unit's own figures with gds and both Miller terms, through the gain
 # model's solver, with a neutraliser of cn fF a unit on each stage as listed
 proc ::sizer::unlimited::full_gain {unit scales neutrals} {
-    set stages {}
-    foreach n $scales cn $neutrals {
-        dict with unit {
-            lappend stages [dict create gm [expr {$n * $gm}] gds [expr {$n * ($gds_n + $gds_p)}] \
-                cgg [expr {$n * $cgg}] cgd [expr {$n * $cgd}] cdg [expr {$n * $cdg}] \
-                cdd [expr {$n * ($cdd_n + $cdd_p)}] cn [expr {$n * $cn}]]
-        }
-    }
-    return [dict get [::sizer::model::solve $stages [list 0.0 0.0 0.0 $::sizer::model::load_ff]] gain_db]
+    set flags [lmap cn $neutrals {expr {$cn > 0}}]
+    set cn [::tcl::mathfunc::max {*}$neutrals]
+    return [dict get [::sizer::estimate::chain $unit $scales $flags $cn 0.0] gain_db]
 }
 
 # Best scales at one density, by pattern search from a start

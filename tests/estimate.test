@@ -83,7 +83,7 @@ test corners-locked "the estimate's corners are those of the locked limits" -bod
 
 # CURRENT
 # 2 sides x (4 + 4 + 8) units x 5 um x 28 uA/um = 4.48 mA
-test current-first-slice "supply current of the first slice by hand" -body {
+test current-first-slice "supply current of the first slice against its hand calculation" -body {
     format %.4f [::sizer::estimate::current_ma 28 {4 4 8}]
 } -result 4.4800
 

@@ -25,12 +25,12 @@ test worst-second "the lower of two unequal corner gains is the worst, second in
 } -result {ss_hot 21.0}
 
 test better-second "of two candidates the higher worst gain wins, second in order" -body {
-    dict get [::sizer::optimise::better [candidate {tt 20.0 ss_hot 20.0 ff_cold 20 sf 20 fs 20}] \
+    dict get [::sizer::estimate::better [candidate {tt 20.0 ss_hot 20.0 ff_cold 20 sf 20 fs 20}] \
         [candidate {tt 21.0 ss_hot 21.0 ff_cold 21 sf 21 fs 21}]] worst
 } -result {tt 21.0}
 
 test better-first "of two candidates the higher worst gain wins, first in order" -body {
-    dict get [::sizer::optimise::better [candidate {tt 21.0 ss_hot 21.0 ff_cold 21 sf 21 fs 21}] \
+    dict get [::sizer::estimate::better [candidate {tt 21.0 ss_hot 21.0 ff_cold 21 sf 21 fs 21}] \
         [candidate {tt 20.0 ss_hot 20.0 ff_cold 20 sf 20 fs 20}]] worst
 } -result {tt 21.0}
 
