@@ -33,9 +33,10 @@ forms:
 	tclsh benches/table_chain.tcl build/forms
 
 # NETLIST
-# The committed netlists are the sign-off schematic and the benches' bias
-# cell. CI rebuilds them into build/ and signoff holds each pair equal.
-NETLISTS := build/netlist/dcamp_core.spice build/netlist/dcamp_bias.spice
+# The committed netlists are the sign-off schematics, the benches' bias
+# cell and the loop-gain probe. CI rebuilds them into build/ and signoff
+# holds each pair equal.
+NETLISTS := $(foreach cell,dcamp_core dcamp_bias dcamp dcamp_probe,build/netlist/$(cell).spice)
 
 netlist: $(NETLISTS)
 
@@ -101,9 +102,9 @@ signoff: netlist layout
 # [[rebuilt]] entry holds them equal to this build.
 size: build/size/dcamp.sizes
 
-build/size/dcamp.sizes: build/tables/.done wiring $(SIZER)
+build/size/dcamp.sizes: build/tables/.done wiring design/dcamp.loops $(SIZER)
 	@mkdir -p $(@D)
-	tclsh sizer/sizer.tcl size build/tables build/wiring/fit.csv $@
+	tclsh sizer/sizer.tcl size -loops design/dcamp.loops build/tables build/wiring/fit.csv $@
 
 update-size: build/size/dcamp.sizes
 	cp $< $(SIZES)

@@ -14,7 +14,7 @@ vsn sn vcm dc 0 ac -0.5
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
+xdut inp inn outp outn n1p n1n n2p n2n pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
 
 * LOAD, 400 FF PER SIDE
 cloadp outp 0 400f
@@ -26,10 +26,10 @@ cloadn outn 0 400f
 * drive has a gain of 1000 at vcm but stays between the rails, because an
 * unbounded one let the operating point settle with a load gate hundreds
 * of volts high at some corners.
-bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1p) - v(vcm)) / {vdd}))
-bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1n) - v(vcm)) / {vdd}))
-bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2p) - v(vcm)) / {vdd}))
-bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2n) - v(vcm)) / {vdd}))
+bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1p) - v(vcm)) / {vdd}))
+bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1n) - v(vcm)) / {vdd}))
+bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2p) - v(vcm)) / {vdd}))
+bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2n) - v(vcm)) / {vdd}))
 bservo3p drive3p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outp) - v(vcm)) / {vdd}))
 bservo3n drive3n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outn) - v(vcm)) / {vdd}))
 rservo1p drive1p pg1p 1meg
@@ -58,9 +58,9 @@ meas ac gain_1g9_db find gain_db at=1.9e9
 
 * Stage by stage, for the first-order model
 let input_db = db((v(inp) - v(inn)) / (v(sp) - v(sn)))
-let stage1_db = db((v(xdut.n1p) - v(xdut.n1n)) / (v(inp) - v(inn)))
-let stage2_db = db((v(xdut.n2p) - v(xdut.n2n)) / (v(xdut.n1p) - v(xdut.n1n)))
-let stage3_db = db((v(outp) - v(outn)) / (v(xdut.n2p) - v(xdut.n2n)))
+let stage1_db = db((v(n1p) - v(n1n)) / (v(inp) - v(inn)))
+let stage2_db = db((v(n2p) - v(n2n)) / (v(n1p) - v(n1n)))
+let stage3_db = db((v(outp) - v(outn)) / (v(n2p) - v(n2n)))
 meas ac input_1g9_db find input_db at=1.9e9
 meas ac stage1_1g9_db find stage1_db at=1.9e9
 meas ac stage2_1g9_db find stage2_db at=1.9e9

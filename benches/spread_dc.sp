@@ -20,7 +20,7 @@ xbias vcm vcm 0 dcamp_bias
 rsp vcm inp 500
 rsn vcm inn 500
 
-xdut inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
+xdut inp inn outp outn n1p n1n n2p n2n pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
 
 * IDEAL SERVO
 * As in core_ac, each load gate is driven so that its stage output sits at
@@ -28,10 +28,10 @@ xdut inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp_core
 * An unbounded drive let the operating point at ff_cold settle with a load
 * gate at hundreds of volts, where the gate current held the output near
 * vdd and the supply drew over 17 mA.
-bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1p) - v(vcm)) / {vdd}))
-bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n1n) - v(vcm)) / {vdd}))
-bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2p) - v(vcm)) / {vdd}))
-bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(xdut.n2n) - v(vcm)) / {vdd}))
+bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1p) - v(vcm)) / {vdd}))
+bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1n) - v(vcm)) / {vdd}))
+bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2p) - v(vcm)) / {vdd}))
+bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2n) - v(vcm)) / {vdd}))
 bservo3p drive3p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outp) - v(vcm)) / {vdd}))
 bservo3n drive3n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outn) - v(vcm)) / {vdd}))
 rservo1p drive1p pg1p 1meg
@@ -48,7 +48,7 @@ let vcm_v = v(vcm)
 let replica_ua = i(vfeed) * 1e6
 
 * Sum of the six outputs' distances from vcm
-let servo_error_mv = 1000 * (abs(v(xdut.n1p) - v(vcm)) + abs(v(xdut.n1n) - v(vcm)) + abs(v(xdut.n2p) - v(vcm)) + abs(v(xdut.n2n) - v(vcm)) + abs(v(outp) - v(vcm)) + abs(v(outn) - v(vcm)))
+let servo_error_mv = 1000 * (abs(v(n1p) - v(vcm)) + abs(v(n1n) - v(vcm)) + abs(v(n2p) - v(vcm)) + abs(v(n2n) - v(vcm)) + abs(v(outp) - v(vcm)) + abs(v(outn) - v(vcm)))
 print idd_ma vcm_v replica_ua servo_error_mv
 .endc
 .end

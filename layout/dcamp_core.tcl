@@ -624,9 +624,13 @@ proc dcamp::main {} {
             }
             set shape [list m3 [expr {$start - 150}] [expr {$y - 150}] [expr {$end + 150}] [expr {$y + 150}]]
             rect {*}$shape
+            # The inner buses are ports too, where the loops sense them
             if {$index == $last} {
                 dict set pins $net $shape
-            } elseif {$side eq "p"} {
+            } else {
+                dict set pins $net [list m3 [expr {$start - 150}] [expr {$y - 150}] [expr {$start + 150}] [expr {$y + 150}]]
+            }
+            if {$index < $last && $side eq "p"} {
                 set bar_y [dict get $next near y]
                 via_at 2 $end $y
                 rect m2 [expr {$end - 130}] [expr {$y - $up * 150}] [expr {$end + 130}] [expr {$bar_y + $up * 150}]

@@ -1,5 +1,5 @@
 namespace eval ::sizer::netlist {
-    variable ports {inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd vss}
+    variable ports {inp inn outp outn n1p n1n n2p n2n pg1p pg1n pg2p pg2n pg3p pg3n vdd vss}
 }
 
 proc ::sizer::netlist::um {value} {
@@ -104,12 +104,120 @@ proc ::sizer::netlist::bias_lines {sizes} {
     return $lines
 }
 
+# LOOP, BIAS AND TOP CELLS
+
+proc ::sizer::netlist::device {name drain gate source bulk entry {fingers {}}} {
+    if {$fingers eq ""} {
+        set fingers [dict get $entry fingers]
+    }
+    return [instance $name $drain $gate $source $bulk [dict get $entry device] \
+        [dict get $entry w] [dict get $entry l] $fingers]
+}
+
+proc ::sizer::netlist::mim {name top bottom entry} {
+    return [format "%-9s %s %s cap_cmim w=%s l=%s" $name $top $bottom \
+        [um [dict get $entry w]] [um [dict get $entry l]]]
+}
+
+proc ::sizer::netlist::require_block {sizes} {
+    foreach key {loop bias} {
+        if {![dict exists $sizes $key]} {
+            return -code error -errorcode {SIZER NETLIST} "the sizes have no $key section, which the block needs"
+        }
+    }
+    if {![dict exists $sizes bias up_units]} {
+        return -code error -errorcode {SIZER NETLIST} "the sizes have no bias up_units; make size derives them"
+    }
+}
+
+# One side's loop. The sensing input's diode feeds the PMOS that sources
+# into the drive node, so a rising output raises the load gate.
+proc ::sizer::netlist::loop_lines {sizes} {
+    set loop [dict get $sizes loop]
+    set lines [list ".subckt dcamp_loop out vcm tail drive gate vdd vss"]
+    lappend lines "* SENSE"
+    set sense [dict get $loop sense]
+    lappend lines [format "%-9s %s %s %s rhigh w=%s l=%s" XRS out sense vss \
+        [um [dict get $sense w]] [um [dict get $sense l]]]
+    lappend lines "* INPUT PAIR"
+    lappend lines [device XMS up sense common vss [dict get $loop input]]
+    lappend lines [device XMR down vcm common vss [dict get $loop input]]
+    lappend lines [device XMT common tail vss vss [dict get $loop tail]]
+    lappend lines "* MIRRORS"
+    lappend lines [device XMPU up up vdd vdd [dict get $loop pmirror]]
+    lappend lines [device XMPD down down vdd vdd [dict get $loop pmirror]]
+    lappend lines [device XMPO drive up vdd vdd [dict get $loop pmirror]]
+    lappend lines [device XMPC copy down vdd vdd [dict get $loop pmirror]]
+    lappend lines [device XMNC copy copy vss vss [dict get $loop nmirror]]
+    lappend lines [device XMNO drive copy vss vss [dict get $loop nmirror]]
+    lappend lines "* INTEGRATOR"
+    lappend lines [mim XCI gate vdd [dict get $loop cint]]
+    lappend lines ".ends dcamp_loop"
+    return $lines
+}
+
+# ibias enters a diode whose copy feeds the PMOS up-mirror, which feeds the
+# replica and the OTA tails' diode
+proc ::sizer::netlist::reference_lines {sizes} {
+    set bias [dict get $sizes bias]
+    set lines [list ".subckt dcamp_ref ibias vcm tail vdd vss"]
+    lappend lines "* REFERENCE"
+    lappend lines [device XMB ibias ibias vss vss [dict get $bias reference]]
+    lappend lines [device XMC pdiode ibias vss vss [dict get $bias reference]]
+    lappend lines "* UP-MIRROR"
+    dict with bias up_units {}
+    for {set copy 1} {$copy <= $diode} {incr copy} {
+        lappend lines [device XMUD$copy pdiode pdiode vdd vdd [dict get $bias up]]
+    }
+    for {set copy 1} {$copy <= $output} {incr copy} {
+        lappend lines [device XMUO$copy vcm pdiode vdd vdd [dict get $bias up]]
+    }
+    lappend lines "* REPLICA"
+    set unit [dict get $sizes unit input]
+    for {set copy 1} {$copy <= [dict get $sizes replica units]} {incr copy} {
+        lappend lines [device XMR$copy vcm vcm vss vss $unit]
+    }
+    lappend lines "* TAIL BIAS"
+    lappend lines [device XMF tail pdiode vdd vdd [dict get $bias feed]]
+    for {set copy 1} {$copy <= [dict get $bias tail_diode_units]} {incr copy} {
+        lappend lines [device XMT$copy tail tail vss vss [dict get $sizes loop tail]]
+    }
+    lappend lines "* DECOUPLING"
+    lappend lines [mim XCV vcm vss [dict get $bias decouple]]
+    lappend lines ".ends dcamp_ref"
+    return $lines
+}
+
+# The block, or its probe twin with every loop broken between the OTA's
+# drive and the integrating node, both brought out as pins
+proc ::sizer::netlist::top_lines {cell} {
+    set ports {inp inn outp outn vcm ibias vdd vss}
+    set breaks {}
+    if {$cell eq "dcamp_probe"} {
+        foreach loop {1p 1n 2p 2n 3p 3n} {
+            lappend breaks d$loop g$loop
+        }
+    }
+    set lines [list ".subckt $cell [join [concat $ports $breaks]]"]
+    set gates [lmap loop {1p 1n 2p 2n 3p 3n} {expr {$cell eq "dcamp_probe" ? "g$loop" : "pg$loop"}}]
+    lappend lines [format "%-9s inp inn outp outn n1p n1n n2p n2n %s vdd vss dcamp_core" XCORE [join $gates]]
+    lappend lines [format "%-9s ibias vcm tail vdd vss dcamp_ref" XREF]
+    foreach loop {1p 1n 2p 2n 3p 3n} out {n1p n1n n2p n2n outp outn} gate $gates {
+        set drive [expr {$cell eq "dcamp_probe" ? "d$loop" : $gate}]
+        lappend lines [format "%-9s %s vcm tail %s %s vdd vss dcamp_loop" XLOOP[string toupper $loop] $out $drive $gate]
+    }
+    lappend lines ".ends $cell"
+    return $lines
+}
+
 # Writes one cell of the sizes. Nothing is written unless the sizes file
 # is valid, and an existing netlist is replaced only once the new one is whole.
 proc ::sizer::netlist::write {cell sizes_path out_path} {
     set titles {
         dcamp_core "the three gain stages of dcamp"
         dcamp_bias "the reference bias of dcamp_core, for benches only"
+        dcamp "the three stages with their control loops and bias"
+        dcamp_probe "dcamp with each loop broken for the loop-gain bench, for benches only"
     }
     if {![dict exists $titles $cell]} {
         return -code error "no cell '$cell' (known: [join [dict keys $titles] {, }])"
@@ -119,10 +227,21 @@ proc ::sizer::netlist::write {cell sizes_path out_path} {
         "* $cell: [dict get $titles $cell]" \
         "* Generated by sizer (tclsh sizer/sizer.tcl netlist) from $sizes_path. Do not edit." \
         ""]
-    if {$cell eq "dcamp_core"} {
-        lappend lines {*}[core_lines $sizes]
-    } else {
-        lappend lines {*}[bias_lines $sizes]
+    switch -- $cell {
+        dcamp_core {
+            lappend lines {*}[core_lines $sizes]
+        }
+        dcamp_bias {
+            lappend lines {*}[bias_lines $sizes]
+        }
+        dcamp {
+            require_block $sizes
+            lappend lines {*}[loop_lines $sizes] "" {*}[reference_lines $sizes] "" {*}[top_lines dcamp]
+        }
+        dcamp_probe {
+            require_block $sizes
+            lappend lines {*}[top_lines dcamp_probe]
+        }
     }
 
     set temporary $out_path.partial

@@ -390,7 +390,7 @@ proc ::sizer::optimise::margins {folder design} {
 }
 
 # SIZES FILE
-proc ::sizer::optimise::write_sizes {design path command} {
+proc ::sizer::optimise::write_sizes {design path command {loops {}}} {
     variable unit_width
     variable unit_fingers
     dict with design {}
@@ -408,9 +408,21 @@ proc ::sizer::optimise::write_sizes {design path command} {
         [format "Least current whose worst-corner gain, %.2f dB at %s, meets 22 dB and" \
             [lindex $worst 1] [lindex $worst 0]] \
         "the guard band. Widths and lengths in um."]
-    if {[catch {::sizer::sizes::write $path $comments [dict create kit ihp-sg13g2 vdd 1.2 \
-            density_ua_um [format %.2f $density] unit $unit stages $stages \
-            replica [dict create units 1]]} message]} {
+    set density [format %.2f $density]
+    set sizes [dict create kit ihp-sg13g2 vdd 1.2 density_ua_um $density unit $unit \
+        stages $stages replica [dict create units 1]]
+
+    # The hand-set loops, with the up-mirror that feeds the replica its
+    # design current from ibias
+    if {$loops ne ""} {
+        set bias [dict get $loops bias]
+        set replica_ua [expr {[dict get $sizes replica units] * $unit_width * $density}]
+        dict set bias up_units [::sizer::sizes::up_units [expr {$replica_ua / [dict get $bias ibias_ua]}]]
+        dict set sizes loop [dict get $loops loop]
+        dict set sizes bias $bias
+        lappend comments "The loop and bias sections are carried from the hand-set loops."
+    }
+    if {[catch {::sizer::sizes::write $path $comments $sizes} message]} {
         fail $message
     }
     return $path

@@ -128,14 +128,13 @@ proc ::sizer::perturb::bench_circuit {} {
 proc ::sizer::perturb::wiring_lines {coefficients scales} {
     set lines [list "* WIRING" "* Fitted wiring of every node at N [join $scales {, }] (fF)"]
     foreach net $::sizer::wiring::signal_nets {
-        set node [expr {[string match n* $net] ? "xdut.$net" : $net}]
+        set node $net
         set parts [::sizer::wiring::fitted $coefficients $net $scales]
         lappend lines [format "cwg_%s %s 0 %.4ff" $net $node [dict get $parts ground]]
         lappend lines [format "cwo_%s %s 0 %.4ff" $net $node [dict get $parts others]]
         if {[string match *p $net]} {
             set twin [::sizer::wiring::twin $net]
-            set other [expr {[string match n* $twin] ? "xdut.$twin" : $twin}]
-            lappend lines [format "cwt_%s %s %s %.4ff" $net $node $other [dict get $parts twin]]
+            lappend lines [format "cwt_%s %s %s %.4ff" $net $node $twin [dict get $parts twin]]
         }
     }
     return $lines

@@ -3,13 +3,13 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require sizer
 
 proc usage {} {
-    puts stderr "usage: tclsh sizer/sizer.tcl netlist ?-cell dcamp_core|dcamp_bias? SIZES OUT"
+    puts stderr "usage: tclsh sizer/sizer.tcl netlist ?-cell dcamp_core|dcamp_bias|dcamp|dcamp_probe? SIZES OUT"
     puts stderr "       tclsh sizer/sizer.tcl tables ?-kit KIT? ?-jobs N? OUT"
     puts stderr "       tclsh sizer/sizer.tcl estimate ?-kit KIT? ?-wire FF? ?-budgets MA_LIST? TABLES"
     puts stderr "       tclsh sizer/sizer.tcl wiring EXTRACTED_NETLIST"
     puts stderr "       tclsh sizer/sizer.tcl prediction TABLES SIZES WIRING_FIT SIGNOFF_VALUES"
     puts stderr "       tclsh sizer/sizer.tcl spread ?-check OUT? SIZES TABLES"
-    puts stderr "       tclsh sizer/sizer.tcl size TABLES WIRING_FIT OUT"
+    puts stderr "       tclsh sizer/sizer.tcl size ?-loops LOOPS? TABLES WIRING_FIT OUT"
     puts stderr "       tclsh sizer/sizer.tcl unlimited TABLES"
     puts stderr "       tclsh sizer/sizer.tcl perturb ?-extracted? ?-jobs N? TABLES WIRING_FIT ?SIZES?"
     puts stderr "       tclsh sizer/sizer.tcl bench-optimiser ?-jobs N? TABLES ?SIZES?"
@@ -107,8 +107,14 @@ switch -- $command {
         puts "sizer: the model is within 1.5 dB of core_ac at every corner, on the schematic and extracted"
     }
     size {
-        if {[llength $argv] != 4} usage
-        lassign $argv -> tables fit_path out_path
+        set words [lrange $argv 1 end]
+        set loops {}
+        if {[lindex $words 0] eq "-loops"} {
+            run {set loops [::sizer::sizes::load_loops [lindex $words 1]]}
+            set words [lrange $words 2 end]
+        }
+        if {[llength $words] != 3} usage
+        lassign $words tables fit_path out_path
         set started [clock milliseconds]
         set limit 5.0
         run {
@@ -164,7 +170,7 @@ switch -- $command {
             lassign $margin name value unit
             puts [format "  %-46s %8.3f %s" $name $value $unit]
         }
-        run {::sizer::optimise::write_sizes $design $out_path "make size"}
+        run {::sizer::optimise::write_sizes $design $out_path "make size" $loops}
         puts [format "sizer: wrote %s in %.1f s" $out_path [expr {([clock milliseconds] - $started) / 1000.0}]]
     }
     spread {

@@ -17,6 +17,25 @@ namespace eval ::sizer::sizes {
     variable mim_edge_ff 0.04
     variable mim_min_side 2.0
     variable mim_grid 0.01
+
+    # Loop and bias devices, and the least sizes the kit draws
+    variable loop_roles {
+        sense   rhigh
+        input   sg13_lv_nmos
+        pmirror sg13_lv_pmos
+        nmirror sg13_lv_nmos
+        tail    sg13_lv_nmos
+        cint    cap_cmim
+    }
+    variable bias_roles {
+        reference sg13_lv_nmos
+        up        sg13_lv_pmos
+        feed      sg13_lv_pmos
+        decouple  cap_cmim
+    }
+    variable rhigh_least_w 0.5
+    variable rhigh_least_l 0.5
+    variable up_most_diode 4
 }
 
 proc ::sizer::sizes::fail {path message} {
@@ -100,14 +119,15 @@ proc ::sizer::sizes::write {path comments sizes} {
     set lines [lmap line $comments {expr {$line eq "" ? "#" : "# $line"}}]
     set previous block
     dict for {key value} $sizes {
-        if {$key in {unit stages} || $previous eq "block"} {
+        if {$key in {unit stages loop bias} || $previous eq "block"} {
             lappend lines ""
         }
         switch -- $key {
-            unit {
-                lappend lines "unit \{"
+            unit - loop - bias {
+                lappend lines "$key \{"
+                set wide [tcl::mathfunc::max {*}[lmap role [dict keys $value] {string length $role}]]
                 dict for {role entry} $value {
-                    lappend lines [format "    %-5s %s" $role [list $entry]]
+                    lappend lines [format "    %-*s %s" $wide $role [list $entry]]
                 }
                 lappend lines "\}"
                 set previous block
@@ -261,5 +281,122 @@ proc ::sizer::sizes::load {path} {
         fail $path "replica is not a dict"
     }
     count $path [require $path $replica units "replica"] "replica units"
+
+    # LOOPS AND BIAS
+    # Only the block needs them, so a file of the core alone may leave both out
+    set sections [lmap key {loop bias} {dict exists $sizes $key}]
+    if {$sections eq {1 0} || $sections eq {0 1}} {
+        fail $path "loop and bias must come together"
+    }
+    if {$sections eq {1 1}} {
+        check_loops $path $sizes
+    }
     return $sizes
+}
+
+# A loop or bias device: MOS by width, length and fingers, rhigh by width
+# and length, cap_cmim by its plate
+proc ::sizer::sizes::check_device {path entry device where} {
+    variable min_length
+    variable min_finger
+    variable rhigh_least_w
+    variable rhigh_least_l
+    variable mim_min_side
+    if {[catch {dict size $entry}]} {
+        fail $path "$where is not a dict"
+    }
+    set name [require $path $entry device $where]
+    if {$name ne $device} {
+        fail $path "$where must be a $device, got '$name'"
+    }
+    set width [positive $path [require $path $entry w $where] "$where w"]
+    set length [positive $path [require $path $entry l $where] "$where l"]
+    switch -- $device {
+        rhigh {
+            if {$width < $rhigh_least_w || $length < $rhigh_least_l} {
+                fail $path "$where of $width by $length um is below the kit's least rhigh of $rhigh_least_w by $rhigh_least_l um"
+            }
+        }
+        cap_cmim {
+            if {$width < $mim_min_side || $length < $mim_min_side} {
+                fail $path "$where plate of $width by $length um is below $mim_min_side um a side"
+            }
+        }
+        default {
+            set fingers [count $path [require $path $entry fingers $where] "$where fingers"]
+            if {$length < $min_length} {
+                fail $path "$where l is $length um, below the kit's $min_length um"
+            }
+            set finger [expr {double($width) / $fingers}]
+            if {$finger < $min_finger - 1e-9} {
+                fail $path "$where finger width $finger um is below the kit's least $min_finger um"
+            }
+        }
+    }
+    if {![on_grid $width] || ![on_grid $length]} {
+        fail $path "$where of $width by $length um is off the 5 nm grid"
+    }
+}
+
+proc ::sizer::sizes::check_loops {path sizes} {
+    variable loop_roles
+    variable bias_roles
+    foreach {section roles} [list loop $loop_roles bias $bias_roles] {
+        set entries [dict get $sizes $section]
+        if {[catch {dict size $entries}]} {
+            fail $path "$section is not a dict"
+        }
+        foreach {role device} $roles {
+            check_device $path [require $path $entries $role $section] $device "$section $role"
+        }
+    }
+    set bias [dict get $sizes bias]
+    positive $path [require $path $bias ibias_ua bias] "bias ibias_ua"
+    count $path [require $path $bias tail_diode_units bias] "bias tail_diode_units"
+    if {[dict exists $bias up_units]} {
+        set units [dict get $bias up_units]
+        if {[catch {dict size $units}]} {
+            fail $path "bias up_units is not a dict"
+        }
+        count $path [require $path $units diode "bias up_units"] "bias up_units diode"
+        count $path [require $path $units output "bias up_units"] "bias up_units output"
+    }
+}
+
+# The hand-set loops and bias of the block, checked as the sizes would be
+proc ::sizer::sizes::load_loops {path} {
+    variable kits
+    set loops [raw $path]
+    set kit [require $path $loops kit "the file"]
+    if {$kit ni $kits} {
+        fail $path "kit '$kit' is not supported (known: [join $kits {, }])"
+    }
+    foreach key [dict keys $loops] {
+        if {$key ni {kit loop bias}} {
+            fail $path "unknown key '$key' (known: kit, loop, bias)"
+        }
+    }
+    foreach key {loop bias} {
+        require $path $loops $key "the file"
+    }
+    check_loops $path $loops
+    return [dict remove $loops kit]
+}
+
+# Diode and output units of the PMOS up-mirror whose ratio comes nearest
+# to the replica current over ibias, the fewer diode units on a tie
+proc ::sizer::sizes::up_units {ratio} {
+    variable up_most_diode
+    if {![string is double -strict $ratio] || $ratio <= 0} {
+        return -code error "the up-mirror ratio must be a positive number, got '$ratio'"
+    }
+    set best {}
+    for {set diode 1} {$diode <= $up_most_diode} {incr diode} {
+        set output [expr {max(1, round($ratio * $diode))}]
+        set error [expr {abs(double($output) / $diode - $ratio) / $ratio}]
+        if {$best eq "" || $error < [lindex $best 2] - 1e-12} {
+            set best [list $diode $output $error]
+        }
+    }
+    return [dict create diode [lindex $best 0] output [lindex $best 1]]
 }

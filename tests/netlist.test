@@ -61,7 +61,7 @@ test ports-1 {the subcircuit ports come in the documented order} -body {
     set out [scratch]
     write $design $out
     subckt_ports $out
-} -result {inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd vss}
+} -result {inp inn outp outn n1p n1n n2p n2n pg1p pg1n pg2p pg2n pg3p pg3n vdd vss}
 
 test count-1 {each stage has two halves of every transistor a side, a MIM a side where neutralised and two dummies a row} -body {
     set out [scratch]

@@ -115,14 +115,14 @@ test wiring-twin-once "the twin part is one capacitor between the twins, the res
     set lines [::sizer::perturb::wiring_lines [::sizer::wiring::read_fit $fit] {4 4 8}]
     list [llength [lsearch -all -glob $lines {cwt_*}]] [lsearch -inline -glob $lines {cwt_n1p *}] \
         [llength [lsearch -all -glob $lines {cw[go]_* 0 *}]]
-} -match glob -result {4 {cwt_n1p xdut.n1p xdut.n1n *f} 16}
+} -match glob -result {4 {cwt_n1p n1p n1n *f} 16}
 
 test wiring-values "each capacitor holds its fitted part" -body {
     set coefficients [::sizer::wiring::read_fit $fit]
     set parts [::sizer::wiring::fitted $coefficients n2n {4 4 8}]
     set lines [::sizer::perturb::wiring_lines $coefficients {4 4 8}]
-    expr {[lsearch -exact $lines [format "cwg_n2n xdut.n2n 0 %.4ff" [dict get $parts ground]]] >= 0
-        && [lsearch -exact $lines [format "cwo_n2n xdut.n2n 0 %.4ff" [dict get $parts others]]] >= 0}
+    expr {[lsearch -exact $lines [format "cwg_n2n n2n 0 %.4ff" [dict get $parts ground]]] >= 0
+        && [lsearch -exact $lines [format "cwo_n2n n2n 0 %.4ff" [dict get $parts others]]] >= 0}
 } -result 1
 
 test deck-corner "ss_hot takes the slow models, the worst-case MIM, 85 C and 1.08 V" -body {
@@ -156,7 +156,7 @@ test failed-run "a deck with a device the kit lacks fails the run" -setup {
     set point [file join $out nokit]
     file mkdir $point
     set channel [open [file join $point dcamp_core.spice] w]
-    puts $channel ".subckt dcamp_core inp inn outp outn pg1p pg1n pg2p pg2n pg3p pg3n vdd vss"
+    puts $channel ".subckt dcamp_core inp inn outp outn n1p n1n n2p n2n pg1p pg1n pg2p pg2n pg3p pg3n vdd vss"
     puts $channel "XMN1 outp inn vss vss nokit_nmos w=5u l=0.13u ng=2"
     puts $channel ".ends dcamp_core"
     close $channel
