@@ -150,6 +150,13 @@ spread: build/tables/.done
 spread-check: build/tables/.done
 	tclsh sizer/sizer.tcl spread -check build/spread $(SIZES) build/tables
 
+# START-UP OVER MISMATCH
+# 40 samples of the block's start-up at ff_cold and ss_hot, outside CI
+.PHONY: startup-mc
+
+startup-mc: netlist
+	signoff sim signoff/startup_mc.toml startup --schematic --samples 40 --out build/startup_mc
+
 # UNIT DEVICES
 # The deck has no corner of its own; each run gets its models, temperature
 # and supply in a header written here.

@@ -23,7 +23,11 @@ set final_p = "$&final_p"
 set final_n = "$&final_n"
 
 * From every node at 0 V. The run ends past the row's limit, so a late
-* settling shows as late and not as settled.
+* settling shows as late and not as settled, and an output that ends away
+* from the operating point reads as the whole run, 150 us. Gear
+* integration, because the trapezoidal rule stopped on a too small
+* timestep in one ff_cold sample while an output fell from the rail.
+option method=gear
 tran 20n 150u 0 100n uic
 let error_p = abs(v(outp) - $final_p)
 let error_n = abs(v(outn) - $final_n)
@@ -33,7 +37,7 @@ let end_error_mv = 1000 * error[last]
 meas tran settle_s when error=0.005 fall=last
 let settle_us = settle_s * 1e6
 if end_error_mv > 5
-  let settle_us = time[last] * 1e6
+  let settle_us = 150
 end
 print settle_us end_error_mv
 .endc

@@ -169,6 +169,11 @@ proc ::sizer::sizes::load {path} {
     variable min_finger
 
     set sizes [raw $path]
+    foreach key [dict keys $sizes] {
+        if {$key ni {kit vdd density_ua_um unit stages replica loop bias}} {
+            fail $path "unknown key '$key'"
+        }
+    }
 
     set kit [require $path $sizes kit "the file"]
     if {$kit ni $kits} {
@@ -290,6 +295,19 @@ proc ::sizer::sizes::load {path} {
     }
     if {$sections eq {1 1}} {
         check_loops $path $sizes
+
+        # The up-mirror must be the one the tool derives from the density
+        if {[dict exists $sizes bias up_units]} {
+            set replica_ua [expr {[dict get $replica units] * [dict get $unit input w] \
+                * [dict get $sizes density_ua_um]}]
+            set expected [up_units [expr {$replica_ua / [dict get $sizes bias ibias_ua]}]]
+            set given [dict get $sizes bias up_units]
+            if {[dict get $given diode] != [dict get $expected diode] || [dict get $given output] != [dict get $expected output]} {
+                fail $path "bias up_units of [dict get $given diode] to [dict get $given output] do not give\
+                    the replica's [format %.2f $replica_ua] uA from [dict get $sizes bias ibias_ua] uA\
+                    (expected [dict get $expected diode] to [dict get $expected output])"
+            }
+        }
     }
     return $sizes
 }
@@ -302,6 +320,7 @@ proc ::sizer::sizes::check_device {path entry device where} {
     variable rhigh_least_w
     variable rhigh_least_l
     variable mim_min_side
+    variable mim_grid
     if {[catch {dict size $entry}]} {
         fail $path "$where is not a dict"
     }
@@ -311,6 +330,9 @@ proc ::sizer::sizes::check_device {path entry device where} {
     }
     set width [positive $path [require $path $entry w $where] "$where w"]
     set length [positive $path [require $path $entry l $where] "$where l"]
+    if {![on_grid $width] || ![on_grid $length]} {
+        fail $path "$where of $width by $length um is off the 5 nm grid"
+    }
     switch -- $device {
         rhigh {
             if {$width < $rhigh_least_w || $length < $rhigh_least_l} {
@@ -320,6 +342,12 @@ proc ::sizer::sizes::check_device {path entry device where} {
         cap_cmim {
             if {$width < $mim_min_side || $length < $mim_min_side} {
                 fail $path "$where plate of $width by $length um is below $mim_min_side um a side"
+            }
+            foreach side [list $width $length] {
+                set steps [expr {$side / $mim_grid}]
+                if {abs($steps - round($steps)) > 1e-6} {
+                    fail $path "$where plate of $width by $length um is off the [expr {round($mim_grid * 1000)}] nm grid of a cap_cmim side"
+                }
             }
         }
         default {
@@ -331,20 +359,30 @@ proc ::sizer::sizes::check_device {path entry device where} {
             if {$finger < $min_finger - 1e-9} {
                 fail $path "$where finger width $finger um is below the kit's least $min_finger um"
             }
+            if {![on_grid $finger]} {
+                fail $path "$where finger width $finger um is off the 5 nm grid"
+            }
         }
-    }
-    if {![on_grid $width] || ![on_grid $length]} {
-        fail $path "$where of $width by $length um is off the 5 nm grid"
     }
 }
 
 proc ::sizer::sizes::check_loops {path sizes} {
     variable loop_roles
     variable bias_roles
+    set counts {ibias_ua tail_diode_units up_units}
     foreach {section roles} [list loop $loop_roles bias $bias_roles] {
         set entries [dict get $sizes $section]
         if {[catch {dict size $entries}]} {
             fail $path "$section is not a dict"
+        }
+        set known [dict keys $roles]
+        if {$section eq "bias"} {
+            lappend known {*}$counts
+        }
+        foreach key [dict keys $entries] {
+            if {$key ni $known} {
+                fail $path "$section has an unknown key '$key' (known: [join $known {, }])"
+            }
         }
         foreach {role device} $roles {
             check_device $path [require $path $entries $role $section] $device "$section $role"
