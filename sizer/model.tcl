@@ -379,7 +379,7 @@ proc ::sizer::model::signoff_values {path row} {
 proc ::sizer::model::schematic_gains {config corners} {
     set result {}
     foreach corner $corners {
-        if {[catch {exec signoff sim $config core_ac --schematic --corner $corner 2>@1} output]} {
+        if {[catch {exec signoff sim $config core_ac --schematic --corner $corner --out build/prediction/core_ac_$corner 2>@1} output]} {
             fail "signoff sim of core_ac at $corner failed: [lindex [split $output \n] end]"
         }
         if {![regexp {gain_1g9_db=([-0-9.eE+]+)} $output -> gain]} {
