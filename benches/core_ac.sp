@@ -26,12 +26,18 @@ cloadn outn 0 400f
 * drive has a gain of 1000 at vcm but stays between the rails, because an
 * unbounded one let the operating point settle with a load gate hundreds
 * of volts high at some corners.
-bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1p) - v(vcm)) / {vdd}))
-bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1n) - v(vcm)) / {vdd}))
-bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2p) - v(vcm)) / {vdd}))
-bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2n) - v(vcm)) / {vdd}))
-bservo3p drive3p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outp) - v(vcm)) / {vdd}))
-bservo3n drive3n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outn) - v(vcm)) / {vdd}))
+* The drive is an arctangent, not a tanh. A tanh of this gain is flat to
+* double precision a few tens of mV from vcm, and at ff_cold Newton, gmin
+* and source stepping all failed for 2 of 300 mismatch samples. The
+* transient op that ngspice falls back on cannot move a gate through
+* 1 Mohm into 1 F, so it returned the gates at vdd with no stage current,
+* which is no DC solution. The arctangent keeps a slope at every output.
+bservo1p drive1p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n1p) - v(vcm)) / {vdd})
+bservo1n drive1n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n1n) - v(vcm)) / {vdd})
+bservo2p drive2p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n2p) - v(vcm)) / {vdd})
+bservo2n drive2n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n2n) - v(vcm)) / {vdd})
+bservo3p drive3p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(outp) - v(vcm)) / {vdd})
+bservo3n drive3n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(outn) - v(vcm)) / {vdd})
 rservo1p drive1p pg1p 1meg
 rservo1n drive1n pg1n 1meg
 rservo2p drive2p pg2p 1meg
@@ -46,7 +52,28 @@ chold3p pg3p 0 1
 chold3n pg3n 0 1
 
 .control
+* No transient op
+* When Newton, gmin and source stepping fail, ngspice runs a 10 us
+* transient and takes its end as the operating point. The 1 F holds barely
+* move in that time. A step of 0 turns that fallback off, so a failed op is
+* an error that voids the run.
+optran 1 1 1 0 10u 0
 op
+
+* Servo check
+* The servo holds each output within about 1 mV of vcm, and a false point
+* leaves some hundreds of mV off. The run exits with code 1 above 10 mV in
+* all, or when the sum cannot be formed, so that no figure comes from such
+* a point.
+let servo_error_mv = 1000 * (abs(v(n1p) - v(vcm)) + abs(v(n1n) - v(vcm)) + abs(v(n2p) - v(vcm)) + abs(v(n2n) - v(vcm)) + abs(v(outp) - v(vcm)) + abs(v(outn) - v(vcm)))
+print servo_error_mv
+let servo_held = 0
+let servo_held = servo_error_mv le 10
+if servo_held eq 0
+  echo "servo: the outputs are not within 10 mV of vcm in all, so the operating point is false"
+  quit 1
+end
+
 let idd_ma = -i(vdd) * 1000
 let vcm_v = v(vcm)
 let pg1_v = v(pg1p)

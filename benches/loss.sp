@@ -25,13 +25,15 @@ ccoren coutn 0 400f
 * As in core_ac, each load gate of the reference core is driven so that its
 * stage output sits at the block's vcm pin, with a gain of 1000 at vcm and a
 * drive that stays between the rails. The 1 F capacitors hold the gates at
-* every AC frequency of interest.
-bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(c1p) - v(vcm)) / {vdd}))
-bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(c1n) - v(vcm)) / {vdd}))
-bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(c2p) - v(vcm)) / {vdd}))
-bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(c2n) - v(vcm)) / {vdd}))
-bservo3p drive3p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(coutp) - v(vcm)) / {vdd}))
-bservo3n drive3n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(coutn) - v(vcm)) / {vdd}))
+* every AC frequency of interest. The drive is an arctangent, not a tanh,
+* because ngspice's fallback transient op could leave the gates at vdd
+* when Newton failed on a tanh's flat tails (see core_ac).
+bservo1p drive1p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c1p) - v(vcm)) / {vdd})
+bservo1n drive1n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c1n) - v(vcm)) / {vdd})
+bservo2p drive2p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c2p) - v(vcm)) / {vdd})
+bservo2n drive2n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c2n) - v(vcm)) / {vdd})
+bservo3p drive3p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(coutp) - v(vcm)) / {vdd})
+bservo3n drive3n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(coutn) - v(vcm)) / {vdd})
 rservo1p drive1p pg1p 1meg
 rservo1n drive1n pg1n 1meg
 rservo2p drive2p pg2p 1meg
@@ -46,11 +48,24 @@ chold3p pg3p 0 1
 chold3n pg3n 0 1
 
 .control
+* No transient op, as in core_ac, because the 1 F holds would keep a false
+* point through its 10 us
+optran 1 1 1 0 10u 0
 op
 
 * Distance of the reference core's six outputs from vcm, summed
 let servo_error_mv = 1000 * (abs(v(c1p) - v(vcm)) + abs(v(c1n) - v(vcm)) + abs(v(c2p) - v(vcm)) + abs(v(c2n) - v(vcm)) + abs(v(coutp) - v(vcm)) + abs(v(coutn) - v(vcm)))
 print servo_error_mv
+
+* A false reference point leaves some outputs hundreds of mV from vcm, so
+* the run exits with code 1 above 10 mV in all or without the sum, and
+* gives no loss
+let servo_held = 0
+let servo_held = servo_error_mv le 10
+if servo_held eq 0
+  echo "servo: the reference core's outputs are not within 10 mV of vcm in all, so its operating point is false"
+  quit 1
+end
 
 ac lin 3 1.8e9 2.0e9
 let block_db = db(v(outp) - v(outn))

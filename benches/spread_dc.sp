@@ -27,13 +27,14 @@ xdut inp inn outp outn n1p n1n n2p n2n pg1p pg1n pg2p pg2n pg3p pg3n vdd 0 dcamp
 * vcm, with a gain of 1000 at vcm and a drive that stays between the rails.
 * An unbounded drive let the operating point at ff_cold settle with a load
 * gate at hundreds of volts, where the gate current held the output near
-* vdd and the supply drew over 17 mA.
-bservo1p drive1p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1p) - v(vcm)) / {vdd}))
-bservo1n drive1n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n1n) - v(vcm)) / {vdd}))
-bservo2p drive2p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2p) - v(vcm)) / {vdd}))
-bservo2n drive2n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(n2n) - v(vcm)) / {vdd}))
-bservo3p drive3p 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outp) - v(vcm)) / {vdd}))
-bservo3n drive3n 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(outn) - v(vcm)) / {vdd}))
+* vdd and the supply drew over 17 mA. The drive is an arctangent, as in
+* core_ac, because a tanh of this gain looks flat to Newton far from vcm.
+bservo1p drive1p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n1p) - v(vcm)) / {vdd})
+bservo1n drive1n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n1n) - v(vcm)) / {vdd})
+bservo2p drive2p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n2p) - v(vcm)) / {vdd})
+bservo2n drive2n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(n2n) - v(vcm)) / {vdd})
+bservo3p drive3p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(outp) - v(vcm)) / {vdd})
+bservo3n drive3n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(outn) - v(vcm)) / {vdd})
 rservo1p drive1p pg1p 1meg
 rservo1n drive1n pg1n 1meg
 rservo2p drive2p pg2p 1meg
@@ -42,6 +43,7 @@ rservo3p drive3p pg3p 1meg
 rservo3n drive3n pg3n 1meg
 
 .control
+* The transient op stays on, because without hold capacitors it settles
 op
 let idd_ma = -i(vdd) * 1000
 let vcm_v = v(vcm)
@@ -50,5 +52,14 @@ let replica_ua = i(vfeed) * 1e6
 * Sum of the six outputs' distances from vcm
 let servo_error_mv = 1000 * (abs(v(n1p) - v(vcm)) + abs(v(n1n) - v(vcm)) + abs(v(n2p) - v(vcm)) + abs(v(n2n) - v(vcm)) + abs(v(outp) - v(vcm)) + abs(v(outn) - v(vcm)))
 print idd_ma vcm_v replica_ua servo_error_mv
+
+* A false point leaves some outputs hundreds of mV from vcm, so the run
+* exits with code 1 above 10 mV in all or without the sum
+let servo_held = 0
+let servo_held = servo_error_mv le 10
+if servo_held eq 0
+  echo "servo: the outputs are not within 10 mV of vcm in all, so the operating point is false"
+  quit 1
+end
 .endc
 .end
