@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables record the findings of the design review of "sunstage-sizer architecture", taken before any design work, the cases of a second review raised later against the architecture and the specification, and the findings of a third review taken before the optimiser. Each row gives the failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, redraw, gain model, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
+These tables record the findings of the design review of "sunstage-sizer architecture", taken before any design work, the cases of a second review raised later against the architecture and the specification, the findings of a third review taken before the optimiser, and those of a review taken before the block. Each row gives the failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, redraw, gain model, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - A five-transistor OTA with an NMOS pair cannot pull the PMOS load gates below its tail node (0.48 to 0.56 V), while a load at ss_hot needs about 0.45 V. The loads starve and the outputs collapse.
      - high
      - Symmetrical current-mirror OTA with an output range to about 0.15 V from either rail. The optimiser keeps every load gate inside that range. With the ideal servo the core's load gates sit at 0.33 V (ss_hot) to 0.69 V (ff_cold) at the design point, from ``signoff sim signoff/dcamp.toml core_ac --schematic --corner CORNER``, and ``make size`` prints their least margin to that range (0.138 V).
-     - Not built yet. The dc bench at ss_hot (cm_error), the range constraint test of the optimiser and the crossing runs come with the loops step and the optimiser step.
+     - The dc bench on the block's schematic (``benches/dc.sp``, ``signoff run``) prints the lowest and highest load gate and every stage's common-mode error. The loops' OTAs hold the gates at 0.34 V (ss_hot) to 0.69 V (ff_cold) with cm_error at most 2.71 mV at the five corners ("dcamp on the schematic"). The range constraint test of the tool's loop sizing and the crossing runs come with the loop-sizing step.
    * - R2
      - A tail source at vcm of 0.70 V has no headroom (source at 0.05 to 0.13 V), so a stage loses about 2 dB.
      - high
      - Pseudo-differential stages without a tail, biased through a replica of the unit device. ``dcamp_core`` is built so, and its current is a ratio of the replica current at every corner.
-     - ``core_ac`` prints idd_ma at all five corners in ``signoff run`` (3.042 to 3.048 mA on the schematic at the design point). The per-stage current check at the ss, -40 C, 1.08 V crossing comes with the benches step.
+     - ``core_ac`` prints idd_ma at all five corners in ``signoff run`` (3.042 to 3.048 mA on the schematic at the design point), and the block's dc bench gives 3.090 to 3.397 mA with its replica, up-mirror and loops. The per-stage current check at the ss, -40 C, 1.08 V crossing comes with the crossings step.
    * - R3
      - The model's operating-point capacitances are intrinsic only, so the gain budget at ss_hot was optimistic.
      - high
@@ -39,7 +39,7 @@ First review
      - 4.7 mV sigma per OTA leaves no margin for a 40-sample 3-sigma statistic.
      - medium
      - Budget 3.3 mV sigma per OTA and a mean below 3 mV, with devices of about 4 um2.
-     - Not built yet. offset_3sigma at every corner comes with the loops and benches steps.
+     - offset_3sigma on the block's schematic at every corner over 40 samples, at most 16.17 mV (ss_hot) against 20 mV (``signoff run``). The hand sizes give about 3.6 mV an OTA, above the 3.3 mV budget ("Control loop worksheet"), which the tool's loop sizing must close.
    * - R6
      - A fixed-current trim step follows the resistor corner, and a steering DAC shifts the common mode.
      - medium
@@ -54,7 +54,7 @@ First review
      - The OTA transconductance is lowest at ss_hot, and gain_10k fails there with a 1 pF integrator.
      - medium
      - Cint sized from gm_ota at ss_hot, OTA gain of at least 40 dB, gain_10k at ss_hot a constraint of the loop sizing.
-     - Not built yet. gain_10k and the loop-gain probe come with the loops and benches steps.
+     - gain_10k on the block's schematic, at most -37.99 dB (ss_hot), and the loop-gain bench at every corner (``signoff run``). The OTA's DC gain at the hand sizes is 41.2 dB at ss_hot ("Control loop worksheet"). gain_10k as a constraint of the tool's loop sizing comes with the loop-sizing step.
    * - R9
      - Two planted faults (last pair halved, Cint open) may survive the rows named for them.
      - medium
@@ -64,12 +64,12 @@ First review
      - Stage gains at 1.9 GHz are small, so neutralisation gains little, and stage 3's neutraliser only loads the 400 fF node.
      - high
      - Neutralisation stage by stage, stage 3 without. With MIM neutralisers, which have no junction, stages 1 and 2 gain 2.8 dB at tt and 2.9 dB at ss_hot in the worksheet, and a stage 3 MIM would add only 0.1 to 0.2 dB (``tclsh doc/first_order.tcl``). The core gives 28.13 dB at ss 125 C on the schematic and 25.46 dB after extraction (``signoff sim signoff/dcamp.toml core_ac --corner ss_hot --at temp=125``, with and without ``--schematic``).
-     - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on ``dcamp`` come with the benches step.
+     - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on the block's schematic give 25.37 dB at ss_hot and 23.95 dB at ss and 125 C (``signoff run``); after extraction they come with the layout step.
    * - R11
      - A full-finger replica costs 75 to 150 uA, and a narrow one sets the stages 1.3 to 1.5 times too high.
      - medium
      - The replica is one unit of the stage (5 um at 28 uA/um, 140 uA), fed from ibias by an up-mirror, and counted in the bias current.
-     - Not built yet in the block. ``core_ac`` uses the same unit replica in the bench. supply_current comes with the loops step.
+     - The block's bias cell ``dcamp_ref`` holds one replica unit fed by a 3 to 19 PMOS up-mirror from ibias, and the sizes loader refuses any other ratio (``tests/block_netlist.test``). supply_current on the block's schematic is 3.090 to 3.397 mA, and supply_current_mc at most 4.161 mA (``signoff run``).
    * - R12
      - A 5 nA trim step has no workable reference.
      - medium
@@ -79,7 +79,7 @@ First review
      - The OTA's own mirror is the loop's second pole, leaving about 45 degrees at ff_cold.
      - medium
      - The loop sizing includes the mirror poles and requires 60 degrees at every corner.
-     - Not built yet. The loop-gain probe comes with the benches step.
+     - The loop-gain bench (``benches/loopgain.sp``, Middlebrook's double injection on ``dcamp_probe``) gives at least 61.6 degrees at every corner for all six loops, ff_cold the least, and the row loop_phase_margin holds 60 degrees (``signoff run``). ``tests/worksheet.test`` holds the bench to the hand worksheet at tt. The mirror poles in the tool's own loop sizing come with the loop-sizing step.
    * - R14
      - Stage 1's current follows the driver's common mode (53 % more at 50 mV above vcm).
      - low
@@ -104,7 +104,7 @@ These cases were raised from the architecture and the specification alone. We ra
      - The replica moves all three stages together, and the supply_current row has no mismatch samples, so the 3-sigma spread is never judged.
      - high
      - The case holds. With the unit replica in the bench, 40 mismatch samples at tt give a core current with a mean of 4.48 mA and a sigma of 0.22 mA, or 4.9 %, over a range of 4.06 to 4.93 mA (``signoff sim signoff/dcamp.toml core_ac --schematic --corner tt --samples 40``). Mean plus 3 sigma is 5.14 mA for the stages alone. A binding row supply_current_mc (dc.idd_ma, 3 sigma of 40 samples, every corner, at most 5.0 mA) is added to our configuration. The tool must reserve this spread when it sets the stage current, and the replica's area (and so its Vth sigma) is a free variable of that choice.
-     - ``make spread`` computes the sigma from every source at ff_cold, and ``make size`` designs within the cap it leaves: 3.876 mA with 3.75 sigma at the design point ("Optimiser and design point"). ``make spread-check`` holds the computed sigma to 40 samples of a dc bench with the up-mirror (ratio 0.933). The row supply_current_mc stays open under ``dcamp:spec:*`` until the dc bench of the block exists in the loops step.
+     - ``make spread`` computes the sigma from every source at ff_cold, and ``make size`` designs within the cap it leaves: 3.876 mA with 3.75 sigma at the design point ("Optimiser and design point"). ``make spread-check`` holds the computed sigma to 40 samples of a dc bench with the up-mirror (ratio 0.933). supply_current_mc on the block's schematic is at most 4.161 mA (ff_cold, ``signoff run``), and stays open in ``signoff/pending`` until the block is extracted.
    * - S2
      - The chain's mid-band gain is far above 22 dB, so the noise at the latch is far above what scaling the 1.9 GHz density suggests, and a majority vote sized for a few mV picks wrong codes.
      - high
@@ -119,7 +119,7 @@ These cases were raised from the architecture and the specification alone. We ra
      - The startup figure judges settling against the last transient value, so an output that never leaves a rail, or a plateau while the load gates slew, passes.
      - medium
      - The case holds for the startup figure as first defined. The startup bench will judge settling against the dc bench's operating-point outputs at the same corner, run a fixed time past the slewing phase, and fail when the outputs never reach that level.
-     - Not built yet. The startup bench comes with the benches step (row startup, open under ``dcamp:spec:*``).
+     - ``benches/startup.sp`` judges both outputs against the operating point of the same deck, runs 150 us, and reads a run that ends more than 5 mV away as the whole run. startup on the block's schematic is at most 64.4 us (ss_hot, ``signoff run``), and ``make startup-mc`` settles every one of 40 samples at ff_cold and ss_hot (at most 77.3 us).
 
 Review before the optimiser
 ---------------------------
@@ -139,7 +139,7 @@ This review read the architecture as revised after the first slice, and the step
      - The budget cap counts only the replica's spread and the nominal 3-sigma point, so the up-mirror, the stage devices, the loops' offsets, the largest gm/Id (ff_cold) and the scatter of a 40-sample estimate are left out.
      - high
      - The cap is computed at the corner with the largest gm/Id from every spread source, keeps a further 0.75 sigma below 5.0 mA, and is checked by a 40-sample dc run of the bias cell with its up-mirror and the core.
-     - ``make spread`` (``sizer/spread.tcl``) takes the replica, the up-mirror, every stage and the loops' offsets at the corner of the largest gm/Id, adds the stated allowances and 0.75 sigma, and gives the cap (4.000 mA at the design's scales). ``make spread-check`` compares it with 40 samples of ``benches/spread_dc.sp``, and ``tests/spread.test`` holds each term to a hand calculation. supply_current_mc comes with the loops step.
+     - ``make spread`` (``sizer/spread.tcl``) takes the replica, the up-mirror, every stage and the loops' offsets at the corner of the largest gm/Id, adds the stated allowances and 0.75 sigma, and gives the cap (4.000 mA at the design's scales). ``make spread-check`` compares it with 40 samples of ``benches/spread_dc.sp``, and ``tests/spread.test`` holds each term to a hand calculation. supply_current_mc on the block's schematic is at most 4.161 mA (``signoff run``).
    * - T2
      - ``core_ac`` feeds a fixed 140 uA into a fixed 5 um replica, so a core sized at another density runs at the wrong current in the reference bench.
      - high
@@ -160,3 +160,53 @@ This review read the architecture as revised after the first slice, and the step
      - medium
      - The tables hold ss at -40 C and |Vds| from 0.25 to 0.85 V. In them the load's bound is 44.7 uA/um, set by ss at 125 C and 1.08 V, and the cold crossing keeps 12 mV of margin there (``make estimate``).
      - ``make tables`` in CI holds ss at -40 C and |Vds| down to 0.25 V, and ``tests/estimate.test`` (bound-just-past) refuses a density just past the bound. The gain model reports the load's saturation margin at every corner. The search's own constraint test comes with the optimiser step.
+
+Review before the block
+-----------------------
+
+This review read the plan and the three work items of the block (the block on the schematic, the loops sized by the tool, the block's layout) against the core as built at N = 4, 4, 4 and 3.05 mA, with runs of the kit's models on copies of the core's bench. U6 and U7 come from its crossing runs and 300-sample draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - With Rs of 200 kohm and 0.45 pF on each load gate the schematic core loses 1.25 dB at ss_hot and 1.36 dB at ff_cold, before any tap wiring, and each fF of tap adds 0.17 to 0.2 dB.
+     - high
+     - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing. The hand sizes use Rs of 0.5 by 17 um (55 kohm at tt) and Cint of 1.18 pF, which the phase margin needed ("Control loop worksheet").
+     - The loss bench at every corner: 0.43 to 0.54 dB on the schematic (``signoff sim signoff/dcamp.toml loss --schematic``, held by ``tests/loss.test``). The model's loops' term and the loss constraint come with the loop-sizing step, and loop_loss after extraction with the layout step.
+   * - U2
+     - Writing a fractional scale as whole units plus a narrow device biases a perturbation point by 0.16 to 0.70 dB, more than the 0.5 dB the proof resolves.
+     - high
+     - Every point of the grid, the design included, in one simulation-only form of two halves a side, with each point's current held within 0.5 % of the budget.
+     - Not built yet. The perturbation at exact scales comes with the loop-sizing step.
+   * - U3
+     - A symmetrical OTA has its input pair and three mirror pairs in its offset, so 4 um2 devices give 4.5 mV an OTA, and 7.4 um2 lowers the mirror poles so that 60 degrees needs Cint of 0.8 to 0.9 pF.
+     - medium
+     - The loop sizing weights each mirror pair by its gm/Id and solves offset, mirror pole and Cint together, and the hand worksheet uses the corrected sizes. By hand the 7.4 um2 NMOS mirror gave too little OTA gain or too slow a pole, so the hand point takes a 0.2/8 um NMOS mirror and 1.18 pF, at about 3.6 mV an OTA.
+     - offset_3sigma at every corner (at most 16.17 mV on the schematic), the loop-gain bench (at least 61.6 degrees) and ``tests/worksheet.test``, from ``signoff run``. The loop sizing's tests come with the loop-sizing step.
+   * - U4
+     - With G as loss plus 3 sigma plus the model's error against the block, the error already holds the loss, so G comes to about 4.1 dB instead of 2.8 dB.
+     - medium
+     - The model carries the loops' term, and G is 3 sigma of the gain plus the model's error against the block at the worst corner or crossing.
+     - Not built yet. The guard-band file comes with the loop-sizing step.
+   * - U5
+     - A trim step set by a fraction of vcm across rhigh moves by 13.4 % either way at the crossings, past 10 %, and the half step reaches 1.13 mV.
+     - medium
+     - A nominal step of 1.75 mV, required between 1.5 and 2.0 mV at every corner and crossing.
+     - Not built yet. The DAC transfer bench comes with the calibration step.
+   * - U6
+     - The extracted core gives 23.66 dB at ss_hot but 23.06 dB for ss transistors with bcs passives and 23.10 dB for ff transistors at 85 C and 1.08 V, which the optimiser never judges.
+     - high
+     - ff at 85 C in the tables, the passives' corner apart in the model, every candidate judged at the worst of the corners and the crossings, and ``make crossings`` outside CI.
+     - Not built yet. It comes with the crossings item of the loop-sizing step.
+   * - U7
+     - With a tanh drive, 2 of 300 mismatch samples of core_ac at ff_cold settle with every load gate at vdd and no stage current, and the loss bench uses the same servo as its reference.
+     - medium
+     - The case holds, and the loss bench was hit more often (12 of 300 samples fell back to the transient op). The point is no DC solution: Newton fails on the tanh's flat tails, and ngspice's fallback transient cannot move a gate behind 1 Mohm and 1 F. The servo now drives through an arctangent, the transient fallback is off in core_ac and the loss bench, and both stop on a summed servo error above 10 mV. The dc bench prints every stage's common-mode error.
+     - ``tests/servo.test`` re-runs the false samples of both benches by their seeds. 300 samples of core_ac at ff_cold give no gain below 20 dB (``signoff sim signoff/dcamp.toml core_ac --schematic --corner ff_cold --samples 300``). ``make startup-mc`` settles all 40 samples of the block at ff_cold and ss_hot to their operating points ("dcamp on the schematic").
