@@ -349,21 +349,11 @@ proc ::worksheet::worst {rows} {
 # A row of a signoff sim run's spec/values.csv at one corner, on the
 # schematic; a missing or garbled row fails
 proc ::worksheet::bench_value {path row where} {
-    if {![file readable $path]} {
-        fail "bench values $path cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        fail "$path does not start with the header row,where,value,unit,netlist"
+    if {[catch {::sizer::model::values_rows $path "bench values"} rows]} {
+        fail $rows
     }
     set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            fail "$path: '$line' does not have 5 fields"
-        }
+    foreach fields $rows {
         lassign $fields name place value unit netlist
         if {$name ne $row || $place ne $where} continue
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {

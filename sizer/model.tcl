@@ -349,10 +349,10 @@ proc ::sizer::model::compare {folder sizes wiring schematic extracted {limit 1.5
     return [list [join $lines \n] $failures]
 }
 
-# Extracted gains of core_gain_1g9 from the sign-off run's spec values
-proc ::sizer::model::signoff_values {path row} {
+# The rows of a signoff run's spec/values.csv, each as its five fields
+proc ::sizer::model::values_rows {path what {hint ""}} {
     if {![file readable $path]} {
-        fail "sign-off values $path cannot be read; run signoff first"
+        fail "$what $path cannot be read$hint"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
@@ -360,9 +360,22 @@ proc ::sizer::model::signoff_values {path row} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$path does not start with the header row,where,value,unit,netlist"
     }
-    set result {}
+    set rows {}
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] name where value unit netlist
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "$path: '$line' does not have 5 fields"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Extracted gains of core_gain_1g9 from the sign-off run's spec values
+proc ::sizer::model::signoff_values {path row} {
+    set result {}
+    foreach fields [values_rows $path "sign-off values" "; run signoff first"] {
+        lassign $fields name where value unit netlist
         if {$name ne $row} continue
         if {![string is double -strict $value] || $netlist ne "layout"} {
             fail "$path: row $row at $where is '$value' on '$netlist', not an extracted figure"
