@@ -189,6 +189,9 @@ test design-density "a fit point at another density still draws the design" -bod
     set design [file join $root design dcamp.sizes]
     set text [read_file $design]
     regsub -line {^density_ua_um .*$} $text {density_ua_um 40} text
+
+    # A fit point is the core alone, so the block's loop and bias go
+    regsub {\nloop \{.*$} $text \n text
     ::sizer::wiring::same_design [makeFile $text density_point.sizes] $design
 } -result {}
 
