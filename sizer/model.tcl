@@ -360,10 +360,11 @@ proc ::sizer::model::values_rows {path what {hint ""}} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$path does not start with the header row,where,value,unit,netlist"
     }
+    # A place such as "tt, 3sigma of 40 samples" is quoted and holds commas
+    package require csv
     set rows {}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
+        if {[catch {::csv::split $line} fields] || [llength $fields] != 5} {
             fail "$path: '$line' does not have 5 fields"
         }
         lappend rows $fields

@@ -196,6 +196,16 @@ test values-read "extracted gains are read per corner" -body {
     ::sizer::model::signoff_values $path core_gain_1g9
 } -result {tt 28.5 ss_hot 26.5}
 
+test values-quoted "a quoted place with commas, as signoff writes a mismatch row, is one field" -body {
+    set path [makeFile "row,where,value,unit,netlist\noffset_3sigma,\"tt, 3sigma of 40 samples\",-14.99,mV,schematic\ncore_gain_1g9,tt,28.5,dB,layout" values_quoted.csv]
+    ::sizer::model::signoff_values $path core_gain_1g9
+} -result {tt 28.5}
+
+test values-fields "a row of six fields fails" -body {
+    set path [makeFile "row,where,value,unit,netlist\ncore_gain_1g9,tt,28.5,dB,layout,extra" values_six.csv]
+    ::sizer::model::signoff_values $path core_gain_1g9
+} -returnCodes error -match glob -result {*does not have 5 fields}
+
 test values-schematic "a schematic figure is refused as an extracted one" -body {
     set path [makeFile "row,where,value,unit,netlist\ncore_gain_1g9,tt,28.5,dB,schematic" values_schematic.csv]
     ::sizer::model::signoff_values $path core_gain_1g9
