@@ -87,31 +87,22 @@ proc ::sizer::netlist::core_lines {sizes} {
 # The replica is repeated whole input units, as it will be drawn. Its feed
 # is ideal, so the cell serves the benches only and is never a library cell.
 proc ::sizer::netlist::bias_lines {sizes} {
-    set entry [dict get $sizes unit input]
-    set units [dict get $sizes replica units]
-    set width [dict get $entry w]
-    set feed [expr {$units * $width * [dict get $sizes density_ua_um]}]
-
     set lines [list ".subckt dcamp_bias vcm vref vss"]
     lappend lines "* REPLICA"
-    for {set copy 1} {$copy <= $units} {incr copy} {
-        lappend lines [instance XMR$copy vcm vcm vss vss \
-            [dict get $entry device] $width [dict get $entry l] [dict get $entry fingers]]
+    for {set copy 1} {$copy <= [dict get $sizes replica units]} {incr copy} {
+        lappend lines [device XMR$copy vcm vcm vss vss [dict get $sizes unit input]]
     }
     lappend lines "* FEED"
-    lappend lines [format "%-9s %s %s %s" IFEED vref vcm [ua $feed]]
+    lappend lines [format "%-9s %s %s %s" IFEED vref vcm [ua [::sizer::sizes::replica_ua $sizes]]]
     lappend lines ".ends dcamp_bias"
     return $lines
 }
 
 # LOOP, BIAS AND TOP CELLS
 
-proc ::sizer::netlist::device {name drain gate source bulk entry {fingers {}}} {
-    if {$fingers eq ""} {
-        set fingers [dict get $entry fingers]
-    }
+proc ::sizer::netlist::device {name drain gate source bulk entry} {
     return [instance $name $drain $gate $source $bulk [dict get $entry device] \
-        [dict get $entry w] [dict get $entry l] $fingers]
+        [dict get $entry w] [dict get $entry l] [dict get $entry fingers]]
 }
 
 proc ::sizer::netlist::mim {name top bottom entry} {

@@ -415,11 +415,9 @@ proc ::sizer::optimise::write_sizes {design path command {loops {}}} {
     # The hand-set loops, with the up-mirror that feeds the replica its
     # design current from ibias
     if {$loops ne ""} {
-        set bias [dict get $loops bias]
-        set replica_ua [expr {[dict get $sizes replica units] * $unit_width * $density}]
-        dict set bias up_units [::sizer::sizes::up_units [expr {$replica_ua / [dict get $bias ibias_ua]}]]
         dict set sizes loop [dict get $loops loop]
-        dict set sizes bias $bias
+        dict set sizes bias [dict get $loops bias]
+        dict set sizes bias up_units [::sizer::sizes::derived_up_units $sizes]
         lappend comments "The loop and bias sections are carried from the hand-set loops."
     }
     if {[catch {::sizer::sizes::write $path $comments $sizes} message]} {

@@ -63,9 +63,12 @@ proc ::sizer::sizes::count {path value what {least 1}} {
     return $value
 }
 
-proc ::sizer::sizes::on_grid {value} {
+proc ::sizer::sizes::on_grid {value {step {}}} {
     variable grid
-    set steps [expr {$value / $grid}]
+    if {$step eq ""} {
+        set step $grid
+    }
+    set steps [expr {$value / $step}]
     return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
@@ -298,13 +301,11 @@ proc ::sizer::sizes::load {path} {
 
         # The up-mirror must be the one the tool derives from the density
         if {[dict exists $sizes bias up_units]} {
-            set replica_ua [expr {[dict get $replica units] * [dict get $unit input w] \
-                * [dict get $sizes density_ua_um]}]
-            set expected [up_units [expr {$replica_ua / [dict get $sizes bias ibias_ua]}]]
+            set expected [derived_up_units $sizes]
             set given [dict get $sizes bias up_units]
             if {[dict get $given diode] != [dict get $expected diode] || [dict get $given output] != [dict get $expected output]} {
                 fail $path "bias up_units of [dict get $given diode] to [dict get $given output] do not give\
-                    the replica's [format %.2f $replica_ua] uA from [dict get $sizes bias ibias_ua] uA\
+                    the replica's [format %.2f [replica_ua $sizes]] uA from [dict get $sizes bias ibias_ua] uA\
                     (expected [dict get $expected diode] to [dict get $expected output])"
             }
         }
@@ -343,11 +344,8 @@ proc ::sizer::sizes::check_device {path entry device where} {
             if {$width < $mim_min_side || $length < $mim_min_side} {
                 fail $path "$where plate of $width by $length um is below $mim_min_side um a side"
             }
-            foreach side [list $width $length] {
-                set steps [expr {$side / $mim_grid}]
-                if {abs($steps - round($steps)) > 1e-6} {
-                    fail $path "$where plate of $width by $length um is off the [expr {round($mim_grid * 1000)}] nm grid of a cap_cmim side"
-                }
+            if {![on_grid $width $mim_grid] || ![on_grid $length $mim_grid]} {
+                fail $path "$where plate of $width by $length um is off the [expr {round($mim_grid * 1000)}] nm grid of a cap_cmim side"
             }
         }
         default {
@@ -419,6 +417,17 @@ proc ::sizer::sizes::load_loops {path} {
     }
     check_loops $path $loops
     return [dict remove $loops kit]
+}
+
+# Design current of the replica: whole input units at the design density
+proc ::sizer::sizes::replica_ua {sizes} {
+    return [expr {[dict get $sizes replica units] * [dict get $sizes unit input w] \
+        * [dict get $sizes density_ua_um]}]
+}
+
+# The up-mirror that feeds the replica its design current from ibias
+proc ::sizer::sizes::derived_up_units {sizes} {
+    return [up_units [expr {[replica_ua $sizes] / [dict get $sizes bias ibias_ua]}]]
 }
 
 # Diode and output units of the PMOS up-mirror whose ratio comes nearest

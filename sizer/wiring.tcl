@@ -237,7 +237,6 @@ proc ::sizer::wiring::same {first second} {
     return [expr {$first eq $second}]
 }
 
-# A fit point must differ from the design in its stage scales only
 # A fit point must draw the design's devices. The density draws nothing,
 # and a MIM unit within 2 % of the design's moves the plate side by 1 % at
 # most, so neither has to match exactly.
