@@ -1,7 +1,7 @@
 dcamp on the schematic
 ======================
 
-The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` carries the hand-set loop and bias sizes of ``design/dcamp.loops`` into that file. The block is not drawn yet, so every row of the specification is judged on its schematic, and each row's extracted item stays open in ``signoff/pending``.
+The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` carries the fixed loop and bias sizes of ``design/dcamp.loops`` into that file. The block is not drawn yet, so every row of the specification is judged on its schematic, and each row's extracted item stays open in ``signoff/pending``.
 
 Cells
 -----
@@ -57,7 +57,7 @@ The core's ports grew by the four inner buses. Its devices, its drawing and its 
 Loop
 ----
 
-Each loop senses its stage output through Rs (rhigh, 0.5 by 17 um, 55 kohm at tt) into the sensing input of a symmetrical current-mirror OTA, which compares it with vcm. The sensing side's PMOS diode feeds the PMOS that sources into the drive node, so a rising output raises the load gate and lowers the load current, and the loop is negative. The drive charges Cint (cap_cmim, 28 by 28 um, 1.18 pF at tt, top plate on the gate) against vdd, and that node is the gate of the stage's PMOS load. The hand sizes, the record of how they were reached and the hand calculation at tt, ss_hot and ff_cold are in "Control loop worksheet".
+Each loop senses its stage output through Rs (rhigh, 0.5 by 17 um, 55 kohm at tt) into the sensing input of a symmetrical current-mirror OTA, which compares it with vcm. The sensing side's PMOS diode feeds the PMOS that sources into the drive node, so a rising output raises the load gate and lowers the load current, and the loop is negative. The drive charges Cint (cap_cmim, 28 by 28 um, 1.18 pF at tt, top plate on the gate) against vdd, and that node is the gate of the stage's PMOS load. The fixed sizes, the record of how they were reached and the hand calculation at tt, ss_hot and ff_cold are in "Control loop worksheet".
 
 Bias cell
 ---------
@@ -167,9 +167,9 @@ All figures are on the schematic, from ``signoff run signoff/dcamp.toml`` at the
      - 565
      - printed
 
-The gain at ss_hot and 125 C is 23.95 dB (stretch row gain_1g9_125c). Over 40 mismatch samples the mean plus 3 sigma of the supply current is at most 4.161 mA (ff_cold), the common-mode error of every sample at tt lies within 7.34 mV, and the mean plus 3 sigma of the output offset is at most 16.17 mV (ss_hot), against 20 mV. The offset's sigma at tt is 5.09 mV, about 3.6 mV an OTA, above the plan's budget of 3.3 mV, because the 0.2/8 um NMOS mirror (1.6 um2) was chosen for the OTA's gain and phase ("Control loop worksheet", Offset).
+The gain at ss_hot and 125 C is 23.95 dB (stretch row gain_1g9_125c). Over 40 mismatch samples the mean plus 3 sigma of the supply current is at most 4.161 mA (ff_cold), the common-mode error of every sample at tt lies within 7.34 mV, and the mean plus 3 sigma of the output offset is at most 16.17 mV (ss_hot), against 20 mV. The offset's sigma at tt is 5.09 mV, about 3.6 mV an OTA, above the 3.3 mV budget of "sunstage-sizer architecture" (section Merged control loop), because the 0.2/8 um NMOS mirror (1.6 um2) was chosen for the OTA's gain and phase ("Control loop worksheet", Offset).
 
-Every loop's margin is within 0.3 degrees of the others at each corner, and ff_cold is the least, as the plan expected. The probe with its breaks closed rests at the block's operating point (closed_op_mv below 1e-5 mV) and gives the block's gain at 1.9 GHz (closed_gain_db of 0), at tt and ss_hot (``tests/probe.test``).
+Every loop's margin is within 0.3 degrees of the others at each corner, and ff_cold is the least, as the architecture expected. The probe with its breaks closed rests at the block's operating point (closed_op_mv below 1e-5 mV) and gives the block's gain at 1.9 GHz (closed_gain_db of 0), at tt and ss_hot (``tests/probe.test``).
 
 Start-up over mismatch
 ----------------------

@@ -39,7 +39,7 @@ First review
      - 4.7 mV sigma per OTA leaves no margin for a 40-sample 3-sigma statistic.
      - medium
      - Budget 3.3 mV sigma per OTA and a mean below 3 mV, with devices of about 4 um2.
-     - offset_3sigma on the block's schematic at every corner over 40 samples, at most 16.17 mV (ss_hot) against 20 mV (``signoff run``). The hand sizes give about 3.6 mV an OTA, above the 3.3 mV budget ("Control loop worksheet"), which the tool's loop sizing must close.
+     - offset_3sigma on the block's schematic at every corner over 40 samples, at most 16.17 mV (ss_hot) against 20 mV (``signoff run``). The fixed sizes give about 3.6 mV an OTA, above the 3.3 mV budget ("Control loop worksheet"), which the tool's loop sizing must close.
    * - R6
      - A fixed-current trim step follows the resistor corner, and a steering DAC shifts the common mode.
      - medium
@@ -54,7 +54,7 @@ First review
      - The OTA transconductance is lowest at ss_hot, and gain_10k fails there with a 1 pF integrator.
      - medium
      - Cint sized from gm_ota at ss_hot, OTA gain of at least 40 dB, gain_10k at ss_hot a constraint of the loop sizing.
-     - gain_10k on the block's schematic, at most -37.99 dB (ss_hot), and the loop-gain bench at every corner (``signoff run``). The OTA's DC gain at the hand sizes is 41.2 dB at ss_hot ("Control loop worksheet"). gain_10k as a constraint of the tool's loop sizing comes with the loop-sizing step.
+     - gain_10k on the block's schematic, at most -37.99 dB (ss_hot), and the loop-gain bench at every corner (``signoff run``). The OTA's DC gain at the fixed sizes is 41.2 dB at ss_hot ("Control loop worksheet"). gain_10k as a constraint of the tool's loop sizing comes with the loop-sizing step.
    * - R9
      - Two planted faults (last pair halved, Cint open) may survive the rows named for them.
      - medium
@@ -164,7 +164,7 @@ This review read the architecture as revised after the first slice, and the step
 Review before the block
 -----------------------
 
-This review read the plan and the three work items of the block (the block on the schematic, the loops sized by the tool, the block's layout) against the core as built at N = 4, 4, 4 and 3.05 mA, with runs of the kit's models on copies of the core's bench. U6 and U7 come from its crossing runs and 300-sample draws.
+This review read "sunstage-sizer architecture" and the three work items of the block (the block on the schematic, the loops sized by the tool, the block's layout) against the core as built at N = 4, 4, 4 and 3.05 mA, with runs of the kit's models on copies of the core's bench. U6 and U7 come from its crossing runs and 300-sample draws.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ This review read the plan and the three work items of the block (the block on th
    * - U1
      - With Rs of 200 kohm and 0.45 pF on each load gate the schematic core loses 1.25 dB at ss_hot and 1.36 dB at ff_cold, before any tap wiring, and each fF of tap adds 0.17 to 0.2 dB.
      - high
-     - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing. The hand sizes use Rs of 0.5 by 17 um (55 kohm at tt) and Cint of 1.18 pF, which the phase margin needed ("Control loop worksheet").
+     - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing. The fixed sizes use Rs of 0.5 by 17 um (55 kohm at tt) and Cint of 1.18 pF, which the phase margin needed ("Control loop worksheet").
      - The loss bench at every corner: 0.43 to 0.54 dB on the schematic (``signoff sim signoff/dcamp.toml loss --schematic``, held by ``tests/loss.test``). The model's loops' term and the loss constraint come with the loop-sizing step, and loop_loss after extraction with the layout step.
    * - U2
      - Writing a fractional scale as whole units plus a narrow device biases a perturbation point by 0.16 to 0.70 dB, more than the 0.5 dB the proof resolves.
@@ -188,7 +188,7 @@ This review read the plan and the three work items of the block (the block on th
    * - U3
      - A symmetrical OTA has its input pair and three mirror pairs in its offset, so 4 um2 devices give 4.5 mV an OTA, and 7.4 um2 lowers the mirror poles so that 60 degrees needs Cint of 0.8 to 0.9 pF.
      - medium
-     - The loop sizing weights each mirror pair by its gm/Id and solves offset, mirror pole and Cint together, and the hand worksheet uses the corrected sizes. By hand the 7.4 um2 NMOS mirror gave too little OTA gain or too slow a pole, so the hand point takes a 0.2/8 um NMOS mirror and 1.18 pF, at about 3.6 mV an OTA.
+     - The loop sizing weights each mirror pair by its gm/Id and solves offset, mirror pole and Cint together, and the hand worksheet uses the corrected sizes. In scratch simulation the 7.4 um2 NMOS mirror gave too little OTA gain or too slow a pole, so the fixed point takes a 0.2/8 um NMOS mirror and 1.18 pF, at about 3.6 mV an OTA.
      - offset_3sigma at every corner (at most 16.17 mV on the schematic), the loop-gain bench (at least 61.6 degrees) and ``tests/worksheet.test``, from ``signoff run``. The loop sizing's tests come with the loop-sizing step.
    * - U4
      - With G as loss plus 3 sigma plus the model's error against the block, the error already holds the loss, so G comes to about 4.1 dB instead of 2.8 dB.

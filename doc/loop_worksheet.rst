@@ -3,7 +3,7 @@ Control loop worksheet
 
 Every output of dcamp (both sides of each of the three stages) has its own control loop. The output is sensed through a poly resistor Rs into a symmetrical current-mirror OTA, which compares it with vcm and charges an integrating MIM capacitor Cint tied to vdd. That node is the gate of the stage's PMOS load. A rising output raises the load gate and lowers the load current, so the loop is negative. At RF the gate is held by Cint, and the load acts as a current source.
 
-The loop and bias sizes are set by hand in ``design/dcamp.loops``, and ``make size`` carries them into ``design/dcamp.sizes``. The netlist writer draws them as the cells ``dcamp_loop`` and ``dcamp_ref``. This note checks them by hand against the loop-gain, ac and loss benches.
+The loop and bias sizes are fixed in ``design/dcamp.loops``, and ``make size`` carries them into ``design/dcamp.sizes``. The netlist writer draws them as the cells ``dcamp_loop`` and ``dcamp_ref``. This note checks them with closed-form formulas against the loop-gain, ac and loss benches.
 
 Loop
 ----
@@ -44,10 +44,10 @@ The sensed current of XMS reaches the drive node through one PMOS mirror. The cu
 
 The OTAs are biased from ``ibias`` (20 uA). It enters a 1:1 NMOS reference (2/4) whose copy pulls from the PMOS up-mirror's diode (three 4/1 units). A 0.3/1 PMOS feed from that diode drives a tail diode of 16 units of 1/4, and each OTA tail is one more such unit. By W/L ratios the feed carries 0.5 uA and each tail 31.25 nA, so each input device carries 15.6 nA.
 
-Hand sizes
-----------
+Fixed sizes
+-----------
 
-The plan (section Merged control loop) budgeted 7.4 um2 for every OTA device, the area that its offset budget needs. The sizes were reached by hand in three steps:
+"sunstage-sizer architecture" (section Merged control loop) budgeted 7.4 um2 for every OTA device, the area that its offset budget needs. The sizes were reached in three steps of scratch simulation:
 
 - With the NMOS mirror at 2/3.7 um, the OTA's DC gain was 34 dB at ss_hot, short of the 40 dB that keeps the integrator's leak pole below 1 kHz. A wide NMOS in weak inversion has a gds/Id of about 0.6 to 0.8 /V in this kit, while narrow and long devices have 0.13 to 0.3 /V.
 - A 0.3/24.7 um NMOS mirror gave 43 dB, but its node became the slow pole. The phase margin was 40 degrees at ff_cold with Cint of 0.9 pF, because the OTA's own Gm lagged by 50 degrees at 1 MHz.
@@ -58,7 +58,7 @@ These iterations were scratch simulations, and their decks are not kept in the r
 Worksheet
 ---------
 
-``doc/loop_worksheet.tcl`` computes the loop by hand from the sizes and the device tables alone (``make tables`` builds them), with no simulation. It runs in plain tclsh:
+``doc/loop_worksheet.tcl`` computes the loop from closed-form formulas, the sizes and the device tables alone (``make tables`` builds them), with no simulation. It runs in plain tclsh:
 
 .. code-block:: sh
 
@@ -77,7 +77,7 @@ The steps at each corner are:
 - The loss at 1.9 GHz of each stage output, against the node's own admittance (the stage's gds, its drains and neutraliser, and the next stage's gates with their Miller terms at the gain model's stage gains). Rs puts half of its body on the node (0.86 fF), and the load gate held only by Cint puts a conductance gm_p Cgd / Cint across it.
 - The offset sigma of one OTA from the kit's mismatch figures (3.9 and 2.2 mV um for Vth, with the mobility, width and length terms), reusing ``sizer/spread.tcl``. Each pair is weighted by its gm/Id against the input pair's.
 
-Rs is 55.4 kohm at tt, above the 50 kohm of the plan, because the kit's rhigh model takes the body 80 nm narrower than drawn (1360 ohm a square over 17 by 0.42 um) and adds 160 ohm of head at each end. With rsh of 1700 ohm and -2300 ppm/K it is 60.4 kohm at ss_hot, and with 1020 ohm at -40 C it is 48.4 kohm.
+Rs is 55.4 kohm at tt, above the 50 kohm of the architecture, because the kit's rhigh model takes the body 80 nm narrower than drawn (1360 ohm a square over 17 by 0.42 um) and adds 160 ohm of head at each end. With rsh of 1700 ohm and -2300 ppm/K it is 60.4 kohm at ss_hot, and with 1020 ohm at -40 C it is 48.4 kohm.
 
 Results
 -------
@@ -242,7 +242,7 @@ A feed of several um, drawn as units of the up-mirror's own finger, would make t
 Offset
 ------
 
-The worksheet gives 3.96 mV of offset sigma for one OTA at tt, above the 3.3 mV that the plan budgets for each OTA. The pairs contribute 2.03 mV (input), 1.13 mV each (PMOS mirrors) and 3.00 mV (NMOS mirror). The 0.2/8 NMOS mirror has 1.6 um2 against the 7.4 um2 that the budget assumed, and its 0.2 um width adds a width term of 2 % of current on top of Vth.
+The worksheet gives 3.96 mV of offset sigma for one OTA at tt, above the 3.3 mV that the architecture budgets for each OTA. The pairs contribute 2.03 mV (input), 1.13 mV each (PMOS mirrors) and 3.00 mV (NMOS mirror). The 0.2/8 NMOS mirror has 1.6 um2 against the 7.4 um2 that the budget assumed, and its 0.2 um width adds a width term of 2 % of current on top of Vth.
 
 The dc bench over 40 mismatch samples at tt (``signoff sim signoff/dcamp.toml dc --schematic --corner tt -j 2 --out build/worksheet_sim_dc_tt``) gives a sigma of 5.09 mV for the chain's output offset, which is the difference of the two last-stage OTAs, so 3.6 mV an OTA. The row offset_3sigma reads 15.54 mV against its 20 mV limit, above the 14 mV of the budget.
 

@@ -412,13 +412,13 @@ proc ::sizer::optimise::write_sizes {design path command {loops {}}} {
     set sizes [dict create kit ihp-sg13g2 vdd 1.2 density_ua_um $density unit $unit \
         stages $stages replica [dict create units 1]]
 
-    # The hand-set loops, with the up-mirror that feeds the replica its
+    # The fixed loops, with the up-mirror that feeds the replica its
     # design current from ibias
     if {$loops ne ""} {
         dict set sizes loop [dict get $loops loop]
         dict set sizes bias [dict get $loops bias]
         dict set sizes bias up_units [::sizer::sizes::derived_up_units $sizes]
-        lappend comments "The loop and bias sections are carried from the hand-set loops."
+        lappend comments "The loop and bias sections are carried from design/dcamp.loops."
     }
     if {[catch {::sizer::sizes::write $path $comments $sizes} message]} {
         fail $message

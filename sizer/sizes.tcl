@@ -399,7 +399,7 @@ proc ::sizer::sizes::check_loops {path sizes} {
     }
 }
 
-# The hand-set loops and bias of the block, checked as the sizes would be
+# The fixed loops and bias of the block, checked as the sizes would be
 proc ::sizer::sizes::load_loops {path} {
     variable kits
     set loops [raw $path]
