@@ -1,19 +1,25 @@
 namespace eval ::sizer::estimate {
-    # Corners of the specification, and slow transistors at 125 C
+    # Corners of the specification, slow transistors at 125 C, and the
+    # specification's crossings, each with its passives' corner
     variable corners {
-        tt      {table tt_27  vdd 1.20}
-        ss_hot  {table ss_85  vdd 1.08}
-        ff_cold {table ff_m40 vdd 1.32}
-        sf      {table sf_27  vdd 1.20}
-        fs      {table fs_27  vdd 1.20}
-        ss_125  {table ss_125 vdd 1.08}
+        tt      {table tt_27  vdd 1.20 passive typ}
+        ss_hot  {table ss_85  vdd 1.08 passive wcs}
+        ff_cold {table ff_m40 vdd 1.32 passive bcs}
+        sf      {table sf_27  vdd 1.20 passive typ}
+        fs      {table fs_27  vdd 1.20 passive typ}
+        ss_125  {table ss_125 vdd 1.08 passive wcs}
+        ss_cold {table ss_m40 vdd 1.08 passive wcs}
+        ff_hot  {table ff_85  vdd 1.08 passive bcs}
+        ss_bcs  {table ss_85  vdd 1.08 passive bcs}
+        ff_wcs  {table ff_m40 vdd 1.32 passive wcs}
     }
     variable spec_corners {tt ss_hot ff_cold sf fs}
+    variable crossings {ss_cold ff_hot ss_bcs ff_wcs}
 
     # The load must stay in saturation at the low supply, also at the
     # crossing of slow transistors and -40 C
     variable low_supply 1.08
-    variable bound_corners {tt_27 ss_85 ss_125 ss_m40 ff_m40 sf_27 fs_27}
+    variable bound_corners {tt_27 ss_85 ss_125 ss_m40 ff_m40 ff_85 sf_27 fs_27}
 
     # Plain gain model
     variable unit_width 5.0
@@ -79,6 +85,13 @@ proc ::sizer::estimate::corner {name} {
         fail "corner '$name' is unknown (known: [join [dict keys $corners] {, }])"
     }
     return [list [dict get $corners $name table] [dict get $corners $name vdd]]
+}
+
+# Passives' corner of a corner (typ, wcs or bcs)
+proc ::sizer::estimate::passive {name} {
+    variable corners
+    corner $name
+    return [dict get $corners $name passive]
 }
 
 proc ::sizer::estimate::unit {folder corner density} {

@@ -9,6 +9,7 @@ namespace eval ::sizer::tables {
         ss_125 {process ss temp 125}
         ss_m40 {process ss temp -40}
         ff_m40 {process ff temp -40}
+        ff_85  {process ff temp 85}
         sf_27  {process sf temp 27}
         fs_27  {process fs temp 27}
     }

@@ -198,8 +198,8 @@ test corner-largest-second {the corner with the larger gm/Id is chosen, second i
 } -result {ff_cold 9.87}
 
 test corner-unknown {an unknown corner fails and names the known ones} -body {
-    ::sizer::spread::input_point $tables ff_hot [::sizer::sizes::load [file join $cases first_slice.sizes]]
-} -returnCodes error -match glob -result {corner 'ff_hot' is unknown (known: tt, ss_hot, ff_cold, *)}
+    ::sizer::spread::input_point $tables ff_warm [::sizer::sizes::load [file join $cases first_slice.sizes]]
+} -returnCodes error -match glob -result {corner 'ff_warm' is unknown (known: tt, ss_hot, ff_cold, *)}
 
 test table-missing {a folder without the tables fails and says how to build them} -body {
     ::sizer::spread::input_point [makeDirectory no_tables] tt [::sizer::sizes::load [file join $cases first_slice.sizes]]
