@@ -3,6 +3,23 @@ namespace eval dcamp {
     variable cells {}
 }
 
+# DRAWN SCALES
+# Each side is drawn as two halves with a source at both ends, which takes
+# a whole even scale. The perturbation simulates other scales in a netlist
+# form of its own, never through this script.
+proc dcamp::drawn_scales {sizes_path} {
+    set raw [::sizer::sizes::raw $sizes_path]
+    if {![dict exists $raw stages]} return
+    set index 0
+    foreach stage [dict get $raw stages] {
+        incr index
+        if {[catch {dict get $stage scale} scale]} continue
+        if {![string is entier -strict $scale] || $scale < 2 || $scale % 2} {
+            error "stage $index scale '$scale' of $sizes_path is not a whole even number, and the layout draws whole even scales only"
+        }
+    }
+}
+
 # UNITS AND SHAPES
 
 proc dcamp::nm {microns} {
@@ -441,6 +458,7 @@ proc dcamp::main {} {
     if {[info exists ::env(DCAMP_GDS)]} {
         set gds_path $::env(DCAMP_GDS)
     }
+    drawn_scales $sizes_path
     set stages [dict get [::sizer::sizes::load $sizes_path] stages]
     set entries [role_entries $stages]
     set last [llength $stages]
