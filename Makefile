@@ -102,9 +102,9 @@ signoff: netlist layout
 # [[rebuilt]] entry holds them equal to this build.
 size: build/size/dcamp.sizes
 
-build/size/dcamp.sizes: build/tables/.done wiring design/dcamp.loops $(SIZER)
+build/size/dcamp.sizes: build/tables/.done wiring design/dcamp.guard $(SIZER)
 	@mkdir -p $(@D)
-	tclsh sizer/sizer.tcl size -loops design/dcamp.loops build/tables build/wiring/fit.csv $@
+	tclsh sizer/sizer.tcl size -guard design/dcamp.guard build/tables build/wiring/fit.csv $@
 
 update-size: build/size/dcamp.sizes
 	cp $< $(SIZES)
@@ -117,11 +117,15 @@ prediction: build/tables/.done wiring
 	    build/signoff/dcamp/spec/values.csv
 
 # PERTURBATION
-# N2 and N3 of the design point moved by up to 30 % at its budget, on the
-# schematic with the wiring table (CI) and drawn and extracted, at tt and
-# ss_hot. A point more than 0.5 dB above the design is printed as a miss,
-# and only a failed run fails. PERTURB_JOBS caps the ngspice runs at once
-# (0 takes nproc).
+# N2 and N3 of the design point moved by up to 30 % at its budget, at tt
+# and ss_hot. make perturb (CI) runs the 25 points at their exact scales,
+# N1 the exact rest, in the simulation-only netlist form with the wiring
+# table, each half widened for its finger width so that it carries the
+# unit's density. make perturb-extracted (outside CI) rounds every point
+# to the even scales that the layout draws, then draws and extracts it. A
+# point more than 0.5 dB above the design is printed as a miss. A failed
+# run, or a point whose current is more than 0.5 % off the design point's,
+# fails. PERTURB_JOBS caps the ngspice runs at once (0 takes nproc).
 PERTURB_JOBS ?= 0
 
 .PHONY: perturb perturb-extracted bench-optimiser
@@ -132,8 +136,9 @@ perturb: build/tables/.done wiring
 perturb-extracted: build/tables/.done wiring
 	tclsh sizer/sizer.tcl perturb -extracted -jobs $(PERTURB_JOBS) build/tables build/wiring/fit.csv $(SIZES)
 
-# Brute-force ngspice sweep of N2 and N3 at the design's budget against the
-# gain model's best point on the same grid
+# The gain model against a brute-force ngspice sweep of every even N2 and
+# N3 from 2 to 16 at the design's budget, at tt and ss_hot in the
+# simulation-only form without wiring. A benchmark, not a check.
 bench-optimiser: build/tables/.done
 	tclsh sizer/sizer.tcl bench-optimiser -jobs $(PERTURB_JOBS) build/tables $(SIZES)
 
@@ -156,6 +161,44 @@ spread-check: build/tables/.done
 
 startup-mc: netlist
 	signoff sim signoff/startup_mc.toml startup --schematic --samples 40 --out build/startup_mc
+
+# CORNER CROSSINGS
+# ac and dc of the block, and core_ac of the core on the schematic and
+# extracted, at the four crossings of signoff/crossings.toml, outside CI.
+# A failed run or a missing figure fails, and a missed row is only listed.
+SIM_JOBS ?= 3
+
+.PHONY: crossings mc
+
+crossings: layout
+	tclsh benches/crossings.tcl crossings -jobs $(SIM_JOBS) build/crossings
+
+# MONTE CARLO
+# The dc bench over N mismatch samples at each corner of CORNERS, outside CI
+N ?= 200
+CORNERS ?= tt ss_hot ff_cold sf fs
+
+mc:
+	tclsh benches/crossings.tcl mc -jobs $(SIM_JOBS) -samples $(N) build/mc $(CORNERS)
+
+# GUARD BAND
+# The two measured terms of the guard band on the block's schematic at the
+# committed sizes: the gain's sigma over 40 samples at ss_hot with each
+# count of replica units that make size weighs, and the model's largest
+# excess over ac at the corners and crossings. Outside CI; make size reads
+# the committed file.
+.PHONY: guard
+
+guard: netlist
+	rm -rf build/guard
+	tclsh sizer/sizer.tcl guard-netlists $(SIZES) build/guard/netlists
+	for units in 1 2 3 4; do \
+	    signoff sim signoff/dcamp.toml ac --schematic --corner ss_hot --samples 40 -j $(SIM_JOBS) \
+	        -D netlists=build/guard/netlists/units_$$units --out build/guard/sigma_$$units || exit 1; \
+	done
+	signoff sim signoff/crossings.toml ac --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs \
+	    -j $(SIM_JOBS) --out build/guard/block
+	tclsh sizer/sizer.tcl guard build/tables $(SIZES) build/guard design/dcamp.guard
 
 # UNIT DEVICES
 # The deck has no corner of its own; each run gets its models, temperature

@@ -9,146 +9,33 @@ namespace eval ::worksheet {
     # Passive corner of each specification corner
     variable passives {tt typ ss_hot wcs ff_cold bcs sf typ fs typ}
 
-    # KIT FIGURES
-    # Oxide of sg13g2_moslv_parm.lib (toxo) with the NMOS and PMOS factors
-    # of each process section of cornerMOSlv.lib, and epsroxo
-    variable oxide_nm {sg13_lv_nmos 2.2404 sg13_lv_pmos 1.9704}
-    variable oxide_factor {tt {1.00 1.00} ss {1.04 1.04} ff {0.96 0.96} sf {1.02 0.98} fs {0.98 1.02}}
-    variable epsilon_ox 3.9
-    variable epsilon_0 8.854e-3            ;# fF/um
-
-    # rhigh as resistors_mod.lib draws it (r3_cmc): sheet of cornerRES.lib,
-    # 80 nm narrower than drawn, 80 ohm um of head at each end, and 90 aF/um2
-    # and 25 aF/um from each half of the body to the substrate
-    variable rhigh {
-        sheet {typ 1360 wcs 1700 bcs 1020}
-        narrowing 0.08 head_ohm_um 80.0 head_um 0.86
-        tc1 -2300e-6 tc2 2.1e-6 area_af 90.0 edge_af 25.0
-    }
-
     variable frequency 1.9e9
     variable low_frequency 1e4
     variable boltzmann 8.617333e-5         ;# V/K
-
-    # Device table group that stands in for the long OTA devices
-    variable long_length 1.0
-    variable long_vds 0.55
 }
 
 proc ::worksheet::fail {message} {
     return -code error -errorcode {WORKSHEET} $message
 }
 
-# DEVICE FIGURES
-proc ::worksheet::table {folder device table_corner {width {}}} {
-    if {[catch {::sizer::tables::load $folder $device $table_corner $width} table]} {
-        fail "the $device table at $table_corner in $folder cannot be used: $table (make tables builds the tables)"
-    }
-    return $table
-}
-
-proc ::worksheet::group {table column} {
-    variable long_length
-    variable long_vds
-    set key [list 1 [format %g $long_length] [format %g $long_vds]]
-    if {![dict exists $table groups $key]} {
-        fail "table [dict get $table path] has no group at L $long_length um, |Vds| $long_vds V, one finger"
-    }
-    return [dict get $table groups $key $column]
-}
-
-# Slope factor from the deepest weak inversion that the PMOS table reaches
-# at L = 1 um. The NMOS table starts at Vgs = 0.2 V, already near moderate
-# inversion at L = 1 um, so both devices take the PMOS figure.
-proc ::worksheet::slope_factor {pmos vt} {
-    set best 0.0
-    foreach current [group $pmos id_uA_per_um] gm [group $pmos gm_uS_per_um] {
-        if {$current > 0} {
-            set best [expr {max($best, $gm / $current)}]
-        }
-    }
-    if {$best <= 0} {
-        fail "table [dict get $pmos path] gives no gm/Id at L 1 um"
-    }
-    return [expr {1.0 / ($best * $vt)}]
-}
-
-# gm/Id of a long device from the L = 1 um table at its current per square
-# (Id L / W). Below the table's lowest row the device is in weak inversion.
-proc ::worksheet::gm_id {table current_na width length slope vt} {
-    variable long_length
-    variable long_vds
-    set per_square [expr {$current_na * 1e-3 * $length / $width}]
-    set currents [group $table id_uA_per_um]
-    if {$per_square <= [lindex $currents 0]} {
-        return [expr {1.0 / ($slope * $vt)}]
-    }
-    if {$per_square >= [lindex $currents end]} {
-        fail [format "%.3g uA a square lies above the table [dict get $table path]" $per_square]
-    }
-    set vov [::sizer::tables::solve_vov $table id_uA_per_um $per_square $long_length $long_vds 1]
-    set gm [::sizer::tables::value $table gm_uS_per_um $vov $long_length $long_vds 1]
-    return [expr {min($gm / $per_square, 1.0 / ($slope * $vt))}]
-}
-
-# Edge and drain capacitance per um of width from the lowest row of the
-# L = 1 um table, where the channel adds little to either
-proc ::worksheet::edges {table} {
-    return [dict create edge [lindex [group $table cgd_fF_per_um] 0] \
-        drain [lindex [group $table cdd_fF_per_um] 0]]
-}
-
-proc ::worksheet::oxide_ff_um2 {device process} {
-    variable oxide_nm
-    variable oxide_factor
-    variable epsilon_ox
-    variable epsilon_0
-    set factor [lindex [dict get $oxide_factor $process] [expr {$device eq "sg13_lv_pmos"}]]
-    return [expr {$epsilon_ox * $epsilon_0 / ([dict get $oxide_nm $device] * $factor * 1e-3)}]
-}
-
-# Gate in weak inversion: the depletion share (n - 1) / n of the oxide
-# under the gate, and the edge capacitance on both sides
-proc ::worksheet::gate_ff {entry cox slope edges} {
-    set width [dict get $entry w]
-    return [expr {$cox * $width * [dict get $entry l] * ($slope - 1) / $slope \
-        + 2 * $width * [dict get $edges edge]}]
-}
-
-proc ::worksheet::drain_ff {entry edges} {
-    return [expr {[dict get $entry w] * [dict get $edges drain]}]
-}
-
-# PASSIVES
-proc ::worksheet::rhigh_ohm {entry passive temp} {
-    variable rhigh
-    dict with rhigh {}
-    set width [dict get $entry w]
-    set delta [expr {$temp - 27.0}]
-    set sheet_ohm [dict get $sheet $passive]
-    return [expr {($sheet_ohm * [dict get $entry l] / ($width - $narrowing) \
-        + 2 * $head_ohm_um / $width) * (1 + $tc1 * $delta + $tc2 * $delta * $delta)}]
-}
-
-proc ::worksheet::rhigh_end_ff {entry} {
-    variable rhigh
-    dict with rhigh {}
-    set width [dict get $entry w]
-    set length [expr {[dict get $entry l] + $head_um}]
-    return [expr {1e-3 * ($area_af * 0.5 * $length * $width + $edge_af * ($length + $width))}]
+# DEVICE FIGURES AND PASSIVES
+# The tool's loop sizing holds the closed-form figures; the worksheet uses
+# them as they are
+foreach name {table slope_factor gm_id edges oxide_ff_um2 gate_ff drain_ff rhigh_ohm rhigh_end_ff} {
+    interp alias {} ::worksheet::$name {} ::sizer::loops::$name
 }
 
 # BIAS CHAIN
-# Tail of one OTA from the W/L ratios: ibias through the 1:1 reference, the
-# feed against the up-mirror's diode units, and one unit of the tail diode
+# Tail of one OTA from the W/L ratios: ibias through the 1:1 reference, one
+# feed for each of the up-mirror's diode units, and one unit of the tail
+# diode
 proc ::worksheet::aspect {entry} {
     return [expr {double([dict get $entry w]) / [dict get $entry l]}]
 }
 
 proc ::worksheet::tail_na {sizes} {
     set bias [dict get $sizes bias]
-    set feed [expr {[dict get $bias ibias_ua] * 1e3 * [aspect [dict get $bias feed]] \
-        / ([dict get $bias up_units diode] * [aspect [dict get $bias up]])}]
+    set feed [expr {[dict get $bias ibias_ua] * 1e3 * [aspect [dict get $bias feed]] / [aspect [dict get $bias up]]}]
     return [expr {$feed / [dict get $bias tail_diode_units]}]
 }
 

@@ -3,8 +3,8 @@ namespace eval ::sizer::model {
     variable load_ff 400.0
     variable frequency 1.9e9
 
-    # cap_cmim's plate capacitance at the cap corners of each corner
-    variable cap_scale {tt 1.0 ss_hot 1.1 ff_cold 0.9 sf 1.0 fs 1.0 ss_125 1.1}
+    # cap_cmim's plate capacitance at each passives' corner
+    variable cap_scale {typ 1.0 wcs 1.1 bcs 0.9}
 
     variable nodes {input n1 n2 output}
 }
@@ -21,11 +21,11 @@ proc ::sizer::model::fail {message} {
 # output. grounded holds the capacitance from each node to ground in fF.
 # The Miller terms are solved exactly, which is the fixed point that an
 # iteration of the stage gains would reach.
-proc ::sizer::model::solve {stages grounded} {
+proc ::sizer::model::solve {stages grounded {conductance {0 0 0 0}}} {
     variable source_ohm
     variable frequency
-    if {[llength $stages] != 3 || [llength $grounded] != 4} {
-        fail "the chain needs 3 stages and 4 node capacitances"
+    if {[llength $stages] != 3 || [llength $grounded] != 4 || [llength $conductance] != 4} {
+        fail "the chain needs 3 stages, and 4 node capacitances and conductances"
     }
     set w [expr {2 * acos(-1) * $frequency * 1e-15}]
 
@@ -35,6 +35,7 @@ proc ::sizer::model::solve {stages grounded} {
     lset diag_re 0 [expr {1.0 / $source_ohm}]
     for {set node 0} {$node < 4} {incr node} {
         lset diag_im $node [expr {$w * [lindex $grounded $node]}]
+        lset diag_re $node [expr {[lindex $diag_re $node] + [lindex $conductance $node] * 1e-6}]
     }
     set out 0
     foreach stage $stages {
@@ -210,7 +211,8 @@ proc ::sizer::model::mim_ff {entry corner} {
     variable cap_scale
     set side [dict get $entry w]
     set length [dict get $entry l]
-    return [expr {[dict get $cap_scale $corner] * $::sizer::sizes::mim_area_ff * $side * $length
+    set scale [dict get $cap_scale [::sizer::estimate::passive $corner]]
+    return [expr {$scale * $::sizer::sizes::mim_area_ff * $side * $length
         + 2 * $::sizer::sizes::mim_edge_ff * ($side + $length)}]
 }
 
@@ -220,13 +222,16 @@ proc ::sizer::model::mim_ff {entry corner} {
 #   -wiring  a dict of node (input n1 n2 output) to {ground twin others}
 #            in fF; a twin coupling counts twice in the half circuit, and
 #            coupling to other nodes is taken to ground
-#   -loops   the loops' load on each node (input n1 n2 output) in fF, a
-#            term of its own that the comparison with core_ac leaves out
+#   -loops   a fixed load on each node (input n1 n2 output) in fF
+#   -loop    a loop section of the sizes, whose term (Rs with the OTA input
+#            behind it, and the load gate held by Cint) loads each stage
+#            output; core_ac has none, so the comparison with it leaves
+#            the term out
 proc ::sizer::model::evaluate {folder sizes corner args} {
     variable nodes
     variable load_ff
     variable cap_scale
-    set options [dict create -wiring {} -loops {0 0 0 0}]
+    set options [dict create -wiring {} -loops {0 0 0 0} -loop {}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             fail "unknown option '$key' (known: [join [dict keys $options] {, }])"
@@ -247,6 +252,7 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
 
     # Stages a side, and what their neutralisers put on the nodes
     set stages {}
+    set loads {}
     set current 0.0
     set index 0
     set extra {0.0 0.0 0.0 0.0}
@@ -271,14 +277,30 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
             }
         }
         lappend stages [stage $input [dict get $input_entry w] $load [dict get $load_entry w] $cn]
+        set loads_of_stage {}
+        foreach figure {gm cgd cgg} {
+            lassign [dict get $load $figure] per_um share
+            lappend loads_of_stage [expr {$per_um * [dict get $load_entry w] + 2 * $share}]
+        }
+        lappend loads $loads_of_stage
         set current [expr {$current + 2 * [dict get $devices input w] * [dict get $sizes density_ua_um] * 1e-3}]
     }
 
-    # Node capacitance to ground
+    # Loops' term on the stage outputs
+    set terms {{0 0} {0 0} {0 0} {0 0}}
+    if {[dict get $options -loop] ne ""} {
+        set terms [::sizer::loops::node_terms \
+            [::sizer::loops::sense_parts [dict get $options -loop] $corner $folder] $loads]
+    }
+
+    # Node capacitance and conductance to ground
     set wiring [dict get $options -wiring]
     set grounded {}
-    foreach node $nodes loops [dict get $options -loops] added $extra {
-        set total [expr {$loops + $added}]
+    set conductance {}
+    foreach node $nodes loops [dict get $options -loops] added $extra term $terms {
+        lassign $term term_ff term_us
+        set total [expr {$loops + $added + $term_ff}]
+        lappend conductance $term_us
         if {$wiring ne ""} {
             if {![dict exists $wiring $node]} {
                 fail "the wiring holds no node '$node'"
@@ -289,7 +311,9 @@ proc ::sizer::model::evaluate {folder sizes corner args} {
     }
     lset grounded 3 [expr {[lindex $grounded 3] + $load_ff}]
 
-    set result [solve $stages $grounded]
+    set result [solve $stages $grounded $conductance]
+    dict set result loop_terms $terms
+    dict set result chain [dict create stages $stages grounded $grounded conductance $conductance loads $loads]
     dict set result current_ma $current
     dict set result constraints [dict create vcm [dict get $point vcm] \
         load_vds [dict get $point vds_p] load_vdsat [dict get $point vdsat_p] \
@@ -373,6 +397,24 @@ proc ::sizer::model::values_rows {path what {hint ""}} {
 }
 
 # Extracted gains of core_gain_1g9 from the sign-off run's spec values
+# The model with the loops' term against the block's ac on the schematic,
+# the term printed apart; no wiring on either side
+proc ::sizer::model::compare_block {folder sizes block {limit 1.5}} {
+    set lines [list [format "%-8s %8s %8s %8s %8s %7s" corner bare loops model ac error]]
+    set failures {}
+    dict for {corner simulated} $block {
+        set bare [dict get [evaluate $folder $sizes $corner] gain_db]
+        set loaded [dict get [evaluate $folder $sizes $corner -loop [dict get $sizes loop]] gain_db]
+        set error [expr {$loaded - $simulated}]
+        lappend lines [format "%-8s %8.2f %+8.2f %8.2f %8.2f %+7.2f" $corner $bare [expr {$loaded - $bare}] \
+            $loaded $simulated $error]
+        if {abs($error) > $limit} {
+            lappend failures [format "%s: %.2f dB off the block on the schematic" $corner $error]
+        }
+    }
+    return [list [join $lines \n] $failures]
+}
+
 proc ::sizer::model::signoff_values {path row} {
     set result {}
     foreach fields [values_rows $path "sign-off values" "; run signoff first"] {

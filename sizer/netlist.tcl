@@ -168,8 +168,12 @@ proc ::sizer::netlist::reference_lines {sizes} {
     for {set copy 1} {$copy <= [dict get $sizes replica units]} {incr copy} {
         lappend lines [device XMR$copy vcm vcm vss vss $unit]
     }
+    # One feed for each diode unit, so that the OTAs' tail current does not
+    # move with the up-mirror's ratio
     lappend lines "* TAIL BIAS"
-    lappend lines [device XMF tail pdiode vdd vdd [dict get $bias feed]]
+    for {set copy 1} {$copy <= $diode} {incr copy} {
+        lappend lines [device XMF$copy tail pdiode vdd vdd [dict get $bias feed]]
+    }
     for {set copy 1} {$copy <= [dict get $bias tail_diode_units]} {incr copy} {
         lappend lines [device XMT$copy tail tail vss vss [dict get $sizes loop tail]]
     }

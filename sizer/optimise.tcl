@@ -13,7 +13,14 @@ namespace eval ::sizer::optimise {
     # The loops hold the load gates 0.15 V from either rail at most, and
     # the loads must stay in saturation at the slow, cold, low crossing too
     variable gate_margin 0.15
-    variable crossings {ss_m40 1.08}
+
+    # The loop whose term loads every stage output in the search, set by
+    # design for the time of one search
+    variable loop {}
+    variable size_rounds 4
+
+    # Replica units that make size weighs against the spread
+    variable replica_choices {1 2 3 4}
 
     variable cache {}
 }
@@ -68,18 +75,19 @@ proc ::sizer::optimise::density_at {folder vov length} {
     return $density
 }
 
+# Corners and crossings at which every candidate is judged
+proc ::sizer::optimise::judged_corners {} {
+    return [concat $::sizer::estimate::spec_corners $::sizer::estimate::crossings]
+}
+
 # CONSTRAINTS
-# Every corner of the specification at its own supply, and the crossings,
+# Every corner of the specification and every crossing at its own supply,
 # as {name table vdd}
 proc ::sizer::optimise::bound_points {} {
-    variable crossings
     set points {}
-    foreach corner $::sizer::estimate::spec_corners {
+    foreach corner [judged_corners] {
         lassign [::sizer::estimate::corner $corner] table vdd
         lappend points $corner $table $vdd
-    }
-    foreach {table vdd} $crossings {
-        lappend points "$table at $vdd V" $table $vdd
     }
     return $points
 }
@@ -115,6 +123,7 @@ proc ::sizer::optimise::refusals {folder length density} {
 proc ::sizer::optimise::gains {folder length density scales neutrals cap_ff fit} {
     variable unit_width
     variable mim_least_ff
+    variable loop
     set result {}
     foreach neutral $neutrals n $scales {
         if {$neutral eq "mim" && $n * $cap_ff < $mim_least_ff - 1e-9} {
@@ -127,18 +136,47 @@ proc ::sizer::optimise::gains {folder length density scales neutrals cap_ff fit}
         lappend grounded [::sizer::model::node_ff {*}[dict get $wiring $node]]
     }
     lset grounded 3 [expr {[lindex $grounded 3] + $::sizer::model::load_ff}]
-    foreach corner $::sizer::estimate::spec_corners {
+    foreach corner [judged_corners] {
         set parts [unit_parts $folder $corner $length $density]
         set stages {}
+        set loads {}
         foreach n $scales neutral $neutrals {
             set width [expr {$unit_width * $n}]
             set cn [expr {$neutral eq "mim" ? [mim_ff [expr {$n * $cap_ff}] $corner] : 0.0}]
             lappend stages [::sizer::model::stage [dict get $parts input] $width \
                 [dict get $parts load] $width $cn]
+            set load {}
+            foreach figure {gm cgd cgg} {
+                lassign [dict get $parts load $figure] per_um share
+                lappend load [expr {$per_um * $width + 2 * $share}]
+            }
+            lappend loads $load
         }
-        dict set result $corner [dict get [::sizer::model::solve $stages $grounded] gain_db]
+        set loaded $grounded
+        set conductance {0 0 0 0}
+        if {$loop ne ""} {
+            set terms [::sizer::loops::node_terms [sense_parts $folder $corner] $loads]
+            set loaded {}
+            set conductance {}
+            foreach total $grounded term $terms {
+                lappend loaded [expr {$total + [lindex $term 0]}]
+                lappend conductance [lindex $term 1]
+            }
+        }
+        dict set result $corner [dict get [::sizer::model::solve $stages $loaded $conductance] gain_db]
     }
     return $result
+}
+
+# The loop's sense parts at a corner, cached with the loop
+proc ::sizer::optimise::sense_parts {folder corner} {
+    variable loop
+    variable cache
+    set key [list sense $folder $corner $loop]
+    if {![dict exists $cache $key]} {
+        dict set cache $key [::sizer::loops::sense_parts $loop $corner $folder]
+    }
+    return [dict get $cache $key]
 }
 
 # Capacitance of the square plate the netlist writer would draw for a value
@@ -151,7 +189,7 @@ proc ::sizer::optimise::worst {gains} {
     if {$gains eq ""} {
         return {}
     }
-    return [::sizer::estimate::worst $gains $::sizer::estimate::spec_corners]
+    return [::sizer::estimate::worst $gains [judged_corners]]
 }
 
 # The neutralising value a unit: the unit input device's Cgd at tt, as the
@@ -310,8 +348,24 @@ proc ::sizer::optimise::even_around {value} {
 proc ::sizer::optimise::design {folder fit cap_ma args} {
     variable target_db
     variable guard_db
-    set goal [expr {$target_db + $guard_db}]
-    set options [dict merge [dict create -lengths $::sizer::tables::lengths] $args]
+    variable loop
+    set options [dict create -lengths $::sizer::tables::lengths -guard $guard_db -loop {}]
+    foreach {key value} $args {
+        if {$key ni {-lengths -guard -loop -overdrives -neutrals}} {
+            fail "unknown option '$key'"
+        }
+        dict set options $key $value
+    }
+    set goal [expr {$target_db + [dict get $options -guard]}]
+    set loop [dict get $options -loop]
+    try {
+        return [design_at $folder $fit $cap_ma $goal [dict remove $options -guard -loop]]
+    } finally {
+        set loop {}
+    }
+}
+
+proc ::sizer::optimise::design_at {folder fit cap_ma goal options} {
     set lengths {}
     set at_cap {}
     set leaders {}
@@ -361,13 +415,12 @@ proc ::sizer::optimise::drawable_best {folder budget_ma fit args} {
 
 # BOUNDS
 # Margins of the design against every constraint, the least first
-proc ::sizer::optimise::margins {folder design} {
+proc ::sizer::optimise::margins {folder design goal} {
     variable gate_margin
     variable mim_least_ff
     dict with design {}
     set result {}
-    lappend result [list "worst-corner gain over the goal" \
-        [expr {[lindex $worst 1] - $::sizer::optimise::target_db - $::sizer::optimise::guard_db}] dB]
+    lappend result [list "worst-corner gain over the goal" [expr {[lindex $worst 1] - $goal}] dB]
     set saturation 1e9
     set gate 1e9
     foreach {name table vdd} [bound_points] {
@@ -390,7 +443,7 @@ proc ::sizer::optimise::margins {folder design} {
 }
 
 # SIZES FILE
-proc ::sizer::optimise::write_sizes {design path command {loops {}}} {
+proc ::sizer::optimise::write_sizes {design path command {loops {}} {loops_note ""}} {
     variable unit_width
     variable unit_fingers
     dict with design {}
@@ -410,18 +463,165 @@ proc ::sizer::optimise::write_sizes {design path command {loops {}}} {
         "the guard band. Widths and lengths in um."]
     set density [format %.2f $density]
     set sizes [dict create kit ihp-sg13g2 vdd 1.2 density_ua_um $density unit $unit \
-        stages $stages replica [dict create units 1]]
+        stages $stages replica [dict create units [expr {[dict exists $design replica_units] ? [dict get $design replica_units] : 1}]]]
 
-    # The fixed loops, with the up-mirror that feeds the replica its
-    # design current from ibias
+    # The loops, with the up-mirror that feeds the replica its design
+    # current from ibias
     if {$loops ne ""} {
         dict set sizes loop [dict get $loops loop]
         dict set sizes bias [dict get $loops bias]
         dict set sizes bias up_units [::sizer::sizes::derived_up_units $sizes]
-        lappend comments "The loop and bias sections are carried from design/dcamp.loops."
+        if {$loops_note ne ""} {
+            lappend comments $loops_note
+        }
     }
     if {[catch {::sizer::sizes::write $path $comments $sizes} message]} {
         fail $message
     }
     return $path
+}
+
+# MAKE SIZE
+# Spread of a design with a given number of replica units
+proc ::sizer::optimise::spread_of {folder design units out_path} {
+    dict set design replica_units $units
+    write_sizes $design $out_path.spread "make size"
+    set spread [::sizer::spread::analyse $out_path.spread $folder]
+    file delete $out_path.spread
+    return $spread
+}
+
+# The design point within the cap that its own spread leaves, with the
+# loops' term of a loop on every stage output. The cap depends on the
+# scales, so it is taken from a reference design first (or the limit
+# itself), and once more when the design's own scales differ. Once a
+# reference is found, only its length is searched, to keep make size
+# short; the first search, at the limit, weighs every length.
+proc ::sizer::optimise::within_cap {folder fit band loop units reference out_path} {
+    set limit 5.0
+    set cap $limit
+    set lengths $::sizer::tables::lengths
+    if {$reference ne ""} {
+        set cap [dict get [spread_of $folder $reference $units $out_path] cap_ma]
+        set lengths [list [dict get $reference length]]
+    }
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set result [design $folder $fit $cap -guard $band -loop $loop -lengths $lengths]
+        set design [dict get $result design]
+        if {$design eq ""} {
+            return [dict create result $result design {} spread {} units $units]
+        }
+        dict set design replica_units $units
+        set spread [spread_of $folder $design $units $out_path]
+        set own [dict get $spread cap_ma]
+        if {[dict get $design current_ma] <= $own + 1e-6 && ($pass > 0 || abs($own - $cap) < 1e-3 || $cap < $own)} {
+            return [dict create result $result design $design spread $spread units $units]
+        }
+        set cap $own
+    }
+    fail "the budget cap did not settle for $units replica units"
+}
+
+# Current of a design with its replica
+proc ::sizer::optimise::total_ma {design} {
+    set unit [expr {$::sizer::optimise::unit_width * [dict get $design density] * 1e-3}]
+    return [expr {[dict get $design current_ma] + [dict get $design replica_units] * $unit}]
+}
+
+# The replica units of the least current that meets its own goal, or with
+# none met, of the most gain over its goal. Each count has the gain's
+# sigma that make guard measured with it.
+proc ::sizer::optimise::choose_units {folder fit guard loop reference out_path} {
+    variable replica_choices
+    set best {}
+    set table {}
+    foreach units $replica_choices {
+        set band [::sizer::guard::band $guard $units]
+        set outcome [within_cap $folder $fit $band $loop $units $reference $out_path]
+        dict set outcome band $band
+        set design [dict get $outcome design]
+        if {$design eq ""} {
+            lappend table [format "  %d units: no design" $units]
+            continue
+        }
+        set result [dict get $outcome result]
+        lappend table [format "  %d units: G %.2f dB, cap %.3f mA, %.3f mA with the replica, worst %.2f dB, %s" \
+            $units $band [dict get $outcome spread cap_ma] [total_ma $design] [lindex [dict get $design worst] 1] \
+            [expr {[dict get $result met] ? "met" : [format "%.2f dB short" [dict get $result shortfall]]}]]
+        if {$best eq "" || [better_units $outcome $best]} {
+            set best $outcome
+        }
+    }
+    if {$best eq ""} {
+        fail "no replica count gives a design"
+    }
+    dict set best units_table $table
+    return $best
+}
+
+proc ::sizer::optimise::better_units {candidate best} {
+    set met_c [dict get $candidate result met]
+    set met_b [dict get $best result met]
+    if {$met_c != $met_b} {
+        return $met_c
+    }
+    if {$met_c} {
+        return [expr {[total_ma [dict get $candidate design]] < [total_ma [dict get $best design]] - 1e-9}]
+    }
+    return [expr {[dict get $candidate result shortfall] < [dict get $best result shortfall]}]
+}
+
+# The stages are designed with the loops' term of a loop and the replica
+# units chosen against the spread, the loops are sized for those stages,
+# and the two are repeated until the loop no longer changes. The replica
+# units are chosen in the first round and kept after it. Hand loops,
+# where given, are used as they are.
+proc ::sizer::optimise::size {folder fit guard loops out_path} {
+    variable size_rounds
+    set rounds {}
+    set loop [expr {$loops ne "" ? [dict get $loops loop] : {}}]
+    set reference {}
+    for {set round 1} {$round <= $size_rounds} {incr round} {
+        if {$reference eq ""} {
+            set first [within_cap $folder $fit [::sizer::guard::band $guard 1] $loop 1 {} $out_path]
+            set reference [dict get $first design]
+            if {$reference eq ""} {
+                return [dict merge $first [dict create rounds $rounds sizing {} units_table {}]]
+            }
+        }
+        if {$round == 1} {
+            set outcome [choose_units $folder $fit $guard $loop $reference $out_path]
+            set units [dict get $outcome units]
+            set units_table [dict get $outcome units_table]
+        } else {
+            set band [::sizer::guard::band $guard $units]
+            set outcome [within_cap $folder $fit $band $loop $units $reference $out_path]
+            dict set outcome band $band
+            dict set outcome units_table $units_table
+        }
+        set design [dict get $outcome design]
+        if {$loops ne ""} {
+            write_sizes $design $out_path "make size" $loops \
+                "The loop and bias sections are carried from a loops file."
+            return [dict merge $outcome [dict create rounds {} sizing {}]]
+        }
+        write_sizes $design $out_path.stages "make size"
+        set sizing [::sizer::loops::size $folder [::sizer::sizes::load $out_path.stages] \
+            [file rootname $out_path].bias]
+        file delete $out_path.stages
+        set sized [dict get $sizing sections loop]
+        dict with design {
+            lappend rounds [format "Round %d: N %s at %.3f mA, %d replica units, worst %.2f dB at %s, loop Cint %s um, Rs %s um" \
+                $round $scales $current_ma $replica_units [lindex $worst 1] [lindex $worst 0] \
+                [dict get $sized cint w] [dict get $sized sense l]]
+        }
+        if {$sized eq $loop} {
+            write_sizes $design $out_path "make size" [dict get $sizing sections] \
+                "The loop and bias sections are sized by the tool (sizer/loops.tcl)."
+            return [dict merge $outcome [dict create rounds $rounds sizing $sizing]]
+        }
+        set loop $sized
+        set reference $design
+    }
+    fail "the stages and the loops did not settle in $size_rounds rounds:\n[join $rounds \n]"
 }

@@ -9,7 +9,9 @@ proc usage {} {
     puts stderr "       tclsh sizer/sizer.tcl wiring EXTRACTED_NETLIST"
     puts stderr "       tclsh sizer/sizer.tcl prediction TABLES SIZES WIRING_FIT SIGNOFF_VALUES"
     puts stderr "       tclsh sizer/sizer.tcl spread ?-check OUT? SIZES TABLES"
-    puts stderr "       tclsh sizer/sizer.tcl size ?-loops LOOPS? TABLES WIRING_FIT OUT"
+    puts stderr "       tclsh sizer/sizer.tcl size -guard GUARD ?-loops LOOPS? TABLES WIRING_FIT OUT"
+    puts stderr "       tclsh sizer/sizer.tcl guard-netlists SIZES FOLDER"
+    puts stderr "       tclsh sizer/sizer.tcl guard TABLES SIZES FOLDER OUT"
     puts stderr "       tclsh sizer/sizer.tcl unlimited TABLES"
     puts stderr "       tclsh sizer/sizer.tcl perturb ?-extracted? ?-jobs N? TABLES WIRING_FIT ?SIZES?"
     puts stderr "       tclsh sizer/sizer.tcl bench-optimiser ?-jobs N? TABLES ?SIZES?"
@@ -96,45 +98,51 @@ switch -- $command {
             set schematic [::sizer::model::schematic_gains signoff/dcamp.toml \
                 $::sizer::estimate::spec_corners]
             lassign [::sizer::model::compare $tables $sizes $wiring $schematic $extracted] text failures
+            set block [::sizer::guard::block_gains $values_path]
+            lassign [::sizer::model::compare_block $tables $sizes $block] block_text block_failures
+            lappend failures {*}$block_failures
         }
         puts "Gain at 1.9 GHz (dB): model, core_ac on the schematic and after extraction"
         puts $text
         puts "The loops' load is left out, as core_ac has none."
+        puts "Gain at 1.9 GHz (dB): model with the loops' term against the block's ac on the schematic"
+        puts $block_text
         if {[llength $failures] > 0} {
             puts stderr "sizer: the prediction misses by more than 1.5 dB:\n[join $failures \n]"
             exit 1
         }
-        puts "sizer: the model is within 1.5 dB of core_ac at every corner, on the schematic and extracted"
+        puts "sizer: the model is within 1.5 dB of core_ac at every corner, on the schematic and extracted, and of the block on the schematic"
     }
     size {
         set words [lrange $argv 1 end]
         set loops {}
-        if {[lindex $words 0] eq "-loops"} {
-            run {set loops [::sizer::sizes::load_loops [lindex $words 1]]}
-            set words [lrange $words 2 end]
+        set guard_path ""
+        while {[string match -* [lindex $words 0]]} {
+            set words [lassign $words key value]
+            switch -- $key {
+                -loops {run {set loops [::sizer::sizes::load_loops $value]}}
+                -guard {set guard_path $value}
+                default usage
+            }
         }
-        if {[llength $words] != 3} usage
+        if {[llength $words] != 3 || $guard_path eq ""} usage
         lassign $words tables fit_path out_path
         set started [clock milliseconds]
-        set limit 5.0
         run {
+            set guard [::sizer::guard::load $guard_path]
             set fit [::sizer::wiring::read_fit $fit_path]
-
-            # The cap depends on the scales, so the search first runs up to
-            # the limit itself, and the design's own spread then decides
-            set result [::sizer::optimise::design $tables $fit $limit]
-            set design [dict get $result design]
-            set spread {}
-            if {$design ne ""} {
-                ::sizer::optimise::write_sizes $design $out_path.spread "make size"
-                set spread [::sizer::spread::analyse $out_path.spread $tables]
-                file delete $out_path.spread
-                set cap [dict get $spread cap_ma]
-                if {![dict get $result met] || [dict get $design current_ma] > $cap} {
-                    set result [::sizer::optimise::design $tables $fit $cap]
-                    set design [dict get $result design]
-                }
-            }
+            set outcome [::sizer::optimise::size $tables $fit $guard $loops $out_path]
+        }
+        dict with outcome {}
+        puts [format "Guard band G at %d replica units %.2f dB: 3 sigma %.2f dB (%s), model error %.2f dB (%s)" \
+            $units [dict get $outcome band] [expr {3 * [dict get $guard sigma_db_$units value]}] \
+            [dict get $guard sigma_db_$units run] [dict get $guard model_error_db value] [dict get $guard model_error_db run]]
+        foreach line $rounds {
+            puts $line
+        }
+        puts "Replica units against the spread, each with its measured sigma of the gain:"
+        foreach line $units_table {
+            puts $line
         }
         puts "Best worst-corner gain at the limit, by length:"
         dict for {length gain} [dict get $result leaders] {
@@ -149,7 +157,7 @@ switch -- $command {
                 [dict get $spread cap_ma]]
         }
         if {![dict get $result met]} {
-            puts stderr [format "sizer: no budget up to the cap reaches %.1f dB; the best falls %.2f dB short" \
+            puts stderr [format "sizer: no budget up to the cap reaches %.2f dB; the best falls %.2f dB short" \
                 [dict get $result goal] [dict get $result shortfall]]
             if {$design eq ""} {
                 exit 1
@@ -159,19 +167,64 @@ switch -- $command {
         dict with design {
             puts [format "Design: %.3f mA, N %s, L %g um, Vov at tt %.3f V, %.2f uA/um, neutralisers %s, MIM %.4f fF a unit" \
                 $current_ma $scales $length $vov $density $neutrals $cap_ff]
-            puts -nonewline "Gain (dB):"
+            puts -nonewline "Gain with wiring and loops (dB):"
             dict for {corner gain} $gains {
                 puts -nonewline [format " %s %.2f" $corner $gain]
             }
             puts ""
         }
         puts "Margins, the least bound the design:"
-        foreach margin [lsort -real -index 1 [::sizer::optimise::margins $tables $design]] {
+        foreach margin [lsort -real -index 1 [::sizer::optimise::margins $tables $design [dict get $result goal]]] {
             lassign $margin name value unit
             puts [format "  %-46s %8.3f %s" $name $value $unit]
         }
-        run {::sizer::optimise::write_sizes $design $out_path "make size" $loops}
+        if {$sizing ne ""} {
+            puts [::sizer::loops::report $sizing]
+            puts [::sizer::loops::corner_table $sizing]
+        } else {
+            puts "Loops and bias carried from the loops file, not sized."
+        }
         puts [format "sizer: wrote %s in %.1f s" $out_path [expr {([clock milliseconds] - $started) / 1000.0}]]
+    }
+    guard-netlists {
+        if {[llength $argv] != 3} usage
+        lassign $argv -> sizes_path folder
+        run {::sizer::guard::variants $sizes_path $folder}
+        puts "sizer: wrote the netlists of [llength $::sizer::guard::units] replica counts under $folder"
+    }
+    guard {
+        if {[llength $argv] != 5} usage
+        lassign $argv -> tables sizes_path folder out_path
+        run {
+            set sizes [::sizer::sizes::load $sizes_path]
+            set sigmas {}
+            set lines {}
+            foreach count $::sizer::guard::units {
+                set gains [::sizer::guard::sample_gains [file join $folder sigma_$count] \
+                    $::sizer::guard::sigma_corner $::sizer::guard::samples]
+                dict set sigmas $count [::sizer::guard::sigma $gains]
+                lappend lines [format "  %d replica units: sigma %.3f dB over %d samples at %s" $count \
+                    [dict get $sigmas $count] [llength $gains] $::sizer::guard::sigma_corner]
+            }
+            set values [file join $folder block spec values.csv]
+            set block [::sizer::guard::block_gains $values]
+            set model [::sizer::guard::model_gains $tables $sizes [dict keys $block]]
+            lassign [::sizer::guard::model_error $model $block] error worst_corner
+            ::sizer::guard::write $out_path $sigmas \
+                [format "make guard: gain_1g9_db of ac over %d samples at %s on the schematic, %%d replica units (%s)" \
+                    $::sizer::guard::samples $::sizer::guard::sigma_corner [file join $folder sigma_%d]] \
+                $error [format "make guard: model with the loops' term against ac on the schematic, largest at %s (%s)" \
+                    $worst_corner $values] \
+                [format "N %s at %s uA/um with %d replica units" \
+                    [join [lmap stage [dict get $sizes stages] {dict get $stage scale}] {, }] \
+                    [dict get $sizes density_ua_um] [dict get $sizes replica units]]
+            set comparison [lindex [::sizer::model::compare_block $tables $sizes $block] 0]
+        }
+        puts "Gain at 1.9 GHz (dB): model with the loops' term and no wiring, against ac on the schematic"
+        puts $comparison
+        puts [join $lines \n]
+        puts [format "model error %.3f dB at %s" $error $worst_corner]
+        puts "sizer: wrote $out_path"
     }
     spread {
         set words [lrange $argv 1 end]

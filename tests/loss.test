@@ -78,9 +78,56 @@ test schematic-1 {the loss on the schematic is within the row's limit at every c
     if {$status} {
         error "signoff sim failed: [lindex [split $output \n] end]"
     }
-    over [losses $output $corners] $limit_db
+    set ::bench_losses [losses $output $corners]
+    over $::bench_losses $limit_db
 } -cleanup {
     removeDirectory loss_schematic
 } -result {}
+
+# SECOND SIMULATION OF THE MODEL'S LOOPS' TERM
+# The model's loss (the chain with and without the loops' term) against
+# the bench, within a ratio of 0.8 to 2.0 at every corner, so that a term
+# doubled or halved is caught. The model reads 1.15 to 1.55 times the
+# bench at the hand loop, and the cause of that excess is not known.
+lappend auto_path [file join $root sizer]
+package require sizer
+
+proc model_losses {corners} {
+    global root
+    set sizes [::sizer::sizes::load [file join $root design dcamp.sizes]]
+    set tables [file join $root build tables]
+    set result {}
+    foreach corner $corners {
+        set bare [dict get [::sizer::model::evaluate $tables $sizes $corner] gain_db]
+        set loaded [dict get [::sizer::model::evaluate $tables $sizes $corner -loop [dict get $sizes loop]] gain_db]
+        dict set result $corner [expr {$bare - $loaded}]
+    }
+    return $result
+}
+
+proc off_ratio {model bench low high} {
+    set result {}
+    dict for {corner value} $bench {
+        set ratio [expr {[dict get $model $corner] / $value}]
+        if {$ratio < $low || $ratio > $high} {
+            lappend result [format "%s %.2f" $corner $ratio]
+        }
+    }
+    return $result
+}
+
+test term-1 {the model's loops' term is within 0.8 to 2.0 times the bench's loss at every corner} -body {
+    set model [model_losses $corners]
+    dict for {corner value} $::bench_losses {
+        puts [format "loss at %s: model %.3f dB, bench %.3f dB" $corner [dict get $model $corner] $value]
+    }
+    off_ratio $model $::bench_losses 0.8 2.0
+} -result {}
+
+test term-2 {a ratio just past either end is caught, in both orders} -body {
+    list [off_ratio {tt 2.01 ss_hot 0.79} {tt 1.0 ss_hot 1.0} 0.8 2.0] \
+        [off_ratio {tt 0.79 ss_hot 2.01} {tt 1.0 ss_hot 1.0} 0.8 2.0] \
+        [off_ratio {tt 1.99 ss_hot 0.81} {tt 1.0 ss_hot 1.0} 0.8 2.0]
+} -result {{{tt 2.01} {ss_hot 0.79}} {{tt 0.79} {ss_hot 2.01}} {}}
 
 cleanupTests

@@ -109,6 +109,30 @@ test design-loops "the loops' load is a term of its own that lowers the gain" -b
     expr {$loaded < $bare - 0.5}
 } -result 1
 
+test design-loop-term "the loops' term of a loop loads the stage outputs and not the input" -body {
+    set result [::sizer::model::evaluate $tables $design tt -loop {
+        sense {device rhigh w 0.5 l 17.0} input {device sg13_lv_nmos w 2.0 l 3.7 fingers 1}
+        pmirror {device sg13_lv_pmos w 4.0 l 1.85 fingers 1} nmirror {device sg13_lv_nmos w 0.2 l 8.0 fingers 1}
+        tail {device sg13_lv_nmos w 1.0 l 4.0 fingers 1} cint {device cap_cmim w 28.0 l 28.0}}]
+    set terms [dict get $result loop_terms]
+    list [lindex $terms 0] [expr {[lindex $terms 1 1] > 10}] [expr {[dict get $result gain_db] < [gain $design] - 0.3}]
+} -result {{0.0 0.0} 1 1}
+
+# A conductance of 1 / 500 ohm on the input node halves the source's
+# voltage there, so the chain loses about 6.02 dB (the gate's own
+# capacitance sees 250 ohm instead of 500, which moves it by 0.02 dB)
+test solve-conductance "a conductance on a node enters the solve" -body {
+    set stages [dict get [::sizer::model::evaluate $tables $design tt] chain stages]
+    set bare [dict get [::sizer::model::solve $stages {0 0 0 400}] gain_db]
+    set loaded [dict get [::sizer::model::solve $stages {0 0 0 400} {2000 0 0 0}] gain_db]
+    expr {abs($bare - $loaded - 6.02) < 0.1}
+} -result 1
+
+test solve-conductance-count "a conductance list of the wrong length fails" -body {
+    set stages [dict get [::sizer::model::evaluate $tables $design tt] chain stages]
+    ::sizer::model::solve $stages {0 0 0 400} {0 0}
+} -returnCodes error -match glob -result {*4 node capacitances and conductances}
+
 # OUTSIDE THE TABLES
 test outside-length "a length just past the tables fails" -body {
     gain [with_input l 1.01]

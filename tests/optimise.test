@@ -11,17 +11,27 @@ set fit [::sizer::wiring::read_fit [file join $root build wiring fit.csv]]
 # Searches are held to one length and two overdrives to keep the tests short
 set narrow {-lengths 0.13 -overdrives {0.15 0.175}}
 
+# Gains at the five corners, the crossings well above them
 proc candidate {gains} {
+    set gains [with_crossings $gains]
     return [dict create gains $gains worst [::sizer::optimise::worst $gains]]
+}
+
+proc with_crossings {gains} {
+    return [dict merge $gains {ss_cold 30.0 ff_hot 30.0 ss_bcs 30.0 ff_wcs 30.0}]
 }
 
 # WORST AND BEST
 test worst-first "the lower of two unequal corner gains is the worst, first in order" -body {
-    ::sizer::optimise::worst {tt 21.0 ss_hot 22.0 ff_cold 23.0 sf 23.0 fs 23.0}
+    ::sizer::optimise::worst [with_crossings {tt 21.0 ss_hot 22.0 ff_cold 23.0 sf 23.0 fs 23.0}]
 } -result {tt 21.0}
 
+test worst-crossing "a crossing below every corner is the worst" -body {
+    ::sizer::optimise::worst [dict merge [with_crossings {tt 22.0 ss_hot 21.0 ff_cold 23.0 sf 23.0 fs 23.0}] {ss_bcs 20.5}]
+} -result {ss_bcs 20.5}
+
 test worst-second "the lower of two unequal corner gains is the worst, second in order" -body {
-    ::sizer::optimise::worst {tt 22.0 ss_hot 21.0 ff_cold 23.0 sf 23.0 fs 23.0}
+    ::sizer::optimise::worst [with_crossings {tt 22.0 ss_hot 21.0 ff_cold 23.0 sf 23.0 fs 23.0}]
 } -result {ss_hot 21.0}
 
 test better-second "of two candidates the higher worst gain wins, second in order" -body {
@@ -63,7 +73,7 @@ test crossing-refused "a density just past the load's saturation at the cold cro
 test crossing-names "the refusal at the cold crossing names it" -body {
     lassign [saturation_limit] below above
     join [::sizer::optimise::refusals $tables 0.13 $above] \n
-} -match glob -result {*ss_m40 at 1.08 V: load |Vds|*below its Vdsat*}
+} -match glob -result {*ss_cold: load |Vds|*below its Vdsat*}
 
 test low-density "a moderate density passes every bound" -body {
     ::sizer::optimise::refusals $tables 0.13 25.0
@@ -122,7 +132,8 @@ test nokit "the kit nokit fails with a clear message and writes no sizes file" -
 
 test no-tables-cli "the size command without tables fails and writes no sizes file" -body {
     set out [file join [makeDirectory optimise_cli] dcamp.sizes]
-    set code [catch {exec tclsh [file join $root sizer sizer.tcl] size [makeDirectory optimise_cli_tables] \
+    set code [catch {exec tclsh [file join $root sizer sizer.tcl] size -guard [file join $root design dcamp.guard] \
+        [makeDirectory optimise_cli_tables] \
         [file join $root build wiring fit.csv] $out 2>@1} message]
     list $code [string match {*cannot be read*} $message] [file exists $out]
 } -result {1 1 0}

@@ -43,9 +43,11 @@ proc row {ugf margin} {
 }
 
 # BIAS CHAIN
-test tail-1 {the tail is ibias times the feed over the up-mirror's diode, over the tail diode's units} -body {
-    ::worksheet::tail_na [::sizer::sizes::load $design]
-} -result 31.25
+# 20 uA through 3 feeds of 0.3/1 um against 3 diode units of 4/1 um is
+# 1.5 uA, shared by 12 tail diode units
+test tail-1 {the tail is ibias times a feed over an up-mirror diode unit, over the tail diode's units} -body {
+    format %.2f [::worksheet::tail_na [::sizer::sizes::load [file join $root tests cases block_counts.sizes]]]
+} -result 125.00
 
 # The kit's rhigh (0.5 by 17 um) by ngspice op: 55.368 kohm at res_typ and
 # 27 C, 60.396 kohm at res_wcs and 85 C, 48.409 kohm at res_bcs and -40 C,
