@@ -25,9 +25,12 @@ namespace eval ::sizer::loops {
     variable long_vds 0.55
 
     # CONSTRAINTS
+    # The phase margin keeps 3 degrees over the row's 60 for the hand
+    # model's error, which the loop-gain bench has shown up to 2.2 degrees
+    # high at ff_cold (61.4 against 59.2 degrees at one sized loop)
     variable limits {
         offset_mv    3.3
-        margin_deg   60.0
+        margin_deg   63.0
         gain_10k_db  -20.0
         loss_db      0.9
         startup_us   100.0
@@ -41,7 +44,7 @@ namespace eval ::sizer::loops {
         input       {w {1.0 2.0 3.0 4.0} l {2.0 3.0 4.0 6.0}}
         pmirror     {w {2.0 3.0 4.0 6.0} l {1.0 1.5 2.0 3.0}}
         nmirror     {w {0.2 0.5 1.0 2.0} l {2.0 4.0 8.0}}
-        tail_units  {8 12 16 24 32}
+        tail_units  {8 12 16 24 32 48 64}
         sense       {w 0.5 l {10.0 17.0 25.0}}
         cint_side   {14 40}
     }
@@ -177,6 +180,31 @@ proc ::sizer::loops::gate_ff {entry cox slope edges} {
     set width [dict get $entry w]
     return [expr {$cox * $width * [dict get $entry l] * ($slope - 1) / $slope \
         + 2 * $width * [dict get $edges edge]}]
+}
+
+# Gate at the device's own current: the L = 1 um table's Cgg at the same
+# current per square gives the channel's share per um2, which grows from
+# the depletion share of weak inversion towards two thirds of the oxide in
+# strong inversion. Below the table's lowest row the weak-inversion figure
+# stands.
+proc ::sizer::loops::gate_at {table entry current_na cox slope edges} {
+    variable long_length
+    variable long_vds
+    set width [dict get $entry w]
+    set length [dict get $entry l]
+    set per_square [expr {$current_na * 1e-3 * $length / $width}]
+    set weak [gate_ff $entry $cox $slope $edges]
+    if {$per_square <= [lindex [group $table id_uA_per_um] 0]} {
+        return $weak
+    }
+    set key [list gate [dict get $table path] $per_square]
+    variable gm_id_cache
+    if {![info exists gm_id_cache] || ![dict exists $gm_id_cache $key]} {
+        set vov [::sizer::tables::solve_vov $table id_uA_per_um $per_square $long_length $long_vds 1]
+        dict set gm_id_cache $key [::sizer::tables::value $table cgg_fF_per_um $vov $long_length $long_vds 1]
+    }
+    set area [expr {[dict get $gm_id_cache $key] / $long_length - 2 * [dict get $edges edge] / $long_length}]
+    return [expr {max($weak, $area * $width * $length + 2 * $width * [dict get $edges edge])}]
 }
 
 proc ::sizer::loops::drain_ff {entry edges} {
@@ -381,15 +409,15 @@ proc ::sizer::loops::analyse {figures loop tail_na} {
     set f_ota [expr {$gm_ota * 1e-6 / ($two_pi * $cint * 1e-15)}]
 
     # Mirror and sense poles
-    set c_up [expr {2 * [gate_ff $pmirror $cox_p $slope $edges_p] \
+    set c_up [expr {2 * [gate_at $pmos $pmirror $branch $cox_p $slope $edges_p] \
         + [drain_ff $pmirror $edges_p] + [drain_ff $input $edges_n]}]
-    set c_copy [expr {2 * [gate_ff $nmirror $cox_n $slope $edges_n] \
+    set c_copy [expr {2 * [gate_at $nmos $nmirror $branch $cox_n $slope $edges_n] \
         + [drain_ff $nmirror $edges_n] + [drain_ff $pmirror $edges_p]}]
     set f_pmirror [expr {$gm_id_pmirror * $branch * 1e-9 / ($two_pi * $c_up * 1e-15)}]
     set f_nmirror [expr {$gm_id_nmirror * $branch * 1e-9 / ($two_pi * $c_copy * 1e-15)}]
     set sense [dict get $loop sense]
     set rs [rhigh_ohm $sense $passive $temp]
-    set c_sense [expr {[gate_ff $input $cox_n $slope $edges_n] + [rhigh_end_ff $sense]}]
+    set c_sense [expr {[gate_at $nmos $input $branch $cox_n $slope $edges_n] + [rhigh_end_ff $sense]}]
     set f_sense [expr {1.0 / ($two_pi * $rs * $c_sense * 1e-15)}]
 
     set margin 1e9

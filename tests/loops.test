@@ -12,7 +12,7 @@ set cases [file join $root tests cases]
 # An analysis that meets every limit by the given amounts, so that one
 # figure at a time can be moved across its limit
 proc analysis {args} {
-    set result [dict create offset_mv 3.0 margin_deg 65.0 gain_10k_db -30.0 startup_us 50.0 range_v 0.2]
+    set result [dict create offset_mv 3.0 margin_deg 66.0 gain_10k_db -30.0 startup_us 50.0 range_v 0.2]
     foreach {key value} $args {
         dict set result $key $value
     }
@@ -57,9 +57,9 @@ test offset-past {an offset sigma just past 3.3 mV fails, just within passes} -b
         [failed [::sizer::loops::margins [analysis offset_mv 3.29] 0.5]]
 } -result {offset {}}
 
-test margin-past {a phase margin just below 60 degrees fails} -body {
-    list [failed [::sizer::loops::margins [analysis margin_deg 59.9] 0.5]] \
-        [failed [::sizer::loops::margins [analysis margin_deg 60.1] 0.5]]
+test margin-past {a phase margin just below 63 degrees fails, the row's 60 and 3 degrees for the hand model} -body {
+    list [failed [::sizer::loops::margins [analysis margin_deg 62.9] 0.5]] \
+        [failed [::sizer::loops::margins [analysis margin_deg 63.1] 0.5]]
 } -result {phase_margin {}}
 
 test gain-10k-past {a gain at 10 kHz just above -20 dB fails} -body {
