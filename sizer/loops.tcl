@@ -26,8 +26,8 @@ namespace eval ::sizer::loops {
 
     # CONSTRAINTS
     # The phase margin keeps 3 degrees over the row's 60 for the hand
-    # model's error, which the loop-gain bench has shown up to 2.2 degrees
-    # high at ff_cold (61.4 against 59.2 degrees at one sized loop)
+    # model's error, which the loop-gain bench has shown up to 2.5 degrees
+    # high at ff_cold (63.1 against 60.6 degrees at the committed loop)
     variable limits {
         offset_mv    3.3
         margin_deg   63.0
