@@ -113,9 +113,9 @@ test twins-2 {a probe with a break left open is caught} -body {
     set channel [open [file join $root signoff dcamp.toml] r]
     set config [read $channel]
     close $channel
-    set moved [string map [list {"netlist/dcamp_probe.spice"} "\"$wrong\""] $config]
+    set moved [string map [list {"$netlists/dcamp_probe.spice"} "\"$wrong\""] $config]
     if {$moved eq $config} {
-        error "the configuration does not include netlist/dcamp_probe.spice"
+        error "the configuration does not include \$netlists/dcamp_probe.spice"
     }
     set copy [file join $folder dcamp.toml]
     set channel [open $copy w]
