@@ -239,10 +239,10 @@ test ratio-3 {a figure that is not a number fails} -body {
 } -result {1 1}
 
 # AGAINST THE BENCHES
-# The worksheet takes the OTA tail from the W/L ratios (31.25 nA), and the
-# built chain runs 1.46 times that at tt because of the narrow feed and the
-# tails' higher drain voltage. The bench's crossing is therefore about 1.3
-# times the worksheet's and its 10 kHz gain about 9 dB lower. Each band is
+# The worksheet takes the OTA tail from the W/L ratios, and the built chain
+# runs about 1.4 times that at tt because the feed's drain sits far from its
+# diode's. The bench's crossing is therefore higher than the worksheet's and
+# its 10 kHz gain lower. Each band is
 # centred on that offset and narrow enough that a crossing off by a factor
 # of 2 (18 dB at 10 kHz over three stages) fails, and a loop of the wrong
 # sense moves the margin by 180 degrees.
