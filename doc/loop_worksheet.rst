@@ -3,7 +3,7 @@ Control loop worksheet
 
 Every output of dcamp (both sides of each of the three stages) has its own control loop. The output is sensed through a poly resistor Rs into a symmetrical current-mirror OTA, which compares it with vcm and charges an integrating MIM capacitor Cint tied to vdd. That node is the gate of the stage's PMOS load. A rising output raises the load gate and lowers the load current, so the loop is negative. At RF the gate is held by Cint, and the load acts as a current source.
 
-The loop and bias sizes are fixed in ``design/dcamp.loops``, and ``make size`` carries them into ``design/dcamp.sizes``. The netlist writer draws them as the cells ``dcamp_loop`` and ``dcamp_ref``. This note checks them with closed-form formulas against the loop-gain, ac and loss benches.
+``make size`` sizes the loop and the bias cell with the stages (``sizer/loops.tcl``, "Optimiser and design point", section Loop sizing), and the netlist writer draws them as the cells ``dcamp_loop`` and ``dcamp_ref``. This note checks the sized loop with closed-form formulas of its own against the loop-gain, ac, loss and dc benches, and against the tool's figures.
 
 Loop
 ----
@@ -21,7 +21,7 @@ Loop
      - Rs, from the stage output to the sensing input
    * - XMS, XMR
      - sg13_lv_nmos
-     - 2 / 3.7
+     - 2 / 6
      - input pair (sense and vcm)
    * - XMT
      - sg13_lv_nmos
@@ -29,31 +29,22 @@ Loop
      - tail, a copy of the tail diode in ``dcamp_ref``
    * - XMPU, XMPD, XMPO, XMPC
      - sg13_lv_pmos
-     - 4 / 1.85
+     - 3 / 1.5
      - PMOS mirrors, 1:1
    * - XMNC, XMNO
      - sg13_lv_nmos
-     - 0.2 / 8
+     - 1 / 8
      - NMOS mirror, 1:1
    * - XCI
      - cap_cmim
-     - 28 x 28
-     - Cint, 1.18 pF at tt (0.9 and 1.1 times at the cap corners)
+     - 29 x 29
+     - Cint, 1.266 pF at tt (1.392 pF at ss_hot, 1.140 pF at ff_cold)
 
-The sensed current of XMS reaches the drive node through one PMOS mirror. The current of XMR goes through the second PMOS mirror and the NMOS mirror, so half of the signal sees one mirror pole and half sees two. The OTA's transconductance is that of one input device, and its output swings to within about 0.15 V of either rail, which the load gates need (0.34 V at ss_hot, 0.69 V at ff_cold).
+The sensed current of XMS reaches the drive node through one PMOS mirror. The current of XMR goes through the second PMOS mirror and the NMOS mirror, so half of the signal sees one mirror pole and half sees two. The OTA's transconductance is that of one input device, and its output swings to within about 0.15 V of either rail, which the load gates need (0.309 V at ss_hot and 0.678 V at ff_cold in the worksheet).
 
-The OTAs are biased from ``ibias`` (20 uA). It enters a 1:1 NMOS reference (2/4) whose copy pulls from the PMOS up-mirror's diode (three 4/1 units). A 0.3/1 PMOS feed from that diode drives a tail diode of 16 units of 1/4, and each OTA tail is one more such unit. By W/L ratios the feed carries 0.5 uA and each tail 31.25 nA, so each input device carries 15.6 nA.
+The OTAs are biased from ``ibias`` (20 uA). It enters a 1:1 NMOS reference (2/4) whose copy pulls from the PMOS up-mirror's diode (one 4/1 unit). One 0.3/1 PMOS feed for each diode unit, here one, drives a tail diode of 32 units of 1/4, and each OTA tail is one more such unit. By W/L ratios the feed carries 1.5 uA and each tail 46.88 nA, so each input device carries 23.44 nA.
 
-Fixed sizes
------------
-
-"sunstage-sizer architecture" (section Merged control loop) budgeted 7.4 um2 for every OTA device, the area that its offset budget needs. The sizes were reached in three steps of scratch simulation:
-
-- With the NMOS mirror at 2/3.7 um, the OTA's DC gain was 34 dB at ss_hot, short of the 40 dB that keeps the integrator's leak pole below 1 kHz. A wide NMOS in weak inversion has a gds/Id of about 0.6 to 0.8 /V in this kit, while narrow and long devices have 0.13 to 0.3 /V.
-- A 0.3/24.7 um NMOS mirror gave 43 dB, but its node became the slow pole. The phase margin was 40 degrees at ff_cold with Cint of 0.9 pF, because the OTA's own Gm lagged by 50 degrees at 1 MHz.
-- A 0.2/8 um NMOS mirror with 4/1.85 um PMOS mirrors gave 41 dB at ss_hot and 55.5 degrees at ff_cold with Cint of 0.9 pF. Cint was then raised to 27 um plates (1.1 pF, 60.1 degrees) and to 28 um plates (1.18 pF, 61.6 degrees).
-
-These iterations were scratch simulations, and their decks are not kept in the repository. The committed sizes are the last step.
+The hand loop of the previous work (input pair 2/3.7, PMOS mirrors 4/1.85, NMOS mirror 0.2/8, Cint of 28 um plates) was reached in scratch simulation and missed the 3.3 mV offset budget. The tool's sizing replaced it.
 
 Worksheet
 ---------
@@ -67,10 +58,10 @@ Worksheet
 The steps at each corner are:
 
 - The tail current from the W/L ratios of the bias chain, and half of it in each input device.
-- The slope factor n from the deepest weak inversion of the PMOS table at L = 1 um (1.23 at tt). The NMOS table starts at Vgs = 0.2 V, which at L = 1 um is already near moderate inversion, so both devices take the PMOS figure.
-- gm/Id of each OTA device from the L = 1 um table at its own current per square (Id L / W), or 1 / (n Vt) when that current lies below the table. The input pair and the PMOS mirrors are in weak inversion, and the 0.2/8 NMOS mirror (0.6 uA a square) is in moderate inversion, at about two thirds of the weak-inversion gm/Id.
+- The slope factor n from the deepest weak inversion of the PMOS table at L = 1 um (1.231 at tt). The NMOS table starts at Vgs = 0.2 V, which at L = 1 um is already near moderate inversion, so both devices take the PMOS figure.
+- gm/Id of each OTA device from the L = 1 um table at its own current per square (Id L / W), or 1 / (n Vt) when that current lies below the table. The input pair and the PMOS mirrors are in weak inversion, and the 1/8 NMOS mirror is in moderate inversion (26.3/V against the input's 31.4/V at tt).
 - gm_ota = Id / (n Vt) of one input device, and f_ota = gm_ota / (2 pi Cint), with Cint from the kit's cap_cmim figures at the corner.
-- The stage's DC gain gm_p r_out, with the PMOS load and the NMOS input at the design density, the input at Vgs = Vds = vcm and the load at |Vds| = vdd - vcm, as the gain model biases them.
+- The stage's DC gain gm_p r_out, with the PMOS load and the NMOS input at the design density, the input at Vgs = Vds = vcm and the load at \|Vds\| = vdd - vcm, as the gain model biases them.
 - The loop's unity-gain frequency gm_p r_out f_ota.
 - Each mirror pole as gm / C of its node. A gate takes (n - 1) / n of the oxide capacitance under it (the kit's toxo with the corner's factor) and the edge capacitance of both sides, and every drain on the node adds its own capacitance, both edge figures taken from the lowest row of the L = 1 um table. The pole of Rs with the sensing gate and half of Rs's own body is added. The phase margin is 90 degrees less the lag of the PMOS mirror pole, of the NMOS mirror's pole and zero pair (the zero at twice the pole), and of the Rs pole.
 - Each stage's gain at 10 kHz as (gm_n / gm_p)(10 kHz / f_ota), and the chain's gain as their product. The input divider is 1 at 10 kHz.
@@ -79,201 +70,258 @@ The steps at each corner are:
 
 Rs is 55.4 kohm at tt, above the 50 kohm of the architecture, because the kit's rhigh model takes the body 80 nm narrower than drawn (1360 ohm a square over 17 by 0.42 um) and adds 160 ohm of head at each end. With rsh of 1700 ohm and -2300 ppm/K it is 60.4 kohm at ss_hot, and with 1020 ohm at -40 C it is 48.4 kohm.
 
+Worksheet and tool
+~~~~~~~~~~~~~~~~~~
+
+The tool's loop sizing uses the same formulas, shared with the worksheet, with three differences:
+
+- The worksheet takes the OTA tail from the W/L ratios (46.88 nA). The tool takes it from an operating point of the bias cell and one loop at each corner (63.1, 53.8 and 71.8 nA at tt, ss_hot and ff_cold).
+- The worksheet keeps the weak-inversion gate, (n - 1) / n of the oxide, on every mirror and on the sensing gate. The tool takes each of these gates from the table's Cgg at the device's own current, which is larger in moderate inversion.
+- For the loss the worksheet counts the near half of Rs and the gate hold gm_p Cgd / Cint. The tool's loops' term, which the gain model carries too, adds the far half of Rs with the OTA's input gate behind it, and divides the gate hold by Cint and the load's Cgg.
+
+The worksheet stays free of simulation, so that it remains a hand check of the tool.
+
 Results
 -------
 
-The worksheet figures come from ``tclsh doc/loop_worksheet.tcl``. The bench figures come from ngspice on the schematic, one run a bench and corner:
+The worksheet figures come from ``tclsh doc/loop_worksheet.tcl`` and the tool's from ``make size``. The bench figures are on the schematic, from ``signoff run signoff/dcamp.toml``: the loop-gain bench's least margin and highest crossing of the six loops (``loopgain.pm_deg`` and ``loopgain.ugf_khz``), ``ac.gain_10k_db``, and the highest load gate of the dc bench (``dc.gate_high_v``, the lowest is within 8.2 mV of it). The loss is ``loss.loss_db`` wholly on the schematic, from ``signoff sim signoff/dcamp.toml loss --schematic --corner tt,ss_hot,ff_cold,sf,fs``. The output offset's sigma is from ``make mc N=200 SIM_JOBS=8``. The worksheet and the tool report the worst of the three stages, as the loop-gain bench does for the six loops.
 
-.. code-block:: sh
-
-   signoff sim signoff/dcamp.toml loopgain --schematic --corner C --samples 0 -j 2 --out build/worksheet_sim_loopgain_C
-   signoff sim signoff/dcamp.toml ac --schematic --corner C --samples 0 -j 2 --out build/worksheet_sim_ac_C
-   signoff sim signoff/dcamp.toml loss --schematic --corner C --samples 0 -j 2 --out build/worksheet_sim_loss_C
-   signoff sim signoff/dcamp.toml dc --schematic --corner C --samples 0 -j 2 --out build/worksheet_sim_dc_C
-
-At tt the dc run took the rows' own 40 mismatch samples in place of ``--samples 0`` (see Offset), and its nominal run gives the load gate. The loop-gain bench reports the highest crossing and the least margin of the six loops, and the worksheet does the same over its three stages.
-
-.. list-table:: Worksheet and benches, N = 4, 4, 4 at 25.39 uA/um
+.. list-table:: Worksheet, tool and benches at the design point
    :header-rows: 1
 
    * - Figure
      - tt worksheet
+     - tt tool
      - tt bench
      - ss_hot worksheet
+     - ss_hot tool
      - ss_hot bench
      - ff_cold worksheet
+     - ff_cold tool
      - ff_cold bench
-   * - input device current (nA)
-     - 15.6
-     - 23.5
-     - 15.6
-     - 20.9
-     - 15.6
-     - 28.1
+   * - tail current (nA)
+     - 46.88
+     - 63.1
+     -
+     - 46.88
+     - 53.8
+     -
+     - 46.88
+     - 71.8
+     -
    * - gm_ota (uS)
-     - 0.491
-     - 0.732
-     - 0.407
-     - 0.549
-     - 0.636
-     - 1.10
-   * - Cint (pF)
-     - 1.180
+     - 0.736
+     - 0.992
      -
-     - 1.298
+     - 0.610
+     - 0.699
      -
-     - 1.063
+     - 0.954
+     - 1.291
      -
    * - f_ota (kHz)
-     - 66.2
+     - 92.5
      -
-     - 49.9
      -
-     - 95.2
+     - 69.7
+     -
+     -
+     - 133.1
+     -
      -
    * - load gate (V)
-     - 0.515
-     - 0.515
-     - 0.328
+     - 0.499
+     -
+     - 0.503
+     - 0.309
+     -
      - 0.336
-     - 0.693
-     - 0.687
+     - 0.678
+     -
+     - 0.676
    * - stage gm_p r_out
-     - 6.73
+     - 6.60
      -
-     - 5.28
      -
-     - 7.95
+     - 4.99
+     -
+     -
+     - 7.86
+     -
      -
    * - loop unity-gain frequency (kHz)
-     - 445
-     - 589
-     - 263
-     - 334
-     - 757
-     - 1118
+     - 610
+     - 822
+     - 763
+     - 348
+     - 399
+     - 415
+     - 1047
+     - 1417
+     - 1418
    * - PMOS mirror pole (MHz)
-     - 1.26
+     - 2.89
      -
-     - 1.05
      -
-     - 1.60
+     - 2.40
+     -
+     -
+     - 3.65
+     -
      -
    * - NMOS mirror pole (MHz)
-     - 3.96
+     - 1.90
      -
-     - 3.27
      -
-     - 4.97
+     - 1.59
+     -
+     -
+     - 2.38
+     -
      -
    * - Rs pole (MHz)
-     - 117
+     - 76
      -
-     - 107
      -
-     - 132
+     - 69
+     -
+     -
+     - 86
+     -
      -
    * - phase margin (deg)
-     - 67.1
-     - 69.6
-     - 73.4
-     - 75.5
-     - 60.1
-     - 61.6
+     - 68.9
+     - 68.2
+     - 69.3
+     - 75.4
+     - 75.1
+     - 75.7
+     - 62.0
+     - 63.3
+     - 61.1
    * - stage gain at 10 kHz (dB)
-     - -13.4
+     - -16.2
      -
-     - -10.4
      -
-     - -17.1
+     - -13.2
+     -
+     -
+     - -20.0
+     -
      -
    * - chain gain at 10 kHz (dB)
-     - -40.3
-     - -49.4
-     - -31.3
-     - -38.0
-     - -51.4
-     - -64.5
+     - -48.7
+     - -56.4
+     - -55.87
+     - -39.5
+     - -43.1
+     - -43.32
+     - -59.9
+     - -67.7
+     - -70.09
    * - loss from Rs (dB)
      - 0.17
      -
-     - 0.17
+     -
+     - 0.15
+     -
      -
      - 0.17
+     -
      -
    * - loss from the gate hold (dB)
      - 0.23
      -
+     -
      - 0.21
+     -
      -
      - 0.27
      -
+     -
    * - loss at 1.9 GHz (dB)
-     - 0.41
-     - 0.46
-     - 0.37
-     - 0.54
-     - 0.44
-     - 0.45
+     - 0.40
+     - 0.64
+     - 0.19
+     - 0.36
+     - 0.61
+     - 0.33
+     - 0.43
+     - 0.68
+     - 0.16
    * - offset sigma of one OTA (mV)
-     - 3.96
+     - 3.05
+     - 2.99
      -
-     - 4.03
+     - 3.08
+     - 3.05
      -
-     - 3.85
+     - 3.01
+     - 3.19
      -
+   * - output offset sigma, 200 samples (mV)
+     -
+     -
+     - 4.509
+     -
+     -
+     - 4.536
+     -
+     -
+     - 4.464
 
-The bench's unity-gain frequency and margin are ``loopgain.ugf_khz`` and ``loopgain.pm_deg``, the gain at 10 kHz is ``ac.gain_10k_db``, the loss is ``loss.loss_db``, and the load gate is ``dc.gate_high_v``, the highest of the six (the lowest is within 4 mV of it). The OTA currents and gm_ota of the bench column are not printed by any bench. They come from an operating point of the ac bench's circuit with the OTA devices' op figures printed, run with ngspice in a scratch folder whose deck is not kept.
+No bench prints the OTA's own currents or gm_ota, so those bench cells are empty.
 
-The margin agrees within 2.5 degrees at every corner, the load gate within 8 mV and the loss within 0.17 dB. Note that ff_cold keeps only 1.6 degrees over the 60 degrees of the row loop_phase_margin on the bench, and 0.1 degrees in the worksheet.
+The worksheet's phase margin is within 0.9 degrees of the bench at the three corners, and the tool's within 2.2 degrees. The tool reads ff_cold 2.2 degrees high, 63.3 against 61.1 degrees, which is why its limit is 63 degrees, and the bench keeps 1.1 degrees over the row's 60 there. The worksheet reads it 0.9 degrees high.
+
+The tool's crossing is within 8 % of the bench's (4 % below at ss_hot, 8 % above at tt) and its gain at 10 kHz within 2.4 dB of the bench's, because it takes the tail from the bias run. The worksheet's crossing is 16 to 26 % below the bench's, and its gain at 10 kHz 3.8 to 10.2 dB above, because the tail it takes from the W/L ratios is low (see Bias current). The load gate agrees within 4 mV at tt and ff_cold. At ss_hot the bench's gate sits 27 mV above the worksheet's, because the block's bias cell runs the stages below their design current there ("dcamp on the schematic", section Results), while the worksheet biases them at the design density.
+
+The loss agrees at ss_hot only. The bench gives 0.16 to 0.33 dB over the five corners, against 0.36 to 0.43 dB of the worksheet at its three and 0.61 to 0.68 dB of the tool at the five. At the hand loop of the previous work the worksheet's loss was close to the bench's. The tool's term is 1.9 to 4.2 times the bench's loss, so ``tests/loss.test`` (term-1), which holds that ratio between 0.8 and 2.0, fails at tt, ff_cold, sf and fs and is a listed miss in ``tests/known_misses``. The reason given there is that the loops hold every stage output about 5 mV above vcm, which raises the next stage's current and wins back part of the loss. We have not confirmed it by a run, and the tool's excess is discussed in "Optimiser and design point", section Model against the block.
 
 Bias current
 ------------
 
-The worksheet's unity-gain frequency is 1.27 to 1.48 times low and its 10 kHz gain 7 to 13 dB high, because the OTAs carry more than the W/L ratios give. The operating point shows the chain at 45.6 nA a tail at tt (41.4 nA at ss_hot, 53.3 nA at ff_cold) against 31.25 nA. Two steps of the chain cause it, and neither is in the device tables:
+The OTAs carry more than the W/L ratios give, 1.35 times at tt, 1.15 times at ss_hot and 1.53 times at ff_cold by the bias run of ``make size``. Two steps of the chain cause it, and neither is in the device tables:
 
-- The 0.3 um feed carries 0.626 uA at tt against 0.5 uA by its W/L (0.553 uA at ss_hot, 0.755 uA at ff_cold). This is the narrow-width effect of a device far narrower than the 4 um diode it copies, and it moves with the corner.
-- Each OTA tail has its drain at the common node (0.43 V at tt), while the tail diode sits at 0.19 V. At a gds/Id of about 0.6 /V this adds 17 % at tt.
+- The 0.3 um feed carries more than its W/L share of the 4 um diode unit it copies. This is the narrow-width effect of a device far narrower than the diode, and it moves with the corner.
+- Each OTA tail has its drain at the common node, well above the tail diode's drain.
 
-Both move the crossing in proportion to the current and the mirror poles with it, so the margin hardly changes, while the chain's gain at 10 kHz moves with the cube of the current. Scaled to the bench's input current, the worksheet gives 670, 353 and 1359 kHz and -51.0, -38.9 and -66.7 dB at tt, ss_hot and ff_cold. The crossing is then 5 to 22 % high. The worksheet's gm_p r_out f_ota leaves out the load gate's own capacitance (70 to 90 fF of Cgg and Miller Cgd beside Cint) and the fall of the mirror poles' magnitude at the crossing, which account for most of that.
-
-A feed of several um, drawn as units of the up-mirror's own finger, would make the OTA current a true ratio of ibias. The tail diode could then sit at the tail's drain voltage, or have fewer units to keep the present current.
+Both move the crossing in proportion to the current and the mirror poles with it, so the margin changes less, while the chain's gain at 10 kHz moves with the cube of the current. This is why the tool takes the tail from a bias run. A feed of several um, drawn as units of the up-mirror's own finger, would make the OTA current a true ratio of ibias.
 
 Offset
 ------
 
-The worksheet gives 3.96 mV of offset sigma for one OTA at tt, above the 3.3 mV that the architecture budgets for each OTA. The pairs contribute 2.03 mV (input), 1.13 mV each (PMOS mirrors) and 3.00 mV (NMOS mirror). The 0.2/8 NMOS mirror has 1.6 um2 against the 7.4 um2 that the budget assumed, and its 0.2 um width adds a width term of 2 % of current on top of Vth.
+The worksheet gives 3.05 mV of offset sigma for one OTA at tt, under the 3.3 mV that the architecture budgets for each OTA. The pairs contribute 1.60 mV (input), 1.42 mV each (PMOS mirrors) and 1.65 mV (NMOS mirror). The tool's sizing is bound by this budget, at 3.28 mV at ff_hot.
 
-The dc bench over 40 mismatch samples at tt (``signoff sim signoff/dcamp.toml dc --schematic --corner tt -j 2 --out build/worksheet_sim_dc_tt``) gives a sigma of 5.09 mV for the chain's output offset, which is the difference of the two last-stage OTAs, so 3.6 mV an OTA. The row offset_3sigma reads 15.54 mV against its 20 mV limit, above the 14 mV of the budget.
+The dc bench's output offset is the difference of the two last-stage OTAs. Over 200 mismatch samples it has a sigma of 4.509 mV at tt, about 3.2 mV an OTA, and the row offset_3sigma over 40 samples reads -14.21 mV at its worst (ss_hot, mean less 3 sigma) against its 20 mV limit ("dcamp on the schematic").
 
 Test
 ----
 
-``tests/worksheet.test`` runs one ``signoff sim signoff/dcamp.toml loopgain ac --schematic --corner tt --samples 0 -j 2`` into ``build/worksheet_test`` (about 15 s) and holds the benches to the worksheet at tt. Each band is centred on the bias offset above and is narrow enough to fail a crossing off by a factor of 2 in either direction, which is 18 dB of 10 kHz gain over three stages.
+``tests/worksheet.test`` runs one ``signoff sim signoff/dcamp.toml loopgain ac --schematic --corner tt --samples 0 -j 2`` into ``build/worksheet_test`` (about 15 s) and holds the benches to the worksheet at tt. Each band allows for the bias offset above and is narrow enough to fail a crossing off by a factor of 2 in either direction, which is 18 dB of 10 kHz gain over three stages.
 
 .. list-table:: Tolerances at tt
    :header-rows: 1
 
    * - Figure
      - Held to
-     - Today
+     - At the design point
    * - loopgain.ugf_khz
      - 0.9 to 1.9 times the worksheet's
-     - 1.32
+     - 1.25
    * - loopgain.pm_deg
      - within 10 degrees of the worksheet's
-     - +2.5
+     - +0.4
    * - ac.gain_10k_db
      - 3 to 15 dB below the worksheet's product of stage gains
-     - 9.1
+     - 7.2
 
-A loop of the wrong sense fails as well. With the OTA's inputs swapped in a scratch copy of the loop cell, the loop-gain never crosses 1, so the bench's measure fails and the row is missing, and the test fails on the missing row. The bands must move if the bias chain is changed to carry its W/L current.
+The right column is formed from the figures of the table above. A loop of the wrong sense fails as well. With the OTA's inputs swapped in a scratch copy of the hand loop's cell, the loop-gain never crossed 1, so the bench's measure failed and the row was missing, and the test fails on a missing row. The bands must move if the bias chain is changed to carry its W/L current.
 
-The same file tests the worksheet's own arithmetic, the hand rhigh against the kit's model (55.368, 60.396 and 48.409 kohm and 0.856 fF, from ngspice ops of one rhigh at the three passive corners), the choice of the highest crossing and least margin in either order, and the failures on a missing or garbled table, a garbled sizes file, sizes without loops or up-mirror units, and a bench value that is missing, garbled, doubled or taken from the layout.
+The same file tests the worksheet's own arithmetic, the hand rhigh against the kit's model at the three passive corners and half of its body's capacitance on each end, the choice of the highest crossing and least margin in either order, and the failures on a missing or garbled table, a garbled sizes file, sizes without loops or up-mirror units, and a bench value that is missing, garbled, doubled or taken from the layout.
 
 Not run
 -------
 
-- The loop-gain, ac and loss benches at sf and fs. The worksheet gives 66.1 and 67.8 degrees there with ``-corners "sf fs"``.
-- The specification's crossings, and anything after extraction, because the block is not drawn yet.
-- The dc bench over mismatch at ss_hot and ff_cold.
+- The worksheet at sf, fs and the crossings. The tool's figures there are in "Optimiser and design point", and the loop-gain bench at sf and fs in "dcamp on the schematic".
+- Anything after extraction, because the block is not drawn yet.

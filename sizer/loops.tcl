@@ -27,7 +27,7 @@ namespace eval ::sizer::loops {
     # CONSTRAINTS
     # The phase margin keeps 3 degrees over the row's 60 for the hand
     # model's error, which the loop-gain bench has shown up to 2.5 degrees
-    # high at ff_cold (63.1 against 60.6 degrees at the committed loop)
+    # high at ff_cold (63.1 against 60.6 degrees at one sized loop)
     variable limits {
         offset_mv    3.3
         margin_deg   63.0
