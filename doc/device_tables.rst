@@ -26,7 +26,7 @@ Sweep
    * - Vsb
      - 0
 
-The |Vds| axis reaches past the 0.4 to 0.7 V first planned at both ends. At ff_cold the PMOS load sits at about 0.72 V (1.32 V less a vcm near 0.60 V), and at 1.08 V a dense stage pushes it below 0.4 V, where the saturation bound of the estimate below is decided. The slow, cold corner (ss_m40) is swept for the same bound, at the crossing of slow transistors, -40 C and 1.08 V.
+The \|Vds\| axis reaches past the 0.4 to 0.7 V first planned at both ends. At ff_cold the PMOS load sits at about 0.72 V (1.32 V less a vcm near 0.60 V), and at 1.08 V a dense stage pushes it below 0.4 V, where the saturation bound of the estimate below is decided. The slow, cold corner (ss_m40) is swept for the same bound, at the crossing of slow transistors, -40 C and 1.08 V.
 
 The wide twins have the fingers of their 5 um units, four times over. They go to ``DEVICE_CORNER_w20.csv`` and serve to split a capacitance into its part per um and its part per instance (section Device form below).
 
@@ -35,7 +35,7 @@ For the NMOS, each run also sweeps the neutraliser: a device with gate, drain an
 The PMOS is swept with source and bulk at 0 V and gate and drain negative, and its table holds magnitudes. Each deck holds every length, finger count and drain voltage as its own instance, so one run covers a device and corner. The figures at each point are taken as follows:
 
 - Id from the drain source at the operating point.
-- Vth and Vdsat from the model's own operating-point values (``vth`` and ``vdss`` of the PSP instance), and Vov = |Vgs| - |Vth|.
+- Vth and Vdsat from the model's own operating-point values (``vth`` and ``vdss`` of the PSP instance), and Vov = \|Vgs\| - \|Vth\|.
 - gm and Cdg from the drain current with the gate driven at 1.9 GHz, and Cgg from the gate current of the same run.
 - gds and Cdd from the drain current with the drain driven at 1.9 GHz, and Cgd from the gate current of the same run.
 
@@ -71,12 +71,12 @@ A run whose log holds an error, lacks a line or holds a non-number writes no tab
 Reader
 ------
 
-``::sizer::tables::value`` interpolates a figure linearly in Vov within each (ng, L, |Vds|) group and then linearly in L and |Vds|. ng must be one of the tabulated counts. A point outside the grid on any axis fails with the axis, the value and the table's range, and nothing is extrapolated. ``::sizer::tables::solve_vov`` finds the overdrive at which a rising figure, such as the current density, reaches a target. ``tests/tables.test`` holds the reader's cases: each axis just outside and just inside, interpolation on a rising and a falling figure along every axis, and garbled tables in ``tests/cases/``.
+``::sizer::tables::value`` interpolates a figure linearly in Vov within each (ng, L, \|Vds\|) group and then linearly in L and \|Vds\|. ng must be one of the tabulated counts. A point outside the grid on any axis fails with the axis, the value and the table's range, and nothing is extrapolated. ``::sizer::tables::solve_vov`` finds the overdrive at which a rising figure, such as the current density, reaches a target. ``tests/tables.test`` holds the reader's cases: each axis just outside and just inside, interpolation on a rising and a falling figure along every axis, and garbled tables in ``tests/cases/``.
 
 Check by a second simulation
 ----------------------------
 
-``tests/table_check.test`` runs ``benches/table_check.sp``, a single transistor of each kind at 20 um in 16 fingers, at every corner. Its gate voltage is the table's at Vov = 0.15 V, L = 0.13 um, |Vds| = 0.55 V, and its figures per um are held against the 4-finger entry, which has the same finger width of 1.25 um.
+``tests/table_check.test`` runs ``benches/table_check.sp``, a single transistor of each kind at 20 um in 16 fingers, at every corner. Its gate voltage is the table's at Vov = 0.15 V, L = 0.13 um, \|Vds\| = 0.55 V, and its figures per um are held against the 4-finger entry, which has the same finger width of 1.25 um.
 
 .. list-table:: Table against the 20 um device, all seven corners (``make test``)
    :header-rows: 1
@@ -156,14 +156,14 @@ A model built on the 5 um entries alone reads 1.3 to 1.8 dB below the drawn devi
 Gain feasibility
 ----------------
 
-``sizer/estimate.tcl`` evaluates the plain gain model from the tables. Every stage is N copies of the 5 um, 2-finger unit at L = 0.13 um, and the PMOS load is the same unit. The replica holds all stages at one current density, so at each corner the NMOS sits at Vgs = Vds = vcm, solved from the table, and the load at |Vds| = vdd - vcm. The half circuit (500 ohm source, three stages, 400 fF load) is solved exactly at 1.9 GHz, which counts the following on every node:
+``sizer/estimate.tcl`` evaluates the plain gain model from the tables. Every stage is N copies of the 5 um, 2-finger unit at L = 0.13 um, and the PMOS load is the same unit. The replica holds all stages at one current density, so at each corner the NMOS sits at Vgs = Vds = vcm, solved from the table, and the load at \|Vds\| = vdd - vcm. The half circuit (500 ohm source, three stages, 400 fF load) is solved exactly at 1.9 GHz, which counts the following on every node:
 
 - Cgd in both Miller directions, with Cgd and Cdg each where it applies;
 - both drain junctions of the NMOS with shared drains, and the PMOS drain (the 2-finger Cdd of the tables);
 - the neutraliser, a fixed capacitor of the unit's Cgd at tt (as a MIM capacitor would be) from each input to the opposite output, with its load on both nodes;
 - wiring of 10 fF a node to ground, on the input and on each output.
 
-The coarse grid takes Vov at tt from 0.075 to 0.25 V in steps of 25 mV, which fixes the density, N2 and N3 on a grid from 1 to 24, and no neutraliser, stage 1, stage 2, stages 1 and 2, or all three neutralised. N1 takes the rest of the budget, which is the stages' own current (the replica, loops and bias come on top). A density is refused where the PMOS load leaves saturation (|Vds| below the model's Vdsat) at 1.08 V at any table corner, or where a load gate leaves the loop amplifier's output range (0.15 V from either rail) at any corner of the estimate. The densest point that passes is 44.7 uA/um, bounded by ss at 125 C and 1.08 V, with ss at 85 C within 2 mV of its own bound. ``make estimate`` prints the load at that density at every table corner. At the slow, cold crossing vcm is highest (0.754 V), but the load needs less overdrive in the cold, so its Vdsat (0.314 V) stays below its |Vds| (0.326 V). The bound takes the model's Vdsat with no margin, and the loss of output resistance near it is carried by gds in the tables.
+The coarse grid takes Vov at tt from 0.075 to 0.25 V in steps of 25 mV, which fixes the density, N2 and N3 on a grid from 1 to 24, and no neutraliser, stage 1, stage 2, stages 1 and 2, or all three neutralised. N1 takes the rest of the budget, which is the stages' own current (the replica, loops and bias come on top). A density is refused where the PMOS load leaves saturation (\|Vds\| below the model's Vdsat) at 1.08 V at any table corner, or where a load gate leaves the loop amplifier's output range (0.15 V from either rail) at any corner of the estimate. The densest point that passes is 44.7 uA/um, bounded by ss at 125 C and 1.08 V, with ss at 85 C within 2 mV of its own bound. ``make estimate`` prints the load at that density at every table corner. At the slow, cold crossing vcm is highest (0.754 V), but the load needs less overdrive in the cold, so its Vdsat (0.314 V) stays below its \|Vds\| (0.326 V). The bound takes the model's Vdsat with no margin, and the loss of output resistance near it is carried by gds in the tables.
 
 ``tests/estimate.test`` holds the estimate to an ngspice run of the same chain in the unit form (``benches/table_chain.tcl``), within 0.3 dB at every corner. At N = 4, 4, 8, 28 uA/um and 10 fF a node, the estimate reads 0.08 dB (tt) to 0.18 dB (ss at 125 C) below ngspice (``tclsh tests/estimate.test``).
 

@@ -8,14 +8,14 @@ Chain
 
 The model takes a sizes file and a corner and builds the half circuit of the three stages:
 
-- The replica holds every stage at the design density, so the input devices sit at Vgs = Vds = vcm, solved from the NMOS table, and the loads at |Vds| = vdd - vcm with the same current.
+- The replica holds every stage at the design density, so the input devices sit at Vgs = Vds = vcm, solved from the NMOS table, and the loads at \|Vds\| = vdd - vcm with the same current.
 - Each side of a stage is drawn by the netlist writer as two halves. A capacitance of one instance is a part per um and a part that the kit's model gives every instance whatever its width ("Device tables and gain feasibility", section Device form). The model takes both parts from the 5 um table entry and its wide twin, so a side carries its width times the part per um and twice the part per instance.
 - gm and Cdg act from a stage's input to its output, and Cgd and Cgg load its input, each where it applies. A neutraliser of capacitance Cn ties each input to the opposite output. The half circuit (500 ohm source, three stages, 400 fF load) is solved exactly at 1.9 GHz, which is the fixed point that an iteration of the Miller terms would reach.
 - A MIM neutraliser has the capacitance that the kit's cap_cmim model gives its plate at the corner (1.5 fF/um2 scaled by 1.1 at ss_hot and 0.9 at ff_cold, and 40 aF/um of edge). Its plate, strap and via parasitics are part of the wiring of its nodes.
 - The wiring of each node comes from the wiring table. A coupling to the twin node counts twice in the half circuit, and a coupling to any other node is taken to ground.
 - The loops' load on each node is a term of its own (``-loops``), which the comparison with ``core_ac`` leaves out because the bench has none.
 
-The model returns the gain, each stage's gain, the supply current of the stages and the values that the constraints need: vcm, the load's |Vds| and Vdsat with their margin, and the load gate voltage.
+The model returns the gain, each stage's gain, the supply current of the stages and the values that the constraints need: vcm, the load's \|Vds\| and Vdsat with their margin, and the load gate voltage.
 
 An NMOS neutraliser has its gate, drain and source at vcm, so the tables hold it apart (``sg13_lv_nmos_CORNER_neutral.csv``): the capacitance from the gate to drain and source, which is the neutralising one, from the gate to the bulk, and from drain and source to the bulk, per um at every length, finger count and voltage. Its finger width is free, so the model interpolates between the tables' finger widths. On the first slice, which had NMOS neutralisers, the model gives 29.89, 27.63 and 31.31 dB at tt, ss_hot and ff_cold, against 29.97, 27.79 and 31.38 dB from ``core_ac`` on that schematic (``tests/model.test``).
 

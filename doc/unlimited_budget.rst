@@ -46,7 +46,7 @@ The bias enters A_max through w_T and a. Since x is optimal for each a, its own 
 
     d ln A_max / dVov = 3 d ln w_T / dVov - 3 (da / dVov) / (a + x)
 
-The optimum overdrive is where d ln w_T / dVov = (da / dVov) / (a + x). On our tables this is never met. gm / Cgg of the NMOS still rises at the top of the tables (|Vgs| = 1.0 V), while a stays between 0.92 and 0.99 from 5 to 82 uA/um. The plain gain therefore rises with the overdrive until the PMOS load, which carries the same density, leaves saturation. Because the plain model has no gds it cannot see this, so we hold it at that edge, which is where |Vds| = vdd - vcm of the load reaches its Vdsat at tt and 1.2 V. The edge is at 82.4 uA/um, with Vov = 0.315 V on the NMOS.
+The optimum overdrive is where d ln w_T / dVov = (da / dVov) / (a + x). On our tables this is never met. gm / Cgg of the NMOS still rises at the top of the tables (\|Vgs\| = 1.0 V), while a stays between 0.92 and 0.99 from 5 to 82 uA/um. The plain gain therefore rises with the overdrive until the PMOS load, which carries the same density, leaves saturation. Because the plain model has no gds it cannot see this, so we hold it at that edge, which is where \|Vds\| = vdd - vcm of the load reaches its Vdsat at tt and 1.2 V. The edge is at 82.4 uA/um, with Vov = 0.315 V on the NMOS.
 
 Hand calculation
 ----------------
