@@ -179,7 +179,7 @@ This review read "sunstage-sizer architecture" and the three work items of the b
      - With Rs of 200 kohm and 0.45 pF on each load gate the schematic core loses 1.25 dB at ss_hot and 1.36 dB at ff_cold, before any tap wiring, and each fF of tap adds 0.17 to 0.2 dB.
      - high
      - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing, so that 0.6 dB remains for the taps' wiring. The sized loop has Rs of 0.5 by 17 um (55.4 kohm at tt) and Cint of 1.266 pF at tt, which the phase margin needs, and keeps 0.154 dB under 0.9 dB in the model (ss_bcs, ``make size``).
-     - The loss bench wholly on the schematic gives 0.16 to 0.33 dB at the five corners (``signoff sim signoff/dcamp.toml loss --schematic --corner tt,ss_hot,ff_cold,sf,fs``), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. At the sized loop the term (0.61 to 0.68 dB, ``make prediction``) is 1.9 to 4.2 times the bench's loss, outside term-1's band at tt, ff_cold, sf and fs. term-1 is therefore a listed miss in ``tests/known_misses``, and we did not run the test at this point. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. loop_loss after extraction comes with the layout step.
+     - The loss bench wholly on the schematic gives 0.16 to 0.33 dB at the five corners (``signoff sim signoff/dcamp.toml loss --schematic --corner tt,ss_hot,ff_cold,sf,fs``), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. At the sized loop the term (0.61 to 0.68 dB, ``make prediction``) is 1.9 to 4.2 times the bench's loss, outside term-1's band at tt, ff_cold, sf and fs. term-1 is therefore a listed miss in ``tests/known_misses``. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. loop_loss after extraction comes with the layout step.
    * - U2
      - Writing a fractional scale as whole units plus a narrow device biases a perturbation point by 0.16 to 0.70 dB, more than the 0.5 dB the proof resolves.
      - high

@@ -276,7 +276,7 @@ The worksheet's phase margin is within 0.9 degrees of the bench at the three cor
 
 The tool's crossing is within 8 % of the bench's (4 % below at ss_hot, 8 % above at tt) and its gain at 10 kHz within 2.4 dB of the bench's, because it takes the tail from the bias run. The worksheet's crossing is 16 to 26 % below the bench's, and its gain at 10 kHz 3.8 to 10.2 dB above, because the tail it takes from the W/L ratios is low (see Bias current). The load gate agrees within 4 mV at tt and ff_cold. At ss_hot the bench's gate sits 27 mV above the worksheet's, because the block's bias cell runs the stages below their design current there ("dcamp on the schematic", section Results), while the worksheet biases them at the design density.
 
-The loss agrees at ss_hot only. The bench gives 0.16 to 0.33 dB over the five corners, against 0.36 to 0.43 dB of the worksheet at its three and 0.61 to 0.68 dB of the tool at the five. At the hand loop of the previous work the worksheet's loss was close to the bench's. The tool's term is 1.9 to 4.2 times the bench's loss, so ``tests/loss.test`` (term-1), which holds that ratio between 0.8 and 2.0, fails at tt, ff_cold, sf and fs and is a listed miss in ``tests/known_misses``. The reason given there is that the loops hold every stage output about 5 mV above vcm, which raises the next stage's current and wins back part of the loss. We have not confirmed it by a run, and the tool's excess is discussed in "Optimiser and design point", section Model against the block.
+The loss agrees at ss_hot only. The bench gives 0.16 to 0.33 dB over the five corners, against 0.36 to 0.43 dB of the worksheet at its three and 0.61 to 0.68 dB of the tool at the five. At the hand loop of the previous work the worksheet's loss was close to the bench's. The tool's term is 1.9 to 4.2 times the bench's loss, so ``tests/loss.test`` (term-1), which holds that ratio between 0.8 and 2.0, fails at tt, ff_cold, sf and fs and is a listed miss in ``tests/known_misses``. The reason given there is that the loops hold every stage output about 5 mV above vcm, which raises the next stage's current and wins back part of the loss. The term itself agrees with a second simulation at the same operating point within 0.01 dB at tt (``tests/loss.test``, term-3), and the tool's excess over the bench is discussed in "Optimiser and design point", section Model against the block.
 
 Bias current
 ------------

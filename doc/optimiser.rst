@@ -618,7 +618,7 @@ The model reads the block 1.00 dB high at ss_hot, against 0.17 dB at the point o
 
 The likely cause is the up-mirror. At one replica unit it is 1 to 7, and its diode unit carries 20 uA, twice the current of a unit of the 2 to 27 mirror of the pass before. The guard run's four-unit netlist, whose 1 to 27 mirror also runs 20 uA a unit, read 1.07 dB below its one-unit netlist at ss_hot (see Guard band). No run of the bias cell alone has checked this yet.
 
-The loops' term of the model is 0.61 to 0.68 dB. The loss bench, wholly on the schematic, gives 0.16 to 0.33 dB for the same loop ("dcamp on the schematic"), so the model's term is 1.9 to 4.2 times the bench's loss. ``tests/loss.test`` (term-1) holds this ratio between 0.8 and 2.0, and the figures here lie outside that band at tt, ff_cold, sf and fs. term-1 is a listed miss in ``tests/known_misses``. The reason given there is that the loops hold every stage output about 5 mV above vcm, which raises the next stage's current and wins back part of the loss, so the bench's loss is not the term alone. Away from ss_hot the excess of the term makes the model read the block low. That hides any other error of the model below the block, and the guard band's model error sees only the excess. The block's gain_1g9_125c at ss_hot is 23.95 dB on the schematic (``signoff run signoff/dcamp.toml``).
+The loops' term of the model is 0.61 to 0.68 dB. The loss bench, wholly on the schematic, gives 0.16 to 0.33 dB for the same loop ("dcamp on the schematic"), so the model's term is 1.9 to 4.2 times the bench's loss. ``tests/loss.test`` (term-1) holds this ratio between 0.8 and 2.0, and the figures here lie outside that band at tt, ff_cold, sf and fs. term-1 is a listed miss in ``tests/known_misses``. The reason given there is that the loops hold every stage output about 5 mV above vcm, which raises the next stage's current and wins back part of the loss, so the bench's loss is not the term alone. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. Away from ss_hot the excess of the term makes the model read the block low. That hides any other error of the model below the block, and the guard band's model error sees only the excess. The block's gain_1g9_125c at ss_hot is 23.95 dB on the schematic (``signoff run signoff/dcamp.toml``).
 
 Current spread and cap
 ----------------------

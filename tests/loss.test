@@ -124,6 +124,74 @@ test term-1 {the model's loops' term is within 0.8 to 2.0 times the bench's loss
     off_ratio $model $::bench_losses 0.8 2.0
 } -result {}
 
+# The term against a second simulation at tt: core_ac as it is, and again
+# with each stage output loaded as a loop loads it, at the same operating
+# point. Rs of the loop's size runs to the gate of a loop input device,
+# whose source is held by a tail current and a large capacitor, and each
+# load gate is held by the loop's Cint to vdd, with the servo's 1 F hold
+# behind 1 Gohm so that it sets the gate at DC only.
+proc term_decks {sizes} {
+    global root
+    set channel [open [file join $root benches core_ac.sp] r]
+    set text [read $channel]
+    close $channel
+    set circuit [string range $text [expr {[string first \n $text] + 1}] [expr {[string first .control $text] - 1}]]
+    set loop [dict get $sizes loop]
+    set header [list "* loops' term at tt" ".lib cornerMOSlv.lib mos_tt" ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" ".temp 27" ".param vdd=1.2" \
+        ".include \"[file join $root netlist dcamp_bias.spice]\"" \
+        ".include \"[file join $root netlist dcamp_core.spice]\""]
+    set control [list ".control" "set num_threads=1" "op" "ac lin 3 1.8e9 2.0e9" \
+        "let gain_db = db(v(outp) - v(outn))" "meas ac gain_1g9_db find gain_db at=1.9e9" ".endc" ".end"]
+    set loaded $circuit
+    foreach out {n1p n1n n2p n2n outp outn} side {1p 1n 2p 2n 3p 3n} {
+        set gate pg$side
+        foreach {from to} [list "rservo$side drive$side $gate 1meg" "rservo$side drive$side hold$side 1meg" \
+                "chold$side $gate 0 1" "chold$side hold$side 0 1\nrhold$side hold$side $gate 1g"] {
+            if {[string first $from $loaded] < 0} {
+                error "core_ac has no line '$from'"
+            }
+            set loaded [string map [list $from $to] $loaded]
+        }
+        append loaded [format "\nxci%s %s vdd cap_cmim w=%su l=%su" $side $gate \
+            [dict get $loop cint w] [dict get $loop cint l]]
+        append loaded [format "\nxrs%s %s sense%s 0 rhigh w=%su l=%su" $side $out $side \
+            [dict get $loop sense w] [dict get $loop sense l]]
+        append loaded [format "\nxms%s drain%s sense%s common%s 0 sg13_lv_nmos w=%su l=%su ng=1" $side $side \
+            $side $side [dict get $loop input w] [dict get $loop input l]]
+        append loaded "\nvdrain$side drain$side 0 0.6\nitail$side common$side 0 30n\nccommon$side common$side 0 1\n"
+    }
+    return [list [join [concat $header [list $circuit] $control] \n] [join [concat $header [list $loaded] $control] \n]]
+}
+
+proc run_gain {folder text} {
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $text
+    close $channel
+    set log [exec sh -c {cd "$0" && PDK=ihp-sg13g2 ngspice -b run.sp 2>&1} $folder]
+    if {[regexp -nocase -line {^.*error.*$} $log line]} {
+        error "ngspice: $line"
+    }
+    if {![regexp -line {^gain_1g9_db\s*=\s*(\S+)} $log -> gain] || ![string is double -strict $gain]} {
+        error "ngspice printed no gain_1g9_db in $folder"
+    }
+    return $gain
+}
+
+test term-3 {the model's loops' term at tt is within 0.1 dB of the same load in ngspice} -body {
+    set sizes [::sizer::sizes::load [file join $root design dcamp.sizes]]
+    lassign [term_decks $sizes] bare loaded
+    set folder [makeDirectory loss_term]
+    set simulated [expr {[run_gain [file join $folder bare] $bare] - [run_gain [file join $folder loaded] $loaded]}]
+    set model [dict get [model_losses tt] tt]
+    puts [format "loops' term at tt: model %.3f dB, ngspice %.3f dB" $model $simulated]
+    expr {abs($model - $simulated) <= 0.1 ? "within" : [format "model %.3f dB, ngspice %.3f dB" $model $simulated]}
+} -cleanup {
+    removeDirectory loss_term
+} -result within
+
 test term-2 {a ratio just past either end is caught, in both orders} -body {
     list [off_ratio {tt 2.01 ss_hot 0.79} {tt 1.0 ss_hot 1.0} 0.8 2.0] \
         [off_ratio {tt 0.79 ss_hot 2.01} {tt 1.0 ss_hot 1.0} 0.8 2.0] \
