@@ -605,7 +605,6 @@ proc ::sizer::loops::assemble {input pmirror nmirror sense_l side} {
 proc ::sizer::loops::least_cint {context input pmirror nmirror sense_l units} {
     variable choices
     lassign [dict get $choices cint_side] low high
-    set judged {}
     set plate [assemble $input $pmirror $nmirror $sense_l $high]
     set verdict [judge $context $plate $units]
     if {![holds [lindex $verdict 0] {phase_margin loss}]} {
@@ -745,7 +744,7 @@ proc ::sizer::loops::bounds {context chosen} {
 proc ::sizer::loops::describe {verdict what} {
     set failed [lindex $verdict 1]
     if {$failed eq ""} {
-        return "$what also meets every constraint but is not smaller in all"
+        return "$what meets every constraint too"
     }
     lassign $failed name value corner
     return [format "%s fails %s by %.3g %s at %s" $what $name [expr {-$value}] [units_of $name] $corner]
@@ -757,7 +756,6 @@ proc ::sizer::loops::describe {verdict what} {
 proc ::sizer::loops::size {folder sizes out args} {
     variable bias
     variable bias_units
-    variable tail
     set options [dict create -corners [concat $::sizer::estimate::spec_corners $::sizer::estimate::crossings]]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
