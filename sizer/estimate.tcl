@@ -87,6 +87,14 @@ proc ::sizer::estimate::corner {name} {
     return [list [dict get $corners $name table] [dict get $corners $name vdd]]
 }
 
+# Corners and crossings at which the optimiser and the loop sizing judge
+# every candidate
+proc ::sizer::estimate::judged_corners {} {
+    variable spec_corners
+    variable crossings
+    return [concat $spec_corners $crossings]
+}
+
 # Passives' corner of a corner (typ, wcs or bcs)
 proc ::sizer::estimate::passive {name} {
     variable corners

@@ -131,16 +131,6 @@ proc ::sizer::guard::model_error {model block} {
     return $worst
 }
 
-# The model with the loops' term and no wiring, as the block's schematic
-proc ::sizer::guard::model_gains {folder sizes corners} {
-    set result {}
-    foreach corner $corners {
-        dict set result $corner [dict get [::sizer::model::evaluate $folder $sizes $corner \
-            -loop [dict get $sizes loop]] gain_db]
-    }
-    return $result
-}
-
 # The gain of every sample of a signoff sim run of the ac bench with
 # samples, from each sample's log; a sample without its figure fails
 proc ::sizer::guard::sample_gains {folder corner count} {

@@ -753,21 +753,14 @@ proc ::sizer::loops::describe {verdict what} {
 # SIZE
 # The loops and bias for a stage design, judged at the corners and
 # crossings. Returns the sizes' loop and bias sections with the report.
-proc ::sizer::loops::size {folder sizes out args} {
+proc ::sizer::loops::size {folder sizes out} {
     variable bias
     variable bias_units
-    set options [dict create -corners [concat $::sizer::estimate::spec_corners $::sizer::estimate::crossings]]
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            fail "unknown option '$key'"
-        }
-        dict set options $key $value
-    }
     if {[dict get $sizes kit] ni $::sizer::tables::kits} {
         fail "kit '[dict get $sizes kit]' has no device tables"
     }
     mismatch [dict get $sizes kit]
-    set corners [dict get $options -corners]
+    set corners [::sizer::estimate::judged_corners]
 
     # The feed's current does not depend on the OTA's devices, so any
     # loop of the grid serves the bias run

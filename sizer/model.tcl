@@ -398,13 +398,16 @@ proc ::sizer::model::values_rows {path what {hint ""}} {
 
 # Extracted gains of core_gain_1g9 from the sign-off run's spec values
 # The model with the loops' term against the block's ac on the schematic,
-# the term printed apart; no wiring on either side
+# the term printed apart; no wiring on either side. Returns the table, the
+# failures and the model's gain at each corner.
 proc ::sizer::model::compare_block {folder sizes block {limit 1.5}} {
     set lines [list [format "%-8s %8s %8s %8s %8s %7s" corner bare loops model ac error]]
     set failures {}
+    set gains {}
     dict for {corner simulated} $block {
         set bare [dict get [evaluate $folder $sizes $corner] gain_db]
         set loaded [dict get [evaluate $folder $sizes $corner -loop [dict get $sizes loop]] gain_db]
+        dict set gains $corner $loaded
         set error [expr {$loaded - $simulated}]
         lappend lines [format "%-8s %8.2f %+8.2f %8.2f %8.2f %+7.2f" $corner $bare [expr {$loaded - $bare}] \
             $loaded $simulated $error]
@@ -412,7 +415,7 @@ proc ::sizer::model::compare_block {folder sizes block {limit 1.5}} {
             lappend failures [format "%s: %.2f dB off the block on the schematic" $corner $error]
         }
     }
-    return [list [join $lines \n] $failures]
+    return [list [join $lines \n] $failures $gains]
 }
 
 proc ::sizer::model::signoff_values {path row} {

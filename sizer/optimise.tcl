@@ -75,17 +75,12 @@ proc ::sizer::optimise::density_at {folder vov length} {
     return $density
 }
 
-# Corners and crossings at which every candidate is judged
-proc ::sizer::optimise::judged_corners {} {
-    return [concat $::sizer::estimate::spec_corners $::sizer::estimate::crossings]
-}
-
 # CONSTRAINTS
 # Every corner of the specification and every crossing at its own supply,
 # as {name table vdd}
 proc ::sizer::optimise::bound_points {} {
     set points {}
-    foreach corner [judged_corners] {
+    foreach corner [::sizer::estimate::judged_corners] {
         lassign [::sizer::estimate::corner $corner] table vdd
         lappend points $corner $table $vdd
     }
@@ -136,7 +131,7 @@ proc ::sizer::optimise::gains {folder length density scales neutrals cap_ff fit}
         lappend grounded [::sizer::model::node_ff {*}[dict get $wiring $node]]
     }
     lset grounded 3 [expr {[lindex $grounded 3] + $::sizer::model::load_ff}]
-    foreach corner [judged_corners] {
+    foreach corner [::sizer::estimate::judged_corners] {
         set parts [unit_parts $folder $corner $length $density]
         set stages {}
         set loads {}
@@ -189,7 +184,7 @@ proc ::sizer::optimise::worst {gains} {
     if {$gains eq ""} {
         return {}
     }
-    return [::sizer::estimate::worst $gains [judged_corners]]
+    return [::sizer::estimate::worst $gains [::sizer::estimate::judged_corners]]
 }
 
 # The neutralising value a unit: the unit input device's Cgd at tt, as the

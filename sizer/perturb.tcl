@@ -238,11 +238,7 @@ proc ::sizer::perturb::point_sizes {sizes scales} {
         }
         set devices {}
         foreach role $roles {
-            set entry [dict get $unit $role]
-            dict set devices $role [dict create device [dict get $entry device] \
-                w [expr {$scale * [dict get $entry w]}] l [dict get $entry l] \
-                fingers [expr {$scale * [dict get $entry fingers]}] \
-                finger_w [expr {double([dict get $entry w]) / [dict get $entry fingers]}]]
+            dict set devices $role [::sizer::sizes::scaled [dict get $unit $role] $scale]
         }
         if {$neutral eq "mim"} {
             set capacitance [expr {$scale * [dict get $unit mim cap_ff]}]

@@ -208,7 +208,7 @@ switch -- $command {
             }
             set values [file join $folder block spec values.csv]
             set block [::sizer::guard::block_gains $values]
-            set model [::sizer::guard::model_gains $tables $sizes [dict keys $block]]
+            lassign [::sizer::model::compare_block $tables $sizes $block] comparison - model
             lassign [::sizer::guard::model_error $model $block] error worst_corner
             ::sizer::guard::write $out_path $sigmas \
                 [format "make guard: gain_1g9_db of ac over %d samples at %s on the schematic, %%d replica units (%s)" \
@@ -218,7 +218,6 @@ switch -- $command {
                 [format "N %s at %s uA/um with %d replica units" \
                     [join [lmap stage [dict get $sizes stages] {dict get $stage scale}] {, }] \
                     [dict get $sizes density_ua_um] [dict get $sizes replica units]]
-            set comparison [lindex [::sizer::model::compare_block $tables $sizes $block] 0]
         }
         puts "Gain at 1.9 GHz (dB): model with the loops' term and no wiring, against ac on the schematic"
         puts $comparison

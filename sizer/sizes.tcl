@@ -164,6 +164,13 @@ proc ::sizer::sizes::write {path comments sizes} {
 
 # Reads and checks a sizes file, and returns it as a dict with the
 # derived device sizes of every stage under the key 'devices'.
+# A unit device at a stage's scale, whole or fractional
+proc ::sizer::sizes::scaled {entry scale} {
+    return [dict create device [dict get $entry device] w [expr {$scale * [dict get $entry w]}] \
+        l [dict get $entry l] fingers [expr {$scale * [dict get $entry fingers]}] \
+        finger_w [expr {double([dict get $entry w]) / [dict get $entry fingers]}]]
+}
+
 proc ::sizer::sizes::load {path} {
     variable kits
     variable devices
@@ -264,12 +271,7 @@ proc ::sizer::sizes::load {path} {
             if {$fingers % 2} {
                 fail $path "stage $index $role has $fingers fingers a side, which cannot be split into two equal halves"
             }
-            dict set stage_devices $role [dict create \
-                device [dict get $entry device] \
-                w [expr {$scale * [dict get $entry w]}] \
-                l [dict get $entry l] \
-                fingers $fingers \
-                finger_w [expr {double([dict get $entry w]) / [dict get $entry fingers]}]]
+            dict set stage_devices $role [scaled $entry $scale]
         }
         if {$neutral eq "mim"} {
             set capacitance [expr {$scale * [dict get $unit mim cap_ff]}]

@@ -201,7 +201,7 @@ test hand-loop-offset {the hand loop's offset sigma exceeds 3.3 mV at tt} -body 
 
 test sized-loop {the committed loop meets every constraint at every corner and crossing} -body {
     set sizes [::sizer::sizes::load [file join $root design dcamp.sizes]]
-    set corners [concat $::sizer::estimate::spec_corners $::sizer::estimate::crossings]
+    set corners [::sizer::estimate::judged_corners]
     set feed [::sizer::loops::tail_currents $tables $sizes [dict get $sizes loop] $corners [makeDirectory loops_bias]]
     set feed [dict map {corner value} $feed {expr {$value * $::sizer::loops::bias_units}}]
     set context [::sizer::loops::context $tables $sizes $corners $feed]
