@@ -155,6 +155,19 @@ spread: build/tables/.done
 spread-check: build/tables/.done
 	tclsh sizer/sizer.tcl spread -check build/spread $(SIZES) build/tables
 
+# BIAS CELL
+# The bias cell sized for the committed stages, and the block's branch
+# currents against the sizes at every corner and crossing, with the hand
+# calculation of each bias branch. currents fails when the replica or a
+# stage is more than 2 % from the sizes.
+.PHONY: bias currents
+
+bias:
+	tclsh sizer/sizer.tcl bias $(SIZES) build/bias
+
+currents: netlist
+	tclsh sizer/sizer.tcl currents -jobs $(SIM_JOBS) $(SIZES) build/netlist build/currents
+
 # START-UP OVER MISMATCH
 # 40 samples of the block's start-up at ff_cold and ss_hot, outside CI
 .PHONY: startup-mc
@@ -183,22 +196,34 @@ mc:
 
 # GUARD BAND
 # The two measured terms of the guard band on the block's schematic at the
-# committed sizes: the gain's sigma over 40 samples at ss_hot with each
-# count of replica units that make size weighs, and the model's largest
-# excess over ac at the corners and crossings. Outside CI; make size reads
-# the committed file.
-.PHONY: guard
+# committed sizes: the gain's sigma over GUARD_SAMPLES samples at ss_hot
+# with each count of replica units that make size weighs, and the model's
+# largest excess over ac at the corners and crossings, without samples.
+# Outside CI; make size reads the committed file. GUARD_DIR and GUARD_FILE
+# move a trial run away from the committed file.
+GUARD_SAMPLES ?= 200
+GUARD_DIR ?= build/guard
+GUARD_FILE ?= design/dcamp.guard
+
+.PHONY: guard fixed-point
 
 guard: netlist
-	rm -rf build/guard
-	tclsh sizer/sizer.tcl guard-netlists $(SIZES) build/guard/netlists
+	rm -rf $(GUARD_DIR)
+	tclsh sizer/sizer.tcl guard-netlists $(SIZES) $(GUARD_DIR)/netlists
 	for units in 1 2 3 4; do \
-	    signoff sim signoff/dcamp.toml ac --schematic --corner ss_hot --samples 40 -j $(SIM_JOBS) \
-	        -D netlists=build/guard/netlists/units_$$units --out build/guard/sigma_$$units || exit 1; \
+	    signoff sim signoff/dcamp.toml ac --schematic --corner ss_hot --samples $(GUARD_SAMPLES) -j $(SIM_JOBS) \
+	        -D netlists=$(GUARD_DIR)/netlists/units_$$units --out $(GUARD_DIR)/sigma_$$units || exit 1; \
 	done
 	signoff sim signoff/crossings.toml ac --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs \
-	    -j $(SIM_JOBS) --out build/guard/block
-	tclsh sizer/sizer.tcl guard build/tables $(SIZES) build/guard design/dcamp.guard
+	    --samples 0 -j $(SIM_JOBS) -D netlists=build/netlist --out $(GUARD_DIR)/block
+	tclsh sizer/sizer.tcl guard -samples $(GUARD_SAMPLES) build/tables $(SIZES) $(GUARD_DIR) $(GUARD_FILE)
+
+# The design point as a fixed point of its guard band: make guard at the
+# committed sizes, make size, and the new sizes and netlists committed,
+# until make size gives the point that the guard band was measured at. A
+# cycle, or no same point after six passes, fails. Outside CI.
+fixed-point: build/tables/.done wiring
+	tclsh sizer/sizer.tcl fixed-point -samples $(GUARD_SAMPLES) -jobs $(SIM_JOBS)
 
 # UNIT DEVICES
 # The deck has no corner of its own; each run gets its models, temperature

@@ -147,32 +147,50 @@ proc ::sizer::netlist::loop_lines {sizes} {
     return $lines
 }
 
-# ibias enters a diode whose copy feeds the PMOS up-mirror, which feeds the
-# replica and the OTA tails' diode
+# ibias enters the reference through the shift resistor, which holds the
+# cascodes' gates one drop above the bottoms' so that the reference and
+# its copy see the same drain. The copy feeds the up-mirror's diode side,
+# whose cascode gate comes from a diode of its own, so that every output
+# unit's bottom sits at the diode unit's drain. The diode units are the
+# output units trimmed in width to the replica's ratio. The up-mirror
+# feeds the replica and the OTA tails' diode.
 proc ::sizer::netlist::reference_lines {sizes} {
     set bias [dict get $sizes bias]
     set lines [list ".subckt dcamp_ref ibias vcm tail vdd vss"]
     lappend lines "* REFERENCE"
-    lappend lines [device XMB ibias ibias vss vss [dict get $bias reference]]
-    lappend lines [device XMC pdiode ibias vss vss [dict get $bias reference]]
+    set shift [dict get $bias shift]
+    lappend lines [format "%-9s %s %s %s rhigh w=%s l=%s" XRSH ibias ref vss \
+        [um [dict get $shift w]] [um [dict get $shift l]]]
+    lappend lines [device XMB refb ref vss vss [dict get $bias reference]]
+    lappend lines [device XMBC ref ibias refb vss [dict get $bias reference_cascode]]
+    lappend lines [device XMC copyb ref vss vss [dict get $bias reference]]
+    lappend lines [device XMCC pgate ibias copyb vss [dict get $bias reference_cascode]]
+    lappend lines "* CASCODE BIAS"
+    lappend lines [device XMK pcas ref vss vss [dict get $bias cascode_copy]]
+    lappend lines [device XMQ pcas pcas vdd vdd [dict get $bias cascode_bias]]
     lappend lines "* UP-MIRROR"
     dict with bias up_units {}
+    set diode_side [::sizer::sizes::diode_side $sizes]
     for {set copy 1} {$copy <= $diode} {incr copy} {
-        lappend lines [device XMUD$copy pdiode pdiode vdd vdd [dict get $bias up]]
+        lappend lines [device XMUD$copy upd pgate vdd vdd [dict get $diode_side up]]
+        lappend lines [device XMUDC$copy pgate pcas upd vdd [dict get $diode_side up_cascode]]
     }
     for {set copy 1} {$copy <= $output} {incr copy} {
-        lappend lines [device XMUO$copy vcm pdiode vdd vdd [dict get $bias up]]
+        lappend lines [device XMUO$copy upo pgate vdd vdd [dict get $bias up]]
+        lappend lines [device XMUOC$copy vcm pcas upo vdd [dict get $bias up_cascode]]
     }
     lappend lines "* REPLICA"
     set unit [dict get $sizes unit input]
     for {set copy 1} {$copy <= [dict get $sizes replica units]} {incr copy} {
         lappend lines [device XMR$copy vcm vcm vss vss $unit]
     }
+
     # One feed for each diode unit, so that the OTAs' tail current does not
     # move with the up-mirror's ratio
     lappend lines "* TAIL BIAS"
     for {set copy 1} {$copy <= $diode} {incr copy} {
-        lappend lines [device XMF$copy tail pdiode vdd vdd [dict get $bias feed]]
+        lappend lines [device XMF$copy feedd pgate vdd vdd [dict get $bias feed]]
+        lappend lines [device XMFC$copy tail pcas feedd vdd [dict get $bias feed_cascode]]
     }
     for {set copy 1} {$copy <= [dict get $bias tail_diode_units]} {incr copy} {
         lappend lines [device XMT$copy tail tail vss vss [dict get $sizes loop tail]]

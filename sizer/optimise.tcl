@@ -523,35 +523,73 @@ proc ::sizer::optimise::total_ma {design} {
     return [expr {[dict get $design current_ma] + [dict get $design replica_units] * $unit}]
 }
 
-# The replica units of the least current that meets its own goal, or with
-# none met, of the most gain over its goal. Each count has the gain's
-# sigma that make guard measured with it.
+# The replica units of the design. The count that the guard file was
+# measured at is weighed at its own G, and every other count at its G with
+# the sigma raised by two standard errors. Another count replaces the
+# chosen one only when it is better there, and is then designed at its own
+# G. Better is less current with the replica among counts that meet their
+# goal, a goal met over one missed, or else the smaller shortfall.
 proc ::sizer::optimise::choose_units {folder fit guard loop reference out_path} {
     variable replica_choices
-    set best {}
+    return [pick_units $guard $replica_choices \
+        [list ::sizer::optimise::weigh_units $folder $fit $loop $reference $out_path]]
+}
+
+proc ::sizer::optimise::weigh_units {folder fit loop reference out_path units band} {
+    return [within_cap $folder $fit $band $loop $units $reference $out_path]
+}
+
+# The choice itself; weigh is called with a count and a band and returns
+# that count's outcome
+proc ::sizer::optimise::pick_units {guard choices weigh} {
+    set chosen [dict get $guard point replica_units]
+    set errors $::sizer::guard::challenge_errors
+    set kept {}
+    set challenger {}
     set table {}
-    foreach units $replica_choices {
-        set band [::sizer::guard::band $guard $units]
-        set outcome [within_cap $folder $fit $band $loop $units $reference $out_path]
+    foreach units $choices {
+        set own [::sizer::guard::band $guard $units]
+        set band [expr {$units == $chosen ? $own : [::sizer::guard::band $guard $units $errors]}]
+        set outcome [{*}$weigh $units $band]
         dict set outcome band $band
-        set design [dict get $outcome design]
-        if {$design eq ""} {
-            lappend table [format "  %d units: no design" $units]
-            continue
-        }
-        set result [dict get $outcome result]
-        lappend table [format "  %d units: G %.2f dB, cap %.3f mA, %.3f mA with the replica, worst %.2f dB, %s" \
-            $units $band [dict get $outcome spread cap_ma] [total_ma $design] [lindex [dict get $design worst] 1] \
-            [expr {[dict get $result met] ? "met" : [format "%.2f dB short" [dict get $result shortfall]]}]]
-        if {$best eq "" || [better_units $outcome $best]} {
-            set best $outcome
+        lappend table [units_row $outcome $units $own [expr {$units == $chosen}]]
+        if {[dict get $outcome design] eq ""} continue
+        if {$units == $chosen} {
+            set kept $outcome
+        } elseif {$challenger eq "" || [better_units $outcome $challenger]} {
+            set challenger $outcome
         }
     }
-    if {$best eq ""} {
+    if {$kept eq "" && $challenger eq ""} {
         fail "no replica count gives a design"
     }
+    if {$challenger eq "" || ($kept ne "" && ![better_units $challenger $kept])} {
+        dict set kept units_table $table
+        return $kept
+    }
+    set units [dict get $challenger units]
+    set band [::sizer::guard::band $guard $units]
+    set best [{*}$weigh $units $band]
+    dict set best band $band
+    if {[dict get $best design] eq ""} {
+        fail "$units replica units won at their raised G and give no design at their own"
+    }
+    lappend table [units_row $best $units $band 0 "replaces $chosen, at its own G"]
     dict set best units_table $table
     return $best
+}
+
+proc ::sizer::optimise::units_row {outcome units own chosen {note ""}} {
+    set design [dict get $outcome design]
+    set label [expr {$note ne "" ? $note : $chosen ? "chosen, at its own G" : "weighed with its sigma two standard errors up"}]
+    if {$design eq ""} {
+        return [format "  %d units: G %.2f dB, no design (%s)" $units $own $label]
+    }
+    set result [dict get $outcome result]
+    return [format "  %d units: G %.2f dB, weighed at %.2f dB, cap %.3f mA, %.3f mA with the replica, worst %.2f dB, %s (%s)" \
+        $units $own [dict get $outcome band] [dict get $outcome spread cap_ma] [total_ma $design] \
+        [lindex [dict get $design worst] 1] \
+        [expr {[dict get $result met] ? "met" : [format "%.2f dB short" [dict get $result shortfall]]}] $label]
 }
 
 proc ::sizer::optimise::better_units {candidate best} {
@@ -564,6 +602,17 @@ proc ::sizer::optimise::better_units {candidate best} {
         return [expr {[total_ma [dict get $candidate design]] < [total_ma [dict get $best design]] - 1e-9}]
     }
     return [expr {[dict get $candidate result shortfall] < [dict get $best result shortfall]}]
+}
+
+# The bias cell of a stage design, sized once for each density, unit and
+# count of replica units, since only these reach it
+proc ::sizer::optimise::bias_for {sizes folder} {
+    variable bias_cache
+    set key [list [dict get $sizes density_ua_um] [dict get $sizes unit input] [dict get $sizes replica units]]
+    if {![info exists bias_cache] || ![dict exists $bias_cache $key]} {
+        dict set bias_cache $key [::sizer::bias::size $sizes $folder]
+    }
+    return [dict get $bias_cache $key]
 }
 
 # The stages are designed with the loops' term of a loop and the replica
@@ -601,9 +650,12 @@ proc ::sizer::optimise::size {folder fit guard loops out_path} {
             return [dict merge $outcome [dict create rounds {} sizing {}]]
         }
         write_sizes $design $out_path.stages "make size"
-        set sizing [::sizer::loops::size $folder [::sizer::sizes::load $out_path.stages] \
-            [file rootname $out_path].bias]
+        set stage_sizes [::sizer::sizes::load $out_path.stages]
         file delete $out_path.stages
+        set bias [bias_for $stage_sizes [file rootname $out_path].bias_cell]
+        dict set stage_sizes bias [dict get $bias bias]
+        set sizing [::sizer::loops::size $folder $stage_sizes [file rootname $out_path].bias]
+        dict set sizing bias_cell $bias
         set sized [dict get $sizing sections loop]
         dict with design {
             lappend rounds [format "Round %d: N %s at %.3f mA, %d replica units, worst %.2f dB at %s, loop Cint %s um, Rs %s um" \
@@ -612,7 +664,7 @@ proc ::sizer::optimise::size {folder fit guard loops out_path} {
         }
         if {$sized eq $loop} {
             write_sizes $design $out_path "make size" [dict get $sizing sections] \
-                "The loop and bias sections are sized by the tool (sizer/loops.tcl)."
+                "The loop and bias sections are sized by the tool (sizer/loops.tcl, sizer/bias.tcl)."
             return [dict merge $outcome [dict create rounds $rounds sizing $sizing]]
         }
         set loop $sized

@@ -7,6 +7,7 @@ package ifneeded sizer 0.1 [list apply {{dir} {
     source [file join $dir model.tcl]
     source [file join $dir spread.tcl]
     source [file join $dir loops.tcl]
+    source [file join $dir bias.tcl]
     source [file join $dir guard.tcl]
     source [file join $dir unlimited.tcl]
     source [file join $dir perturb.tcl]

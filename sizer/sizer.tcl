@@ -11,7 +11,10 @@ proc usage {} {
     puts stderr "       tclsh sizer/sizer.tcl spread ?-check OUT? SIZES TABLES"
     puts stderr "       tclsh sizer/sizer.tcl size -guard GUARD ?-loops LOOPS? TABLES WIRING_FIT OUT"
     puts stderr "       tclsh sizer/sizer.tcl guard-netlists SIZES FOLDER"
-    puts stderr "       tclsh sizer/sizer.tcl guard TABLES SIZES FOLDER OUT"
+    puts stderr "       tclsh sizer/sizer.tcl guard ?-samples N? TABLES SIZES FOLDER OUT"
+    puts stderr "       tclsh sizer/sizer.tcl fixed-point ?-samples N? ?-jobs N?"
+    puts stderr "       tclsh sizer/sizer.tcl bias SIZES FOLDER"
+    puts stderr "       tclsh sizer/sizer.tcl currents ?-jobs N? SIZES NETLISTS FOLDER"
     puts stderr "       tclsh sizer/sizer.tcl unlimited TABLES"
     puts stderr "       tclsh sizer/sizer.tcl perturb ?-extracted? ?-jobs N? TABLES WIRING_FIT ?SIZES?"
     puts stderr "       tclsh sizer/sizer.tcl bench-optimiser ?-jobs N? TABLES ?SIZES?"
@@ -134,13 +137,14 @@ switch -- $command {
             set outcome [::sizer::optimise::size $tables $fit $guard $loops $out_path]
         }
         dict with outcome {}
+        puts "Guard file measured at [::sizer::guard::describe [dict get $guard point]], [dict get $guard samples] samples a count"
         puts [format "Guard band G at %d replica units %.2f dB: 3 sigma %.2f dB (%s), model error %.2f dB (%s)" \
             $units [dict get $outcome band] [expr {3 * [dict get $guard sigma_db_$units value]}] \
             [dict get $guard sigma_db_$units run] [dict get $guard model_error_db value] [dict get $guard model_error_db run]]
         foreach line $rounds {
             puts $line
         }
-        puts "Replica units against the spread, each with its measured sigma of the gain:"
+        puts "Replica units against the spread, each with its measured sigma of the gain; another count than the guard file's replaces it only with its sigma two standard errors up:"
         foreach line $units_table {
             puts $line
         }
@@ -179,6 +183,7 @@ switch -- $command {
             puts [format "  %-46s %8.3f %s" $name $value $unit]
         }
         if {$sizing ne ""} {
+            puts [::sizer::bias::report [dict get $sizing bias_cell]]
             puts [::sizer::loops::report $sizing]
             puts [::sizer::loops::corner_table $sizing]
         } else {
@@ -193,15 +198,25 @@ switch -- $command {
         puts "sizer: wrote the netlists of [llength $::sizer::guard::units] replica counts under $folder"
     }
     guard {
-        if {[llength $argv] != 5} usage
-        lassign $argv -> tables sizes_path folder out_path
+        set words [lrange $argv 1 end]
+        set samples $::sizer::guard::samples
+        if {[lindex $words 0] eq "-samples"} {
+            set words [lassign $words -> samples]
+        }
+        if {[llength $words] != 4} usage
+        if {![regexp {^[0-9]+$} $samples] || $samples < 2} {
+            puts stderr "sizer: -samples takes a whole count of 2 or more, got '$samples'"
+            exit 1
+        }
+        lassign $words tables sizes_path folder out_path
         run {
             set sizes [::sizer::sizes::load $sizes_path]
+            set point [::sizer::guard::point_of $sizes]
             set sigmas {}
             set lines {}
             foreach count $::sizer::guard::units {
                 set gains [::sizer::guard::sample_gains [file join $folder sigma_$count] \
-                    $::sizer::guard::sigma_corner $::sizer::guard::samples]
+                    $::sizer::guard::sigma_corner $samples]
                 dict set sigmas $count [::sizer::guard::sigma $gains]
                 lappend lines [format "  %d replica units: sigma %.3f dB over %d samples at %s" $count \
                     [dict get $sigmas $count] [llength $gains] $::sizer::guard::sigma_corner]
@@ -210,20 +225,59 @@ switch -- $command {
             set block [::sizer::guard::block_gains $values]
             lassign [::sizer::model::compare_block $tables $sizes $block] comparison - model
             lassign [::sizer::guard::model_error $model $block] error worst_corner
-            ::sizer::guard::write $out_path $sigmas \
+            ::sizer::guard::write $out_path $point $samples $sigmas \
                 [format "make guard: gain_1g9_db of ac over %d samples at %s on the schematic, %%d replica units (%s)" \
-                    $::sizer::guard::samples $::sizer::guard::sigma_corner [file join $folder sigma_%d]] \
+                    $samples $::sizer::guard::sigma_corner [file join $folder sigma_%d]] \
                 $error [format "make guard: model with the loops' term against ac on the schematic, largest at %s (%s)" \
-                    $worst_corner $values] \
-                [format "N %s at %s uA/um with %d replica units" \
-                    [join [lmap stage [dict get $sizes stages] {dict get $stage scale}] {, }] \
-                    [dict get $sizes density_ua_um] [dict get $sizes replica units]]
+                    $worst_corner $values]
         }
         puts "Gain at 1.9 GHz (dB): model with the loops' term and no wiring, against ac on the schematic"
         puts $comparison
         puts [join $lines \n]
         puts [format "model error %.3f dB at %s" $error $worst_corner]
-        puts "sizer: wrote $out_path"
+        puts "sizer: wrote $out_path, measured at [::sizer::guard::describe $point]"
+    }
+    fixed-point {
+        set words [lrange $argv 1 end]
+        if {[llength $words] % 2} usage
+        set settings [list GUARD_SAMPLES=$::sizer::guard::samples]
+        foreach {key value} $words {
+            switch -- $key {
+                -samples {lappend settings GUARD_SAMPLES=$value}
+                -jobs {lappend settings SIM_JOBS=$value}
+                default usage
+            }
+        }
+
+        # One pass: the guard band at the committed sizes, then make size
+        # from it. The guard file must be the one that make size reads.
+        proc pass {settings number} {
+            puts "=== fixed point, pass $number"
+            foreach step [list [list guard {*}$settings GUARD_DIR=build/guard GUARD_FILE=design/dcamp.guard] size] {
+                if {[catch {exec make {*}$step >@ stdout 2>@ stderr}]} {
+                    error "make [lindex $step 0] failed in pass $number"
+                }
+            }
+            set sizes [::sizer::sizes::load build/size/dcamp.sizes]
+            set guard [::sizer::guard::load design/dcamp.guard]
+            lassign [::sizer::guard::currents $sizes] stage_ma total_ma
+            set point [::sizer::guard::point_of $sizes]
+            return [dict create point $point stage_ma $stage_ma total_ma $total_ma \
+                band [::sizer::guard::band $guard [dict get $point replica_units]]]
+        }
+        proc adopt {pass} {
+            foreach step {update-size update-netlist} {
+                if {[catch {exec make $step >@ stdout 2>@ stderr}]} {
+                    error "make $step failed"
+                }
+            }
+        }
+        run {
+            set start [::sizer::guard::point_of [::sizer::sizes::load design/dcamp.sizes]]
+            lassign [::sizer::guard::fixed_point $start [list ::pass $settings] ::adopt] passes text
+        }
+        puts $text
+        puts "sizer: the same point after [llength $passes] passes, [::sizer::guard::describe [dict get [lindex $passes end] point]]"
     }
     spread {
         set words [lrange $argv 1 end]
@@ -242,6 +296,35 @@ switch -- $command {
                 exit 1
             }
         }
+    }
+    bias {
+        if {[llength $argv] != 3} usage
+        lassign $argv -> sizes_path folder
+        run {
+            set sizes [::sizer::sizes::load $sizes_path]
+            puts [::sizer::bias::report [::sizer::bias::size [dict remove $sizes bias] $folder]]
+        }
+    }
+    currents {
+        set words [lrange $argv 1 end]
+        set jobs 0
+        if {[lindex $words 0] eq "-jobs"} {
+            set words [lassign $words -> jobs]
+        }
+        if {[llength $words] != 3} usage
+        lassign $words sizes_path netlists folder
+        run {
+            set sizes [::sizer::sizes::load $sizes_path]
+            set currents [::sizer::bias::block_currents $sizes $netlists [::sizer::estimate::judged_corners] $folder $jobs]
+            puts [::sizer::bias::currents_table $currents]
+            puts [::sizer::bias::hand_table $sizes $currents]
+            set misses [::sizer::bias::current_misses [dict map {corner entry} $currents {dict get $entry errors}] 2.0]
+        }
+        if {[llength $misses] > 0} {
+            puts stderr "sizer: branches more than 2 % from the sizes:\n[join $misses \n]"
+            exit 1
+        }
+        puts "sizer: the replica and every stage are within 2 % of the sizes at every corner and crossing"
     }
     unlimited {
         if {[llength $argv] < 2 || [llength $argv] > 3} usage

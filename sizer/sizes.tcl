@@ -28,10 +28,16 @@ namespace eval ::sizer::sizes {
         cint    cap_cmim
     }
     variable bias_roles {
-        reference sg13_lv_nmos
-        up        sg13_lv_pmos
-        feed      sg13_lv_pmos
-        decouple  cap_cmim
+        shift             rhigh
+        reference         sg13_lv_nmos
+        reference_cascode sg13_lv_nmos
+        cascode_copy      sg13_lv_nmos
+        cascode_bias      sg13_lv_pmos
+        up                sg13_lv_pmos
+        up_cascode        sg13_lv_pmos
+        feed              sg13_lv_pmos
+        feed_cascode      sg13_lv_pmos
+        decouple          cap_cmim
     }
     variable rhigh_least_w 0.5
     variable rhigh_least_l 0.5
@@ -430,6 +436,26 @@ proc ::sizer::sizes::replica_ua {sizes} {
 # The up-mirror that feeds the replica its design current from ibias
 proc ::sizer::sizes::derived_up_units {sizes} {
     return [up_units [expr {[replica_ua $sizes] / [dict get $sizes bias ibias_ua]}]]
+}
+
+# The up-mirror's diode units, bottom and cascode, as the output units
+# with their width scaled so that the drawn ratio gives the replica its
+# design current from ibias; the whole units' rounding is left to the
+# 5 nm grid of a finger
+proc ::sizer::sizes::diode_side {sizes} {
+    variable grid
+    set bias [dict get $sizes bias]
+    dict with bias up_units {}
+    set trim [expr {double($output) / $diode * [dict get $bias ibias_ua] / [replica_ua $sizes]}]
+    set result {}
+    foreach role {up up_cascode} {
+        set entry [dict get $bias $role]
+        set fingers [dict get $entry fingers]
+        set finger [expr {$grid * round([dict get $entry w] * $trim / $fingers / $grid)}]
+        dict set entry w [format %.3f [expr {$finger * $fingers}]]
+        dict set result $role $entry
+    }
+    return $result
 }
 
 # Diode and output units of the PMOS up-mirror whose ratio comes nearest

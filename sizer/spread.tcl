@@ -329,11 +329,24 @@ proc ::sizer::spread::sigma {terms {bench_only 0}} {
 }
 
 # BUDGET
+# The bias cell's branches besides the replica: those of the sizes' own
+# cell, or before it is sized, ibias, its copy, a third of ibias for the
+# cascode bias and the feed, the most that the bias sizing draws with one
+# diode unit
+proc ::sizer::spread::bias_ma {sizes options} {
+    if {[dict exists $sizes bias up_units]} {
+        set branches [dict remove [::sizer::bias::branches_ua $sizes] replica]
+        return [expr {[::tcl::mathop::+ {*}[dict values $branches]] * 1e-3}]
+    }
+    set ibias [dict get $options -ibias]
+    return [expr {$ibias * (2 + 1 / 3.0 + $::sizer::bias::feed_share) * 1e-3}]
+}
+
 proc ::sizer::spread::allowances {sizes density options} {
     return [dict create \
         replica [dict get [currents $sizes $density] replica_ma] \
         loops [expr {[dict get $options -loops] * 1e-3}] \
-        ibias [expr {[dict get $options -ibias] * 1e-3}] \
+        bias [bias_ma $sizes $options] \
         dac [expr {[dict get $options -dac] * 1e-3}]]
 }
 
@@ -461,9 +474,9 @@ proc ::sizer::spread::budget_line {label result options} {
     set multiple [expr {[dict get $options -sigmas] + [dict get $options -scatter]}]
     set allowances [dict get $result allowances]
     set total [total_ma [dict get $result stages_ma] [dict get $result allowance_ma] [dict get $result sigma_ma] $options]
-    return [format "%s: stages %.3f + replica %.3f + loops %.3f + ibias %.3f + DAC %.3f + %.2f x %.1f uA at %s = %.3f mA" \
+    return [format "%s: stages %.3f + replica %.3f + loops %.3f + bias %.3f + DAC %.3f + %.2f x %.1f uA at %s = %.3f mA" \
         $label [dict get $result stages_ma] [dict get $allowances replica] [dict get $allowances loops] \
-        [dict get $allowances ibias] [dict get $allowances dac] $multiple \
+        [dict get $allowances bias] [dict get $allowances dac] $multiple \
         [expr {1e3 * [dict get $result sigma_ma]}] [dict get $result point corner] $total]
 }
 

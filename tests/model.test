@@ -254,4 +254,24 @@ test compare-limit "an error just past 1.5 dB fails the comparison and one just 
     list [llength $inside] [llength $outside]
 } -result {0 2}
 
+# MODEL AGAINST THE BLOCK
+# The model with the loops' term against the block's ac on the schematic
+# at the five corners, within 0.3 dB. One signoff sim of the ac bench,
+# about 5 s; a failed run or a missing gain fails.
+test block-prediction-1 {the model with the loops' term is within 0.3 dB of the block's ac on the schematic at every corner} -body {
+    set folder [file join $root build test_block_prediction]
+    exec sh -c {cd "$0" && signoff sim signoff/dcamp.toml ac --schematic --corner tt,ss_hot,ff_cold,sf,fs --samples 0 -j 3 --out "$1" 2>&1} \
+        $root $folder
+    set block [::sizer::guard::block_gains [file join $folder spec values.csv]]
+    lassign [::sizer::model::compare_block $tables $design $block 0.3] text failures
+    list [lsort [dict keys $block]] $failures
+} -result {{ff_cold fs sf ss_hot tt} {}}
+
+test block-prediction-2 {a block 0.31 dB off the model either way fails the 0.3 dB limit, and 0.29 dB does not} -body {
+    set model [dict get [::sizer::model::evaluate $tables $design tt -loop [dict get $design loop]] gain_db]
+    lmap offset {0.31 -0.31 0.29 -0.29} {
+        llength [lindex [::sizer::model::compare_block $tables $design [dict create tt [expr {$model + $offset}]] 0.3] 1]
+    }
+} -result {1 1 0 0}
+
 cleanupTests

@@ -239,18 +239,18 @@ test ratio-3 {a figure that is not a number fails} -body {
 } -result {1 1}
 
 # AGAINST THE BENCHES
-# The worksheet takes the OTA tail from the W/L ratios, and the built chain
-# runs about 1.4 times that at tt because the feed's drain sits far from its
-# diode's. The bench's crossing is therefore higher than the worksheet's and
-# its 10 kHz gain lower. Each band is
-# centred on that offset and narrow enough that a crossing off by a factor
-# of 2 (18 dB at 10 kHz over three stages) fails, and a loop of the wrong
-# sense moves the margin by 180 degrees.
-set ugf_ratio_low 0.9
-set ugf_ratio_high 1.9
+# The worksheet takes the OTA tail from the W/L ratios. The feed is now
+# cascoded and its drain matched to its diode's, so the built chain runs
+# near that tail, and at tt the bench's crossing is 1.04 times the
+# worksheet's and its 10 kHz gain 1.7 dB lower. Each band holds that offset
+# and is narrow enough that a crossing off by a factor of 2 (18 dB at
+# 10 kHz over three stages) fails, and a loop of the wrong sense moves the
+# margin by 180 degrees.
+set ugf_ratio_low 0.7
+set ugf_ratio_high 1.4
 set margin_span 10.0
-set gain_10k_low -15.0
-set gain_10k_high -3.0
+set gain_10k_low -7.0
+set gain_10k_high 4.0
 
 # One signoff sim of both benches at tt, about 15 s
 proc bench_values {} {
