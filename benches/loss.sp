@@ -27,13 +27,16 @@ ccoren coutn 0 400f
 * drive that stays between the rails. The 1 F capacitors hold the gates at
 * every AC frequency of interest. The drive is an arctangent, not a tanh,
 * because ngspice's fallback transient op could leave the gates at vdd
-* when Newton failed on a tanh's flat tails (see core_ac).
-bservo1p drive1p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c1p) - v(vcm)) / {vdd})
-bservo1n drive1n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c1n) - v(vcm)) / {vdd})
-bservo2p drive2p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c2p) - v(vcm)) / {vdd})
-bservo2n drive2n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(c2n) - v(vcm)) / {vdd})
-bservo3p drive3p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(coutp) - v(vcm)) / {vdd})
-bservo3n drive3n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * (v(coutn) - v(vcm)) / {vdd})
+* when Newton failed on a tanh's flat tails (see core_ac). The error is
+* clipped at 100 V, far outside any operating point, because a first Newton
+* step at ff_wcs put 1e180 V on an output and the arctangent's derivative
+* overflowed, which voids the run.
+bservo1p drive1p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * min(max(v(c1p) - v(vcm), -100), 100) / {vdd})
+bservo1n drive1n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * min(max(v(c1n) - v(vcm), -100), 100) / {vdd})
+bservo2p drive2p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * min(max(v(c2p) - v(vcm), -100), 100) / {vdd})
+bservo2n drive2n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * min(max(v(c2n) - v(vcm), -100), 100) / {vdd})
+bservo3p drive3p 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * min(max(v(coutp) - v(vcm), -100), 100) / {vdd})
+bservo3n drive3n 0 v = {vdd} / 2 + {vdd} / pi * atan(1000 * pi * min(max(v(coutn) - v(vcm), -100), 100) / {vdd})
 rservo1p drive1p pg1p 1meg
 rservo1n drive1n pg1n 1meg
 rservo2p drive2p pg2p 1meg

@@ -27,8 +27,11 @@ set final_n = "$&final_n"
 * from the operating point reads as the whole run, 150 us. Gear
 * integration, because the trapezoidal rule stopped on a too small
 * timestep in one ff_cold sample while an output fell from the rail.
+* The step is held to 20 ns, because the last stage's output rises from
+* the rail to vcm in about 20 ns at ff_cold, and with a 100 ns step the
+* timestep collapsed there in 2 of 40 samples.
 option method=gear
-tran 20n 150u 0 100n uic
+tran 20n 150u 0 20n uic
 let error_p = abs(v(outp) - $final_p)
 let error_n = abs(v(outn) - $final_n)
 let error = (error_p + error_n + abs(error_p - error_n)) / 2
