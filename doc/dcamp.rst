@@ -1,9 +1,11 @@
 dcamp on the schematic
 ======================
 
-The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the loops and the bias cell together with the stages (``sizer/loops.tcl``). The block is not drawn yet, so every row of the specification is judged on its schematic, and each row's extracted item stays open in ``signoff/pending``.
+The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the bias cell (``sizer/bias.tcl``) and the loops (``sizer/loops.tcl``) together with the stages. The block is not drawn yet, so every row of the specification is judged on its schematic, and each row's extracted item stays open in ``signoff/pending``.
 
-The design point is N = 4, 4, 4 at 3.379 mA of stage current and 28.16 uA/um, with MIM neutralisers on stages 1 and 2 and one replica unit. It meets 22 dB plus a guard band of 1.34 dB at the worst of the five corners and four crossings in the model with the wiring table and the loops' term, and is described with its margins in "Optimiser and design point". The guard band's terms were measured at the point before, and at ss_hot the block now reads 1.00 dB below the model (see Results).
+The design point is N = 4, 4, 4 at 3.383 mA of stage current and 28.19 uA/um, with MIM neutralisers on stages 1 and 2 and one replica unit. It meets 22 dB plus a guard band of 1.25 dB at the worst of the five corners and four crossings in the model with the wiring table and the loops' term (23.27 dB at ss_bcs). The guard band was measured at this point over 200 samples, and one more pass of ``make fixed-point`` from it gave the same point. The point, its margins and its passes are in "Optimiser and design point".
+
+The block carries the current that the tool sized. The replica is within 0.22 % and every stage within 1.94 % of N times the replica at the five corners and four crossings (``make currents SIM_JOBS=8``), and the model with the loops' term reads the block 0.11 to 0.19 dB low at the five corners (``make prediction``).
 
 Cells
 -----
@@ -21,7 +23,7 @@ Cells
      - one side's loop: Rs, the symmetrical current-mirror OTA and Cint
      - ``netlist/dcamp.spice``
    * - ``dcamp_ref``
-     - ibias reference, PMOS up-mirror, replica, OTA tail bias and the vcm decoupling MIM
+     - cascoded ibias reference and its copy, cascoded PMOS up-mirror, cascode bias, replica, cascoded OTA feed and tail diode, and the vcm decoupling MIM
      - ``netlist/dcamp.spice``
    * - ``dcamp``
      - the core, the bias cell and six loops
@@ -70,11 +72,11 @@ Each loop senses its stage output through Rs into the sensing input of a symmetr
      - Function
    * - XRS
      - rhigh
-     - 0.5 x 17
-     - Rs, 55.4 kohm at tt
+     - 0.5 x 10
+     - Rs
    * - XMS, XMR
      - sg13_lv_nmos
-     - 2 / 6
+     - 4 / 2
      - input pair (sense and vcm)
    * - XMT
      - sg13_lv_nmos
@@ -82,25 +84,123 @@ Each loop senses its stage output through Rs into the sensing input of a symmetr
      - tail, a copy of the tail diode in ``dcamp_ref``
    * - XMPU, XMPD, XMPO, XMPC
      - sg13_lv_pmos
-     - 3 / 1.5
+     - 3 / 2
      - PMOS mirrors, 1:1
    * - XMNC, XMNO
      - sg13_lv_nmos
-     - 1 / 8
+     - 0.2 / 8
      - NMOS mirror, 1:1
    * - XCI
      - cap_cmim
-     - 29 x 29
-     - Cint, top plate on the load gate, 1.266 pF at tt
+     - 38 x 38
+     - Cint, top plate on the load gate
 
-The sizes replace the hand loop of the previous work (input pair 2/3.7 um, PMOS mirrors 4/1.85 um, NMOS mirror 0.2/8 um, Cint of 28 um plates, 16 tail diode units). What bounds each choice, and the tool's figures at every corner and crossing, are in "Optimiser and design point", section Loop sizing. Rs and Cint at tt are from ``tclsh doc/loop_worksheet.tcl``, and the hand calculation at tt, ss_hot and ff_cold is in "Control loop worksheet".
+A loop takes 1496 um2 of devices, and its tail is one of 12 tail diode units in ``dcamp_ref``. These sizes replace the loop of the previous point (input pair 2/6 um, PMOS mirrors 3/1.5 um, NMOS mirror 1/8 um, 32 tail diode units, Cint a 29 um plate, Rs 0.5/17 um, 912 um2), which held the stage outputs 3.4 to 6 mV above vcm and kept 61.1 degrees at ff_cold on the loop-gain bench. The loop sizing now holds the systematic common-mode error within 2 mV and the common-mode return through vcm, carries the OTA's drain-charge zeros and asks for 64 degrees of phase margin. Only the 0.2/8 um NMOS mirror at few tail units meets the 2 mV, and the faster loops that this gives need the larger Cint. What bounds each choice, and the tool's figures at every corner and crossing, are in "Optimiser and design point", section Loop sizing. The terms of the phase and of the common mode are derived in "Control loop worksheet", section Phase margin and common mode in the tool.
 
 Bias cell
 ---------
 
-``ibias`` enters an NMOS diode (2/4 um). Its copy pulls 20 uA from the PMOS up-mirror's diode of one 4/1 um unit, and 7 more units feed the replica, which is one input unit of the stages (5 um, two fingers, L = 0.13 um), diode-connected. The ratio 7/1 is the nearest to the replica's design current over ibias (0.141 mA over 20 uA, a ratio of 7.04 in ``make spread``) with at most four diode units, and the sizes loader refuses any other pair. One 0.3/1 um PMOS feed for each diode unit of the up-mirror, here one, drives a tail diode of 32 units of the OTA's 1/4 um tail, so every OTA tail is a copy of that diode and its current does not move with the up-mirror's ratio. A 20 by 20 um MIM decouples vcm to vss. The bias cell holds no ideal element. The bench-only cell ``dcamp_bias``, with its ideal feed, stays as the reference bias of ``core_ac``.
+``dcamp_ref`` turns the 20 uA of ``ibias`` into the replica's current and the OTA feed. The NMOS reference and its copy are cascoded, and so is the PMOS up-mirror, so that each mirror's bottom devices see the same drain voltage on both sides. A shift resistor sets the NMOS cascodes' gate and a diode of its own the PMOS cascodes' gate. The up-mirror has one diode unit and seven output units of 40/1 um in 8 fingers. Seven whole units would leave the replica 0.57 % short of its design current of 140.95 uA, so the diode unit's fingers are narrowed to 4.965 um. The replica is one input unit of the stages (5 um, two fingers, L = 0.13 um), diode-connected. One cascoded 4/1 um feed drives a tail diode of 12 units of the OTA's 1/4 um tail, so every OTA tail is a copy of that diode. A 20 by 20 um MIM decouples vcm to vss. The bias cell holds no ideal element. The bench-only cell ``dcamp_bias``, with its ideal feed, stays as the reference bias of ``core_ac``.
 
-By the W/L ratios each tail would carry 46.88 nA (``tclsh doc/loop_worksheet.tcl``). The bias run of ``make size`` gives 63.1, 53.8 and 71.8 nA at tt, ss_hot and ff_cold, and 53.8 to 71.8 nA over every corner and crossing, because the narrow feed carries more than its share and the tails' drains sit higher than the diode's ("Control loop worksheet", section Bias current).
+The tool sizes the cell (``::sizer::bias::size``) so that every device keeps at least 20 mV of \|Vds\| over Vdsat at every corner and crossing. The committed cell keeps 26 mV at least (the reference's cascode at ff_hot) and takes 2143 um2 of devices (``make size``). The circuit, its headroom, the sizing and the hand calculation of each branch's error are in "Bias cell".
+
+.. list-table:: Replica and stage currents against the sizes, and each stage output's common-mode error (``make currents SIM_JOBS=8``)
+   :header-rows: 1
+
+   * - Corner
+     - Replica (uA)
+     - Replica
+     - Stage 1
+     - Stage 2
+     - Stage 3
+     - Error 1 (mV)
+     - Error 2 (mV)
+     - Error 3 (mV)
+   * - tt
+     - 141.10
+     - +0.10 %
+     - +0.05 %
+     - +0.94 %
+     - +0.94 %
+     - 0.97
+     - 0.96
+     - 0.96
+   * - ss_hot
+     - 140.87
+     - -0.06 %
+     - -0.02 %
+     - -0.41 %
+     - -0.41 %
+     - -0.46
+     - -0.45
+     - -0.45
+   * - ff_cold
+     - 141.26
+     - +0.22 %
+     - +0.09 %
+     - +1.94 %
+     - +1.93 %
+     - 1.87
+     - 1.86
+     - 1.86
+   * - sf
+     - 141.10
+     - +0.11 %
+     - +0.04 %
+     - +0.92 %
+     - +0.91 %
+     - 0.95
+     - 0.94
+     - 0.94
+   * - fs
+     - 141.09
+     - +0.10 %
+     - +0.05 %
+     - +0.96 %
+     - +0.95 %
+     - 0.98
+     - 0.98
+     - 0.98
+   * - ss_cold
+     - 140.84
+     - -0.08 %
+     - -0.04 %
+     - -0.88 %
+     - -0.88 %
+     - -0.86
+     - -0.86
+     - -0.86
+   * - ff_hot
+     - 141.09
+     - +0.10 %
+     - +0.09 %
+     - +1.42 %
+     - +1.41 %
+     - 1.53
+     - 1.52
+     - 1.52
+   * - ss_bcs
+     - 140.85
+     - -0.07 %
+     - -0.02 %
+     - -0.41 %
+     - -0.41 %
+     - -0.46
+     - -0.45
+     - -0.45
+   * - ff_wcs
+     - 141.23
+     - +0.20 %
+     - +0.09 %
+     - +1.94 %
+     - +1.93 %
+     - 1.87
+     - 1.86
+     - 1.86
+
+The replica is against its design current of 140.95 uA, and each stage against N times the replica's own current. ``make currents`` fails when either is more than 2 % off. Stages 2 and 3 follow the previous stage's common-mode error, about 1 % a mV, so they are the least held, at 1.94 % at ff_cold and ff_wcs. The first bias cell, without cascodes, ran its NMOS copy in triode at ss_hot and drew 3.135 mA there against 3.561 mA at tt, and its loops lifted stages 2 and 3 by up to 7.4 %. Neither holds now, and the block draws 3.552 to 3.628 mA over the nine points on the dc bench (Results and Crossings below).
+
+By the W/L ratios of the sizes the feed carries 2.014 uA (4 um against the diode unit's 39.72 um) and each of the 12 tails 167.8 nA. The bias cell's report of ``make size`` gives the feed 2.034 to 2.052 uA, and the bias run of the loop sizing gives each tail 175.2 to 194.7 nA, 1.04 to 1.16 times its share, mostly because the tails' drains sit at the pairs' common nodes above the tail diode's. The first cell's narrow, uncascoded 0.3 um feed had given the tails 1.15 to 1.53 times their share.
 
 Benches
 -------
@@ -129,12 +229,12 @@ Every bench is a plain ngspice deck in ``benches/`` that ``signoff`` runs with t
      - dcamp
      - settle_us, the time after which both outputs stay within 5 mV of the operating point of the same deck, from every node at 0 V with vdd and ibias ramped in 1 us
 
-The startup bench judges settling against the DC operating point, not against its own last value, and a run that ends more than 5 mV away reads as the whole 150 us run, so it fails the row. It integrates with Gear's method, because the trapezoidal rule stopped on a too small timestep in one ff_cold sample while an output fell from the rail.
+The startup bench judges settling against the DC operating point, not against its own last value, and a run that ends more than 5 mV away reads as the whole 150 us run, so it fails the row. It integrates with Gear's method, because the trapezoidal rule stopped on a too small timestep in one ff_cold sample while an output fell from the rail. Its step is held to 20 ns, because the last stage's output rises from the rail to vcm in about 20 ns at ff_cold, and with a 100 ns step the timestep collapsed there in 2 of 40 mismatch samples (Start-up over mismatch).
 
 Results
 -------
 
-All figures are on the schematic at the sizes committed with this note, from ``signoff run signoff/dcamp.toml`` (its ROW/schematic items), except loop_loss. The loss bench instantiates ``dcamp_core`` beside ``dcamp``, and in ``signoff run`` its cells file holds the extracted ``dcamp_core`` ahead of the schematic one inside ``dcamp``. ngspice keeps the first definition, so the run's loop_loss/schematic item takes the extracted core in both halves and reads lower (0.02 to 0.17 dB). The loss below is wholly on the schematic, from ``signoff sim signoff/dcamp.toml loss --schematic --corner tt,ss_hot,ff_cold,sf,fs``, and ``tests/loss.test`` holds it to the row at every corner until the block is drawn.
+All figures are on the schematic at the committed sizes, from ``signoff run signoff/dcamp.toml`` (its ROW/schematic items), except loop_loss and startup. The loss bench instantiates ``dcamp_core`` beside ``dcamp``, and in ``signoff run`` its cells file holds the extracted ``dcamp_core`` ahead of the schematic one inside ``dcamp``. ngspice keeps the first definition, so the run's loop_loss/schematic item takes the extracted core in both halves and reads lower (0.42 to 0.52 dB). The loss below is wholly on the schematic, and it and the start-up are from the runs after the loss bench's servo was clipped and the start-up bench's step held to 20 ns (``signoff sim signoff/crossings.toml loss startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``). ``tests/loss.test`` holds the loss to the row at every corner until the block is drawn.
 
 .. list-table:: Rows at the five corners
    :header-rows: 1
@@ -147,67 +247,69 @@ All figures are on the schematic at the sizes committed with this note, from ``s
      - fs
      - Limit
    * - gain_1g9 (dB)
+     - 28.68
+     - 26.70
+     - 29.57
+     - 28.99
      - 28.62
-     - 25.56
-     - 30.00
-     - 28.96
-     - 28.54
      - at least 22
    * - gain_10k (dB)
-     - -55.87
-     - -43.32
-     - -70.09
-     - -56.96
-     - -54.99
+     - -69.25
+     - -59.81
+     - -80.68
+     - -69.58
+     - -68.97
      - at most -20
    * - supply_current (mA)
-     - 3.561
-     - 3.135
-     - 3.735
-     - 3.568
-     - 3.554
+     - 3.600
+     - 3.563
+     - 3.628
+     - 3.600
+     - 3.601
      - at most 5.0
    * - cm_error (mV)
-     - 5.22
-     - 3.37
-     - 5.95
-     - 5.38
-     - 5.00
+     - 0.96
+     - -0.45
+     - 1.86
+     - 0.94
+     - 0.98
      - within 50
    * - loop_loss (dB)
-     - 0.19
-     - 0.33
-     - 0.16
-     - 0.21
-     - 0.18
+     - 0.58
+     - 0.65
+     - 0.54
+     - 0.60
+     - 0.55
      - at most 1.5
    * - startup (us)
-     - 32.5
-     - 45.0
-     - 23.4
-     - 30.3
-     - 34.5
+     - 23.2
+     - 28.5
+     - 19.0
+     - 22.4
+     - 24.1
      - at most 100
    * - loop_phase_margin (deg)
-     - 69.3
-     - 75.7
-     - 61.1
-     - 68.7
-     - 69.7
+     - 72.4
+     - 78.5
+     - 64.5
+     - 72.0
+     - 72.6
      - at least 60
    * - loop_ugf (kHz)
-     - 763
-     - 415
-     - 1418
-     - 803
-     - 742
+     - 1313
+     - 760
+     - 2244
+     - 1342
+     - 1306
      - printed
 
-Every row is met at every corner. The gain at ss_hot and 125 C is 23.95 dB (stretch row gain_1g9_125c). The load gates sit at 0.331 V (ss_hot) to 0.676 V (ff_cold), from the dc bench's gate_low_v and gate_high_v at the five corners of the same run.
+Every row is met at every corner. The gain at ss_hot and 125 C is 25.29 dB (stretch row gain_1g9_125c). The load gates sit at 0.310 V (ss_hot) to 0.678 V (ff_cold), from the dc bench's gate_low_v and gate_high_v at the five corners of the same run.
 
-The block is short of current at ss_hot. It draws 3.135 mA there against 3.561 mA at tt, while core_ac, whose replica has an ideal feed, keeps 3.374 mA in the stages at ss_hot (the extracted core in the same run). Its gain at ss_hot, 25.56 dB, is 1.00 dB below the model with the loops' term ("Optimiser and design point", section Model against the block). The loss bench shows that the loops lose only 0.33 dB there, and that the core fed from the block's vcm gives 25.89 dB against 27.34 dB in core_ac on the schematic (``make prediction``). So the block's bias cell sets the stages low at ss_hot, most likely through the 1 to 7 up-mirror, whose units each carry 20 uA.
+The block now draws its sized current at every corner, 3.563 mA at ss_hot against 3.600 mA at tt, where the first bias cell drew 3.135 mA against 3.561 mA. Its gain at ss_hot, 26.70 dB, is 0.14 dB above the model with the loops' term, where it was 1.00 dB below ("Optimiser and design point", section Model against the block). The common-mode error is at most 1.86 mV (ff_cold), against 5.95 mV at the previous point, because the loop sizing holds the systematic error within 2 mV.
 
-The row loop_phase_margin keeps 1.1 degrees at ff_cold. The tool's loop sizing reads 63.3 degrees there, 2.2 degrees above the bench, and holds 63 degrees to allow for such an error ("Optimiser and design point", section Loop sizing).
+The loss reads 0.54 to 0.65 dB at the five corners, against 0.16 to 0.33 dB at the previous point. The loops then held every stage output 3.4 to 6 mV above vcm, which raised the next stage's current and won back part of the loss. With the outputs within 2 mV of vcm the model's loops' term of 0.62 to 0.68 dB is 0.96 to 1.25 times the bench's loss (the loops' term from ``make prediction``), and ``tests/loss.test`` term-1, which holds the term within 0.8 to 2.0 times the bench's loss, now passes and has left the list of misses.
+
+The row loop_phase_margin keeps 64.47 degrees at ff_cold, 1.47 degrees above the 63 degrees that the loops are sized to keep on this bench for the wiring that the layout will add on the OTA's inner nodes. The tool reads 64.5 degrees there ("Optimiser and design point", section Loop sizing).
 
 .. list-table:: Each loop on the loop-gain bench, both sides alike (``signoff run signoff/dcamp.toml``)
    :header-rows: 1
@@ -220,42 +322,42 @@ The row loop_phase_margin keeps 1.1 degrees at ff_cold. The tool's loop sizing r
      - Stage 2 crossing (kHz)
      - Stage 3 crossing (kHz)
    * - tt
-     - 69.35
-     - 69.70
-     - 69.47
-     - 763.3
-     - 755.6
-     - 756.3
+     - 72.57
+     - 72.77
+     - 72.41
+     - 1312.8
+     - 1310.4
+     - 1311.0
    * - ss_hot
-     - 75.69
-     - 75.92
-     - 75.79
-     - 415.0
-     - 410.4
-     - 410.7
+     - 78.64
+     - 78.69
+     - 78.51
+     - 758.4
+     - 759.6
+     - 759.8
    * - ff_cold
-     - 61.11
-     - 61.69
-     - 61.19
-     - 1417.6
-     - 1405.0
-     - 1408.2
+     - 64.73
+     - 65.13
+     - 64.47
+     - 2244.2
+     - 2238.3
+     - 2240.3
    * - sf
-     - 68.73
-     - 69.11
-     - 68.86
-     - 803.0
-     - 794.6
-     - 795.5
+     - 72.12
+     - 72.32
+     - 71.95
+     - 1342.0
+     - 1339.4
+     - 1340.1
    * - fs
-     - 69.66
-     - 70.00
-     - 69.77
-     - 741.8
-     - 734.9
-     - 735.6
+     - 72.75
+     - 72.94
+     - 72.59
+     - 1305.7
+     - 1303.2
+     - 1303.9
 
-Every loop's margin is within 0.6 degrees of the others at each corner, and ff_cold is the least, as the architecture expected. The probe with its breaks closed rests at the block's operating point (closed_op_mv below 1e-5 mV) and gives the block's gain at 1.9 GHz (closed_gain_db of 0, and 1e-5 dB at fs) at every corner of the run, and ``tests/probe.test`` holds this at tt and ss_hot.
+Every loop's margin is within 0.7 degrees of the others at each corner, and ff_cold is the least, as the architecture expected. The probe with its breaks closed rests at the block's operating point (closed_op_mv below 2e-6 mV) and gives the block's gain at 1.9 GHz (closed_gain_db of 0) at every one of the nine points (``signoff sim signoff/crossings.toml ac dc loss loopgain startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``), and ``tests/probe.test`` holds this at tt and ss_hot.
 
 Rows over mismatch
 ------------------
@@ -273,63 +375,63 @@ The sampled rows run 40 mismatch samples of the dc or ac bench in the same ``sig
      - fs
      - Limit
    * - supply_current_mc, mean plus 3 sigma (mA)
-     - 4.100
-     - 3.582
-     - 4.341
-     - 4.107
-     - 4.096
+     - 4.134
+     - 4.043
+     - 4.217
+     - 4.131
+     - 4.138
      - at most 5.0
    * - cm_error_mc, every sample (mV)
-     - 1.93 to 9.39
+     - -3.63 to 4.51
      -
      -
      -
      -
      - within 50
    * - cm_error_mc_corners, every sample (mV)
-     - 1.93 to 9.39
-     - 0.0024 to 7.52
-     - 2.77 to 10.14
-     - 2.08 to 9.54
-     - 1.73 to 9.17
+     - -3.63 to 4.51
+     - -5.05 to 2.92
+     - -2.71 to 5.47
+     - -3.64 to 4.40
+     - -3.62 to 4.61
      - within 50 (stretch)
    * - offset_3sigma, mean less and plus 3 sigma (mV)
-     - -14.07, 13.09
-     - -14.21, 13.19
-     - -13.87, 12.95
-     - -14.08, 13.10
-     - -14.05, 13.08
+     - -10.15, 10.79
+     - -10.89, 11.53
+     - -9.65, 10.27
+     - -10.30, 10.95
+     - -10.03, 10.66
      - within 20
    * - offset mean (mV)
-     - -0.49
-     - -0.51
-     - -0.46
-     - -0.49
-     - -0.48
+     - 0.32
+     - 0.32
+     - 0.31
+     - 0.32
+     - 0.32
      -
    * - offset 3 sigma (mV)
-     - 13.58
-     - 13.70
-     - 13.41
-     - 13.59
-     - 13.56
+     - 10.47
+     - 11.21
+     - 9.96
+     - 10.63
+     - 10.34
      -
    * - gain_1g9_mc, mean less and plus 3 sigma (dB)
      -
-     - 23.92, 27.04
+     - 25.31, 27.91
      -
      -
      -
      - at least 22 (stretch)
 
-cm_error_mc runs at tt only, as the specification writes it, so cm_error_mc_corners, a stretch row of our own, takes every corner. gain_1g9_mc is our stretch row for the gain at the corner that sets the guard band. Its two values give a mean of 25.48 dB and a sigma of 0.52 dB at ss_hot, against the 0.387 dB of one replica unit in the guard band's file.
+cm_error_mc runs at tt only, as the specification writes it, so cm_error_mc_corners, a stretch row of our own, takes every corner. gain_1g9_mc is our stretch row for the gain at the corner that sets the guard band. Its two values give a mean of 26.61 dB and a sigma of 0.43 dB at ss_hot, against the 0.417 dB of one replica unit over 200 samples in the guard file.
 
-The current's mean plus 3 sigma is at most 4.341 mA (ff_cold), 0.66 mA under 5.0 mA. The offset's mean less 3 sigma reaches -14.21 mV at ss_hot, against a limit of 20 mV either way. The output offset is the difference of the two last-stage OTAs, so its sigma of about 4.5 mV over 40 samples is about 3.2 mV an OTA. The 200 samples of ``make mc`` below give 4.464 to 4.536 mV, also about 3.2 mV an OTA, against the 3.3 mV budget of "sunstage-sizer architecture" (section Merged control loop) and the tool's 2.99 to 3.28 mV over the corners and crossings. The 40-sample sigma lies within 1 % of the 200-sample one at every corner.
+The current's mean plus 3 sigma is at most 4.217 mA (ff_cold), 0.78 mA under 5.0 mA. The offset's mean plus 3 sigma reaches 11.53 mV at ss_hot, against a limit of 20 mV either way. The output offset is the difference of the two last-stage OTAs, so its sigma of 3.32 to 3.74 mV over 40 samples is 2.35 to 2.64 mV an OTA. The 200 samples of ``make mc`` below give 4.018 to 4.292 mV, 2.84 to 3.03 mV an OTA, against the 3.3 mV budget of "sunstage-sizer architecture" (section Merged control loop) and the tool's 2.94 to 3.29 mV over the corners and crossings. The 40-sample sigma lies 13 to 17 % below the 200-sample one, within two standard errors of a 40-sample sigma (11.3 % each).
 
 Monte Carlo
 -----------
 
-``make mc N=200`` runs the dc bench over N mismatch samples (default 200) at each corner of CORNERS (default all five), each in ``build/mc/CORNER``, through ``signoff sim``, outside CI. For idd_ma, vcm_err_mv and vos_mv it prints the mean, sigma, mean plus 3 sigma, least and greatest, with the number of samples used and the number that failed. The figures are read from each sample's ngspice log, and the mean and 3 sigma of idd_ma and vos_mv must agree within 1e-6 with signoff's own rows supply_current_mc and offset_3sigma. A failed sample is counted, printed and fails the target, because signoff then voids its sampled rows. ``make mc N=200 SIM_JOBS=8`` took 108 s for the 1000 samples.
+``make mc N=200`` runs the dc bench over N mismatch samples (default 200) at each corner of CORNERS (default all five), each in ``build/mc/CORNER``, through ``signoff sim``, outside CI. For idd_ma, vcm_err_mv and vos_mv it prints the mean, sigma, mean plus 3 sigma, least and greatest, with the number of samples used and the number that failed. The figures are read from each sample's ngspice log, and the mean and 3 sigma of idd_ma and vos_mv must agree within 1e-6 with signoff's own rows supply_current_mc and offset_3sigma. A failed sample is counted, printed and fails the target, because signoff then voids its sampled rows.
 
 .. list-table:: dc over 200 mismatch samples at each corner, none failed (``make mc N=200 SIM_JOBS=8``)
    :header-rows: 1
@@ -343,116 +445,116 @@ Monte Carlo
      - Greatest
    * - tt
      - idd_ma
-     - 3.565
-     - 0.1817
-     - 4.11
-     - 3.129
-     - 4.203
+     - 3.589
+     - 0.1833
+     - 4.139
+     - 3.131
+     - 4.105
    * - tt
      - vcm_err_mv
-     - 5.21
-     - 2.222
-     - 11.88
-     - -1.608
-     - 12.11
+     - 0.9521
+     - 2.052
+     - 7.107
+     - -4.214
+     - 6.299
    * - tt
      - vos_mv
-     - -0.4701
-     - 4.509
-     - 13.06
-     - -10.82
-     - 11.45
+     - -0.02689
+     - 4.141
+     - 12.4
+     - -10.75
+     - 14.05
    * - ss_hot
      - idd_ma
+     - 3.553
+     - 0.1665
+     - 4.052
      - 3.136
-     - 0.1507
-     - 3.588
-     - 2.751
-     - 3.66
+     - 4.012
    * - ss_hot
      - vcm_err_mv
-     - 3.363
-     - 2.229
-     - 10.05
-     - -3.502
-     - 10.32
+     - -0.4727
+     - 2.173
+     - 6.047
+     - -5.848
+     - 4.595
    * - ss_hot
      - vos_mv
-     - -0.4818
-     - 4.536
-     - 13.13
-     - -10.83
-     - 11.26
+     - -0.03104
+     - 4.292
+     - 12.85
+     - -11.12
+     - 13.86
    * - ff_cold
      - idd_ma
-     - 3.74
-     - 0.2051
-     - 4.356
-     - 3.263
-     - 4.469
+     - 3.617
+     - 0.2006
+     - 4.218
+     - 3.114
+     - 4.187
    * - ff_cold
      - vcm_err_mv
-     - 5.936
-     - 2.209
-     - 12.56
-     - -0.853
-     - 12.76
+     - 1.855
+     - 1.949
+     - 7.702
+     - -3.068
+     - 7.349
    * - ff_cold
      - vos_mv
-     - -0.4567
-     - 4.464
-     - 12.94
-     - -10.87
-     - 11.53
-   * - sf
-     - idd_ma
-     - 3.571
-     - 0.1816
-     - 4.116
-     - 3.134
-     - 4.203
-   * - sf
-     - vcm_err_mv
-     - 5.37
-     - 2.223
+     - -0.01793
+     - 4.018
      - 12.04
-     - -1.444
-     - 12.27
+     - -10.25
+     - 14.02
+   * - sf
+     - idd_ma
+     - 3.589
+     - 0.183
+     - 4.138
+     - 3.13
+     - 4.102
+   * - sf
+     - vcm_err_mv
+     - 0.9248
+     - 2.078
+     - 7.159
+     - -4.286
+     - 6.136
    * - sf
      - vos_mv
-     - -0.4719
-     - 4.51
-     - 13.06
-     - -10.83
-     - 11.45
+     - -0.02672
+     - 4.161
+     - 12.46
+     - -10.81
+     - 13.85
    * - fs
      - idd_ma
-     - 3.558
-     - 0.1827
-     - 4.106
-     - 3.12
-     - 4.202
+     - 3.59
+     - 0.1844
+     - 4.143
+     - 3.131
+     - 4.11
    * - fs
      - vcm_err_mv
-     - 4.988
-     - 2.22
-     - 11.65
-     - -1.834
-     - 11.89
+     - 0.9671
+     - 2.028
+     - 7.052
+     - -4.148
+     - 6.445
    * - fs
      - vos_mv
-     - -0.4684
-     - 4.507
-     - 13.05
-     - -10.82
-     - 11.44
+     - -0.02708
+     - 4.128
+     - 12.36
+     - -10.66
+     - 14.23
 
-No sample failed. The mean plus 3 sigma of the current is at most 4.356 mA (ff_cold), and no sample exceeds 4.469 mA. At ss_hot the mean is 3.136 mA, 0.43 mA below tt, as in the rows above. The offset's mean is below zero at every corner, so its mean less 3 sigma is the larger in magnitude, and every sample lies within 11.53 mV. The common mode's mean plus 3 sigma is at most 12.56 mV (ff_cold), and every sample lies within 12.76 mV.
+No sample failed. The mean plus 3 sigma of the current is at most 4.218 mA (ff_cold), and no sample exceeds 4.187 mA. At ss_hot the mean is 3.553 mA, 0.036 mA below tt, where the first bias cell gave 0.43 mA below. The offset's mean is within 0.04 mV of zero at every corner, and every sample lies within 14.23 mV. The common mode's mean plus 3 sigma is at most 7.70 mV (ff_cold), and every sample lies within 7.35 mV.
 
 Start-up over mismatch
 ----------------------
 
-``make startup-mc`` runs the startup bench over 40 mismatch samples at ff_cold and ss_hot (``signoff sim signoff/startup_mc.toml startup --schematic --samples 40``), outside CI. It took 44 s. Every sample settled to its own operating point, with at most 0.00054309 mV left at the end of the run:
+``make startup-mc`` runs the startup bench over 40 mismatch samples at ff_cold and ss_hot (``signoff sim signoff/startup_mc.toml startup --schematic --samples 40``), outside CI. Every sample settled to its own operating point, with at most 0.00061 mV left at the end of the run:
 
 .. list-table::
    :header-rows: 1
@@ -460,16 +562,16 @@ Start-up over mismatch
    * - Corner
      - Settling over 40 samples (us)
    * - ff_cold
-     - 21.14 to 27.954
+     - 17.942 to 21.032
    * - ss_hot
-     - 41.427 to 51.399
+     - 27.352 to 30.887
 
-The row startup_mc is met with 51.399 us at ss_hot, sample 37, against 100 us. The real loops showed no state like the false point of the ideal servo (see below) in these 80 samples.
+The row startup_mc is met with 30.887 us at ss_hot, sample 18, against 100 us. The first run at this point, with the bench's step at 100 ns, lost 2 of the 40 ff_cold samples to a timestep collapse on node ibias (sample 2 at 6.1 us, and one more), so signoff left startup_mc unmeasured. The step is now held to 20 ns (see Benches), and the run above is the one after that change. The real loops showed no state like the false point of the ideal servo (see below) in these 80 samples.
 
 Crossings
 ---------
 
-The five corners of the specification pair slow transistors with slow passives when hot and fast transistors with fast passives when cold. The specification's range (1.08 to 1.32 V, -40 to 85 C) also holds the crossings of these, and ``signoff/crossings.toml`` adds them as corners to the block's own configuration. The optimiser and the loop sizing judge every candidate at them too. Where the specification leaves a setting open, we chose the one that makes each crossing the hard case it names:
+The five corners of the specification pair slow transistors with slow passives when hot and fast transistors with fast passives when cold. The specification's range (1.08 to 1.32 V, -40 to 85 C) also holds the crossings of these, and ``signoff/crossings.toml`` adds them as corners to the block's own configuration. The optimiser, the bias cell sizing and the loop sizing judge every candidate at them too. Where the specification leaves a setting open, we chose the one that makes each crossing the hard case it names:
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +604,7 @@ The five corners of the specification pair slow transistors with slow passives w
 
 ``make crossings`` runs the shortest benches at each crossing through ``signoff sim``: ac and dc of ``dcamp`` on the schematic, and ``core_ac`` of ``dcamp_core`` on the schematic and extracted from ``build/gds/dcamp_core.gds``. Every run has its own folder, ``build/crossings/CORNER/RUN``, because two runs cannot share one. The target then prints one table, read from each run's ``spec/values.csv``. Note that values.csv holds only the figures of rows, so ``crossings.toml`` adds stretch rows for vos_mv, gate_low_v and gate_high_v. A failed run or a missing figure fails the target. A row that signoff judges missed is listed under the table and does not fail it. ``SIM_JOBS`` (default 3) caps the ngspice runs at once.
 
-At the sizes committed with this note, ``make crossings SIM_JOBS=8`` gave the following in 31 s, the core's layout drawn first. The figures are those of each run's values.csv as the target prints them.
+At the committed sizes, ``make crossings SIM_JOBS=8`` gave the following, the core's layout drawn first. The figures are those of each run's values.csv as the target prints them.
 
 .. list-table:: Figures at the crossings (``make crossings SIM_JOBS=8``)
    :header-rows: 1
@@ -513,49 +615,87 @@ At the sizes committed with this note, ``make crossings SIM_JOBS=8`` gave the fo
      - ss_bcs
      - ff_wcs
    * - gain_1g9_db
-     - 28.98
-     - 25.69
-     - 24.54
-     - 31.24
+     - 29.66
+     - 25.73
+     - 25.51
+     - 30.86
    * - gain_10k_db
-     - -53.62
-     - -56.85
-     - -48.23
-     - -65.19
+     - -69.53
+     - -69.35
+     - -64.87
+     - -75.6
    * - idd_ma
-     - 3.274
-     - 3.54
-     - 3.135
-     - 3.735
+     - 3.552
+     - 3.611
+     - 3.563
+     - 3.627
    * - vcm_err_mv
-     - 0.1074
-     - 7.53
-     - 3.372
-     - 5.953
+     - -0.8555
+     - 1.521
+     - -0.451
+     - 1.859
    * - gate_low_v
-     - 0.2855
-     - 0.4718
-     - 0.3311
-     - 0.6684
+     - 0.272
+     - 0.4721
+     - 0.3096
+     - 0.6751
    * - gate_high_v
-     - 0.2856
-     - 0.4823
-     - 0.3362
-     - 0.6765
+     - 0.2733
+     - 0.4742
+     - 0.3103
+     - 0.6776
    * - core_ac gain_1g9_db, schematic
-     - 30.22
-     - 26.46
-     - 26.41
-     - 31.17
+     - 30.23
+     - 26.48
+     - 26.42
+     - 31.18
    * - core_ac gain_1g9_db, extracted
-     - 27.89
-     - 24.4
-     - 24.12
-     - 28.85
+     - 27.9
+     - 24.42
+     - 24.13
+     - 28.87
 
-Every row is met at every crossing. The least gain of the block is at ss_bcs, 24.54 dB against 25.56 dB at ss_hot, and the extracted core keeps 24.12 dB there. The dc figures of ss_bcs are those of ss_hot and those of ff_wcs are those of ff_cold, because no passive carries a DC current, so ss_bcs shares the low current of ss_hot (3.135 mA). The offset without mismatch is below 1e-5 mV everywhere. The load gates sit lowest at ss_cold, at 0.29 V, and the common-mode error is largest at ff_hot, 7.53 mV.
+Every row is met at every crossing. The least gain of the block is at ss_bcs, 25.51 dB against 26.70 dB at ss_hot, and the extracted core keeps 24.13 dB there. The dc figures of ss_bcs are those of ss_hot and those of ff_wcs are those of ff_cold, because no passive carries a DC current. The offset without mismatch is below 1e-6 mV everywhere. The load gates sit lowest at ss_cold, at 0.272 V, and the common-mode error is largest at ff_wcs, 1.86 mV.
 
-The core's layout is drawn from the committed sizes, so the extracted figures are those of the committed core. The model of "Optimiser and design point" reads ss_bcs, with the wiring table and the loops' term, at 23.35 dB.
+The loss, loop-gain and start-up benches ran at the crossings too, in the same nine-point runs as the five corners (``signoff sim signoff/crossings.toml ac dc loss loopgain startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``, and the same command with ``loss startup`` after the two bench changes for loop_loss and startup).
+
+.. list-table:: Loop rows at the crossings
+   :header-rows: 1
+
+   * - Row
+     - ss_cold
+     - ff_hot
+     - ss_bcs
+     - ff_wcs
+     - Limit
+   * - loop_phase_margin (deg)
+     - 75.96
+     - 72.75
+     - 76.22
+     - 68.24
+     - at least 60
+   * - loop_ugf (kHz)
+     - 1191
+     - 1152
+     - 919
+     - 1867
+     - printed
+   * - loop_loss (dB)
+     - 0.57
+     - 0.75
+     - 0.90
+     - 0.35
+     - at most 1.5
+   * - startup (us)
+     - 31.9
+     - 16.2
+     - 23.6
+     - 22.9
+     - at most 100
+
+The least phase margin of the nine points stays at ff_cold (64.47 degrees), and ff_wcs follows at 68.24 degrees. The loss is largest at ss_bcs, 0.90 dB, where the loop sizing's own figure is 0.86 dB against its limit of 0.9 dB, so the 1.5 dB row keeps 0.60 dB there for the wiring of the loop taps. Before the servo's error was clipped, the loss bench failed at ff_wcs on an overflow (see The core's ideal servo).
+
+The model of "Optimiser and design point" reads ss_bcs, with the wiring table and the loops' term, at 23.27 dB. The block less the core's own extraction loss at each point (core_ac on the schematic less extracted, here and in ``make prediction``) would read 24.14 dB at ss_hot, 23.67 dB at ff_hot and 23.22 dB at ss_bcs before any loop tap is drawn.
 
 The core's ideal servo
 ----------------------
@@ -564,12 +704,14 @@ The reference of the loss bench is ``dcamp_core`` with its load gates driven by 
 
 The servo now drives through an arctangent of the same gain of 1000 at vcm, which keeps a slope at every output, and ``core_ac`` and the loss bench turn the transient fallback off, so a failed operating point voids the run. Both print the summed distance of the six outputs from vcm (servo_error_mv) and stop with an error above 10 mV. ``tests/servo.test`` re-runs the false samples of both benches by their seeds.
 
+The loss bench clips the servo's input at 100 V either way. At the committed point a first Newton step at ff_wcs put about 1e180 V on an output, the arctangent's derivative overflowed and the run was void. The clip lies far outside any operating point, and the loss bench has since run at all nine points.
+
 Over 300 samples of the loss bench at ff_cold, one sample passed 1.5 dB at a true operating point. The block and the reference core draw their mismatch apart, so a sample's loss mixes the loops' loss with the gain spread of two different cores. The row loop_loss is judged without samples, as the specification writes it.
 
 Not run
 -------
 
-- The block is not drawn, so nothing of the block is extracted, and no row of the block is signed off.
-- The loss, loop-gain and start-up benches at the crossings, and ``make mc`` at the crossings.
-- A run of the bias cell alone at ss_hot, to confirm why the block draws less current there.
+- The block is not drawn, so nothing of the block is extracted, and no row of the block is signed off. ``make perturb-extracted`` was not run at the committed point.
+- ``make mc`` and ``make startup-mc`` at the crossings, and the sampled rows of ``signoff run`` there.
+- The runs of the ideal servo's false points, which were made at an earlier design point.
 - The noise bench and the calibration bench are not built.

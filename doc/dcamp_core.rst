@@ -1,7 +1,7 @@
 dcamp_core, first slice
 =======================
 
-``dcamp_core`` is the three gain stages of ``dcamp`` without their control loops. Each stage is pseudo-differential: one sg13_lv_nmos per side with its source on vss, one sg13_lv_pmos load per side whose gate is a pin of the core, and, on stages 1 and 2, a cross-coupled MIM neutraliser per side. There is no tail source. The stage current is set by the input common mode, which the block will take from a replica of the unit input device, and every loop holds its stage's outputs at that level. The loops, the replica and the bias come in later steps, so this note covers the stages at their first hand-sized point (N = 4, 4, 8 at 28 uA/um, 4.48 mA). The core was first drawn with NMOS neutralisers and then redrawn with MIM neutralisers and short output nodes, and both are recorded here. ``design/dcamp.sizes`` now holds the optimiser's design point (N = 4, 4, 4 at 25.39 uA/um, 3.05 mA), drawn by the same script, whose figures are in "Optimiser and design point".
+``dcamp_core`` is the three gain stages of ``dcamp`` without their control loops. Each stage is pseudo-differential: one sg13_lv_nmos per side with its source on vss, one sg13_lv_pmos load per side whose gate is a pin of the core, and, on stages 1 and 2, a cross-coupled MIM neutraliser per side. There is no tail source. The stage current is set by the input common mode, which the block will take from a replica of the unit input device, and every loop holds its stage's outputs at that level. The loops, the replica and the bias come in later steps, so this note covers the stages at their first hand-sized point (N = 4, 4, 8 at 28 uA/um, 4.48 mA). The core was first drawn with NMOS neutralisers and then redrawn with MIM neutralisers and short output nodes, and both are recorded here. ``design/dcamp.sizes`` now holds the optimiser's design point (N = 4, 4, 4 at 28.19 uA/um, 3.383 mA), drawn by the same script, whose figures are in "Optimiser and design point".
 
 Sizes
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables record the findings of the design review of "sunstage-sizer architecture", taken before any design work, the cases of a second review raised later against the architecture and the specification, the findings of a third review taken before the optimiser, and those of a review taken before the block. Each row gives the failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, redraw, gain model, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
+These tables record the findings of the design review of "sunstage-sizer architecture", taken before any design work, the cases of a second review raised later against the architecture and the specification, the findings of a third review taken before the optimiser, and those of a review taken before the block and of one at the block on the schematic. Each row gives the failing case, the fix, and the test or run that covers it. Where the covering test does not exist yet, the row names the step of the architecture's "Order of work" that builds it. The steps are called after that section: device tables, redraw, gain model, optimiser, loops (the sized dcamp with its loops and replica), benches, layout, views, calibration (latch, trim DAC and FSM) and crossings. Figures quoted from our own runs name the command that made them.
 
 First review
 ------------
@@ -18,13 +18,13 @@ First review
    * - R1
      - A five-transistor OTA with an NMOS pair cannot pull the PMOS load gates below its tail node (0.48 to 0.56 V), while a load at ss_hot needs about 0.45 V. The loads starve and the outputs collapse.
      - high
-     - Symmetrical current-mirror OTA with an output range to about 0.15 V from either rail. The optimiser keeps every load gate inside that range at the five corners and the four crossings, with 0.121 V of least margin at the design point (``make size``). The loop sizing holds the OTA's drive over every load gate, less the Vdsat of its mirrors, at the same points, with 0.186 V of least margin (ss_hot).
-     - The dc bench on the block's schematic (``benches/dc.sp``) prints the lowest and highest load gate and every stage's common-mode error. The loops' OTAs hold the gates at 0.331 V (ss_hot) to 0.676 V (ff_cold) with cm_error at most 5.95 mV at the five corners (``signoff run``), and at 0.2855 V (ss_cold) to 0.6765 V (ff_wcs) with cm_error at most 7.53 mV (ff_hot) at the crossings (``make crossings SIM_JOBS=8``), as in "dcamp on the schematic". ``tests/loops.test`` (range-past) fails a drive that cannot reach the load gate.
+     - Symmetrical current-mirror OTA with an output range to about 0.15 V from either rail. The optimiser keeps every load gate inside that range at the five corners and the four crossings, with 0.121 V of least margin at the design point (``make size``). The loop sizing holds the OTA's drive over every load gate, less the Vdsat of its mirrors, at the same points, with 0.101 V of least margin (ss_hot).
+     - The dc bench on the block's schematic (``benches/dc.sp``) prints the lowest and highest load gate and every stage's common-mode error. The loops' OTAs hold the gates at 0.310 V (ss_hot) to 0.678 V (ff_cold) with cm_error at most 1.86 mV at the five corners, and at 0.272 V (ss_cold) to 0.678 V (ff_wcs) with cm_error of -0.86 to 1.86 mV at the crossings (``signoff sim signoff/crossings.toml ac dc --schematic`` at the nine points, and ``make crossings SIM_JOBS=8``), as in "dcamp on the schematic". ``tests/loops.test`` (range-past) fails a drive that cannot reach the load gate.
    * - R2
      - A tail source at vcm of 0.70 V has no headroom (source at 0.05 to 0.13 V), so a stage loses about 2 dB.
      - high
      - Pseudo-differential stages without a tail, biased through a replica of the unit device. ``dcamp_core`` is built so, and its current is a ratio of the replica current at every corner.
-     - ``core_ac`` prints idd_ma at all five corners in ``signoff run`` (3.374 to 3.380 mA at the design point), and the block's dc bench gives 3.135 to 3.735 mA on the schematic with its replica, up-mirror and loops. At the crossing of ss, -40 C and 1.08 V the block draws 3.274 mA (``make crossings SIM_JOBS=8``). The block's low current at ss_hot comes from its bias cell, not from the stages, and is open ("dcamp on the schematic", section Results). A check of each stage's current is not built.
+     - ``core_ac`` prints idd_ma at all five corners in ``signoff run``. ``make currents`` runs the block's dc operating point at the five corners and the four crossings and holds the replica to its design current and each stage to N times the replica within 2 %: the replica is within 0.22 % and every stage within 1.94 % (ff_cold), as in "Bias cell", section Results. ``tests/bias_cell.test`` (currents-block-1) runs it in CI, and currents-1 fails an error just past 2 % of either sign for the replica and each stage.
    * - R3
      - The model's operating-point capacitances are intrinsic only, so the gain budget at ss_hot was optimistic.
      - high
@@ -39,7 +39,7 @@ First review
      - 4.7 mV sigma per OTA leaves no margin for a 40-sample 3-sigma statistic.
      - medium
      - Budget 3.3 mV sigma per OTA and a mean below 3 mV. The loop sizing holds 3.3 mV an OTA at every corner and crossing, each pair weighted by its gm/Id (see U3).
-     - The sized loop reads 2.99 to 3.28 mV an OTA in the tool, and the offset binds it at ff_hot (``make size``). ``tests/loops.test`` (offset-past) fails a sigma just past 3.3 mV. offset_3sigma on the block's schematic over 40 samples lies within 14.21 mV (ss_hot, mean less 3 sigma) at every corner, against 20 mV (``signoff run``). Over 200 samples the output offset has a sigma of 4.464 to 4.536 mV, about 3.2 mV an OTA, and a mean of -0.46 to -0.48 mV (``make mc N=200 SIM_JOBS=8``). offset_3sigma after extraction comes with the layout step.
+     - The sized loop reads 2.94 to 3.29 mV an OTA in the tool, and the offset binds it at ff_hot (``make size``). ``tests/loops.test`` (offset-past) fails a sigma just past 3.3 mV. offset_3sigma on the block's schematic over 40 samples lies within 11.53 mV (ss_hot, mean plus 3 sigma) at every corner, against 20 mV (``signoff run``). Over 200 samples the output offset has a sigma of 4.018 to 4.292 mV, about 3 mV an OTA, and a mean of -0.018 to -0.031 mV (``make mc N=200 SIM_JOBS=8``). offset_3sigma after extraction comes with the layout step.
    * - R6
      - A fixed-current trim step follows the resistor corner, and a steering DAC shifts the common mode.
      - medium
@@ -64,12 +64,12 @@ First review
      - Stage gains at 1.9 GHz are small, so neutralisation gains little, and stage 3's neutraliser only loads the 400 fF node.
      - high
      - Neutralisation stage by stage, stage 3 without. With MIM neutralisers, which have no junction, stages 1 and 2 gain 2.8 dB at tt and 2.9 dB at ss_hot in the worksheet, and a stage 3 MIM would add only 0.1 to 0.2 dB (``tclsh doc/first_order.tcl``). The core gives 28.13 dB at ss 125 C on the schematic and 25.46 dB after extraction (``signoff sim signoff/dcamp.toml core_ac --corner ss_hot --at temp=125``, with and without ``--schematic``).
-     - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on the block's schematic give 25.56 dB at ss_hot and 23.95 dB at ss and 125 C at the present design point (``signoff run``), and after extraction they come with the layout step.
+     - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on the block's schematic give 26.70 dB at ss_hot and 25.29 dB at ss and 125 C at the present design point (``signoff run``), and after extraction they come with the layout step.
    * - R11
      - A full-finger replica costs 75 to 150 uA, and a narrow one sets the stages 1.3 to 1.5 times too high.
      - medium
      - The replica is whole units of the stage (5 um each), fed from ibias by an up-mirror, and counted in the bias current. ``make size`` chooses the number of units against the gain's measured spread.
-     - The block's bias cell ``dcamp_ref`` holds one replica unit (0.141 mA at the design density, ``make spread``) fed by a 1 to 7 PMOS up-mirror from ibias, and the sizes loader refuses any other ratio (``tests/block_netlist.test``). supply_current on the block's schematic is 3.135 to 3.735 mA, and supply_current_mc at most 4.341 mA (``signoff run``). At ss_hot the block draws less than its design current, most likely through this up-mirror, whose units each carry 20 uA ("dcamp on the schematic", section Results).
+     - The block's bias cell ``dcamp_ref`` holds one replica unit (0.141 mA at the design density) fed by a cascoded 1 to 7 PMOS up-mirror from ibias, whose diode unit is trimmed in width to the exact ratio, and the sizes loader refuses any other count of units (``tests/block_netlist.test``, ref-trim-1). The replica is within 0.22 % of its design current at every corner and crossing (``make currents``). supply_current on the block's schematic is 3.563 to 3.628 mA, and supply_current_mc at most 4.217 mA (``signoff run``).
    * - R12
      - A 5 nA trim step has no workable reference.
      - medium
@@ -78,8 +78,8 @@ First review
    * - R13
      - The OTA's own mirror is the loop's second pole, leaving about 45 degrees at ff_cold.
      - medium
-     - The loop sizing includes both mirror poles and the Rs pole, takes the mirrors' gates at their own current, and requires 63 degrees at every corner and crossing, the row's 60 degrees and 3 degrees for the hand model's error.
-     - The sized loop keeps 0.286 degrees over 63 degrees at ff_cold in the tool (``make size``), and ``tests/loops.test`` (margin-past) fails a margin just under 63 degrees. The loop-gain bench (``benches/loopgain.sp``, Middlebrook's double injection on ``dcamp_probe``) gives at least 61.11 degrees for all six loops at the five corners, ff_cold the least, and the row loop_phase_margin is met (``signoff run``). The tool reads ff_cold 2.2 degrees above the bench. ``tests/worksheet.test`` holds the bench to the hand worksheet at tt. The loop-gain bench is not run at the crossings, and after extraction it comes with the layout step.
+     - The loop sizing includes both mirror poles and the Rs pole, takes the mirrors' gates at their own current, and requires 64 degrees at every corner and crossing in the tool, so that the loop-gain bench gives 63. A second simulation of one loop found the drain-charge zeros of the long OTA devices, which the model now carries ("Control loop worksheet", section Phase margin and common mode in the tool).
+     - The sized loop keeps 0.468 degrees over 64 degrees at ff_cold in the tool (``make size``), and ``tests/loops.test`` (margin-past) fails a margin just under 64 degrees. The loop-gain bench (``benches/loopgain.sp``, Middlebrook's double injection on ``dcamp_probe``) gives at least 64.47 degrees for all six loops at the five corners and the four crossings, ff_cold the least (``signoff run`` and ``signoff sim signoff/crossings.toml loopgain --schematic``). ``tests/loops.test`` holds the tool within 1 degree of the bench at ff_cold and ss_hot, and ``tests/worksheet.test`` holds the bench to the hand worksheet at tt. After extraction the bench comes with the layout step.
    * - R14
      - Stage 1's current follows the driver's common mode (53 % more at 50 mV above vcm).
      - low
@@ -104,7 +104,7 @@ These cases were raised from the architecture and the specification alone. We ra
      - The replica moves all three stages together, and the supply_current row has no mismatch samples, so the 3-sigma spread is never judged.
      - high
      - The case holds. With the unit replica in the bench, 40 mismatch samples at tt give a core current with a mean of 4.48 mA and a sigma of 0.22 mA, or 4.9 %, over a range of 4.06 to 4.93 mA (``signoff sim signoff/dcamp.toml core_ac --schematic --corner tt --samples 40``). Mean plus 3 sigma is 5.14 mA for the stages alone. A binding row supply_current_mc (dc.idd_ma, 3 sigma of 40 samples, every corner, at most 5.0 mA) is added to our configuration. The tool must reserve this spread when it sets the stage current, and the replica's area (and so its Vth sigma) is a free variable of that choice.
-     - ``make spread`` computes the sigma from every source at ff_cold (189.4 uA at the design point), and ``make size`` designs within the cap it leaves, 4.000 mA of stage current, where the current with 3.75 sigma reaches 4.999 mA. It also chooses the replica units against the gain's measured spread, one unit here, a choice that has flipped between one and two units from pass to pass ("Optimiser and design point"). ``make spread-check`` holds the computed sigma to 40 samples of a dc bench with the up-mirror (ratio 0.930, within two standard errors). supply_current_mc on the block's schematic is at most 4.341 mA (ff_cold, ``signoff run``), and 200 samples give a mean plus 3 sigma of at most 4.356 mA (ff_cold, ``make mc N=200 SIM_JOBS=8``). The row stays open in ``signoff/pending`` until the block is extracted.
+     - ``make spread`` computes the sigma from every source at ff_cold (189.5 uA at the design point), and ``make size`` designs within the cap it leaves, 3.976 mA of stage current, where the current with 3.75 sigma and every branch of the bias cell reaches 5.000 mA. It also chooses the replica units against the gain's measured spread over 200 samples, one unit here, and a new count wins only by more than two standard errors ("Optimiser and design point", section Replica units). ``make spread-check`` holds the computed sigma to 40 samples of a dc bench with the up-mirror (ratio 0.930, within two standard errors, at the committed point). supply_current_mc on the block's schematic is at most 4.217 mA (ff_cold, ``signoff run``), and 200 samples give a mean plus 3 sigma of at most 4.218 mA (ff_cold, ``make mc N=200 SIM_JOBS=8``). The row stays open in ``signoff/pending`` until the block is extracted.
    * - S2
      - The chain's mid-band gain is far above 22 dB, so the noise at the latch is far above what scaling the 1.9 GHz density suggests, and a majority vote sized for a few mV picks wrong codes.
      - high
@@ -144,7 +144,7 @@ This review read the architecture as revised after the first slice, and the step
      - ``core_ac`` feeds a fixed 140 uA into a fixed 5 um replica, so a core sized at another density runs at the wrong current in the reference bench.
      - high
      - The netlist writer writes the bias of the sizes as a cell of its own (``netlist/dcamp_bias.spice``: the replica as whole input units and its feed at the design density), supplied to the benches through the configuration's spice include, and ``core_ac`` instantiates it. The cell is a bench cell, so its ideal feed never enters a signed-off block.
-     - ``tests/bias.test`` holds core_ac's idd_ma at tt to the model's stage current within 2 % (3.377 against 3.379 mA at the present design point, ``signoff run``), and a [[rebuilt]] entry holds the committed cell to the sizes.
+     - ``tests/bias.test`` holds core_ac's idd_ma at tt to the model's stage current within 2 % (3.380 against 3.383 mA at the present design point, ``signoff run``), and a [[rebuilt]] entry holds the committed cell to the sizes.
    * - T3
      - The wiring table, the design point and the perturbation grid would be fitted to a floorplan that is redrawn at once, and the tables, three extracted cores and an extracted grid would swell CI.
      - high
@@ -178,8 +178,8 @@ This review read "sunstage-sizer architecture" and the three work items of the b
    * - U1
      - With Rs of 200 kohm and 0.45 pF on each load gate the schematic core loses 1.25 dB at ss_hot and 1.36 dB at ff_cold, before any tap wiring, and each fF of tap adds 0.17 to 0.2 dB.
      - high
-     - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing, so that 0.6 dB remains for the taps' wiring. The sized loop has Rs of 0.5 by 17 um (55.4 kohm at tt) and Cint of 1.266 pF at tt, which the phase margin needs, and keeps 0.154 dB under 0.9 dB in the model (ss_bcs, ``make size``).
-     - The loss bench wholly on the schematic gives 0.16 to 0.33 dB at the five corners (``signoff sim signoff/dcamp.toml loss --schematic --corner tt,ss_hot,ff_cold,sf,fs``), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. At the sized loop the term (0.61 to 0.68 dB, ``make prediction``) is 1.9 to 4.2 times the bench's loss, outside term-1's band at tt, ff_cold, sf and fs. term-1 is therefore a listed miss in ``tests/known_misses``. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. loop_loss after extraction comes with the layout step.
+     - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing, so that 0.6 dB remains for the taps' wiring. The sized loop has Rs of 0.5 by 10 um (32.7 kohm at tt) and Cint of 2.172 pF at tt, which the phase margin needs, and keeps 0.043 dB under 0.9 dB in the model (ss_bcs, ``make size``).
+     - The loss bench wholly on the schematic gives 0.54 to 0.65 dB at the five corners and 0.35 to 0.90 dB at the crossings, ss_bcs the most (``signoff sim signoff/crossings.toml loss --schematic`` at the nine points), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. term-1 passes now that the loops hold the outputs within 2 mV of vcm; at the previous loops, which held them 5 mV high, the bench read 0.16 to 0.33 dB and term-1 was a listed miss. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. loop_loss after extraction comes with the layout step.
    * - U2
      - Writing a fractional scale as whole units plus a narrow device biases a perturbation point by 0.16 to 0.70 dB, more than the 0.5 dB the proof resolves.
      - high
@@ -188,13 +188,13 @@ This review read "sunstage-sizer architecture" and the three work items of the b
    * - U3
      - A symmetrical OTA has its input pair and three mirror pairs in its offset, so 4 um2 devices give 4.5 mV an OTA, and 7.4 um2 lowers the mirror poles so that 60 degrees needs Cint of 0.8 to 0.9 pF.
      - medium
-     - The loop sizing weights each mirror pair by its gm/Id and solves offset, mirror poles and Cint together: it judges the offset first and then finds the least Cint that holds the phase margin and the loss. It gives an input pair of 2/6 um, PMOS mirrors of 3/1.5 um, an NMOS mirror of 1/8 um and Cint of 1.266 pF at tt, at 2.99 to 3.28 mV an OTA, and the hand worksheet checks these sizes.
-     - The sizing is bound by the offset (0.019 mV of margin at ff_hot) and the phase margin (0.286 degrees at ff_cold), from ``make size``. offset_3sigma lies within 14.21 mV at every corner and the loop-gain bench gives at least 61.11 degrees (``signoff run``). ``tests/loops.test`` holds each constraint just past its limit, the least margin and binding constraint in either order, and the committed loop (sized-loop), and ``tests/worksheet.test`` holds the benches to the worksheet at tt.
+     - The loop sizing weights each mirror pair by its gm/Id and solves offset, mirror poles and Cint together: it judges the offset first and then finds the least Cint that holds the phase margin and the loss. It gives an input pair of 4/2 um, PMOS mirrors of 3/2 um, an NMOS mirror of 0.2/8 um and Cint of 2.172 pF at tt, at 2.94 to 3.29 mV an OTA, and the hand worksheet checks these sizes.
+     - The sizing is bound by the offset (0.010 mV of margin at ff_hot), the phase margin (0.468 degrees at ff_cold) and the systematic error (0.121 mV at ff_wcs), from ``make size``. offset_3sigma lies within 11.53 mV at every corner and the loop-gain bench gives at least 64.47 degrees (``signoff run``). ``tests/loops.test`` holds each constraint just past its limit, the least margin and binding constraint in either order, and the committed loop (sized-loop), and ``tests/worksheet.test`` holds the benches to the worksheet at tt.
    * - U4
      - With G as loss plus 3 sigma plus the model's error against the block, the error already holds the loss, so G comes to about 4.1 dB instead of 2.8 dB.
      - medium
      - The model carries the loops' term, and G is 3 sigma of the gain plus the model's error against the block at the worst corner or crossing.
-     - ``design/dcamp.guard`` holds both terms with the run that made each (``make guard``), and ``make size`` reads it. G at one replica unit is 1.34 dB, of which 3 sigma is 1.16 dB and the model's error 0.18 dB (ss_bcs). ``tests/guard.test`` fails a missing figure, a figure without its run and a garbled line, and shows a made-up loss in the block moving G by the model's error only (not-twice). The terms were measured at the point before (3.237 mA, two replica units), and ``make guard`` was not run at the committed point. There the model reads 1.00 dB above the block at ss_hot (``make prediction``), because the block's bias runs low, and gain_1g9_mc gives a sigma of 0.52 dB (``signoff run``). G measured there would be at least 2.16 dB, and the point would not meet its goal in the model ("Optimiser and design point", section Guard band).
+     - ``design/dcamp.guard`` holds both terms with the run that made each (``make guard``), and ``make size`` reads it. G at one replica unit is 1.25 dB: 3 sigma of 0.417 dB over 200 samples at ss_hot, and a model error of -0.11 dB (ss_bcs), which adds nothing. Both were measured at the committed point (``make fixed-point``). ``tests/guard.test`` fails a missing figure, a figure without its run and a garbled line, and shows a made-up loss in the block moving G by the model's error only (not-twice). The model reads 0.11 to 0.19 dB below the block at the five corners (``make prediction``), and ``tests/model.test`` (block-prediction-1) holds it within 0.3 dB.
    * - U5
      - A trim step set by a fraction of vcm across rhigh moves by 13.4 % either way at the crossings, past 10 %, and the half step reaches 1.13 mV.
      - medium
@@ -204,9 +204,50 @@ This review read "sunstage-sizer architecture" and the three work items of the b
      - The extracted core gives 23.66 dB at ss_hot but 23.06 dB for ss transistors with bcs passives and 23.10 dB for ff transistors at 85 C and 1.08 V, which the optimiser never judges.
      - high
      - ff at 85 C in the tables, the passives' corner apart in the model, every candidate judged at the worst of the corners and the crossings, and ``make crossings`` outside CI.
-     - ``make size`` judges every candidate of the stages and of the loop sizing at the five corners and the four crossings, and the worst is ss_bcs, 23.35 dB with the wiring table and the loops' term in the model. ``make crossings SIM_JOBS=8`` gives the block 24.54 dB at ss_bcs on the schematic and the extracted core 24.12 dB at ss_bcs and 24.4 dB at ff_hot, with every row met. ``tests/crossings.test`` holds the target's table and its mismatch statistics. The extracted block at the crossings comes with the layout step, and the loss, loop-gain and start-up benches are not run at the crossings.
+     - ``make size`` judges every candidate of the stages and of the loop sizing at the five corners and the four crossings, and the worst is ss_bcs, 23.27 dB with the wiring table and the loops' term in the model. ``make crossings SIM_JOBS=8`` gives the block 25.51 dB at ss_bcs on the schematic and the extracted core 24.13 dB at ss_bcs and 24.42 dB at ff_hot, with every row met. ``tests/crossings.test`` holds the target's table and its mismatch statistics. The loss, loop-gain and start-up benches met their rows at the crossings on the schematic (``signoff sim signoff/crossings.toml``). The extracted block at the crossings comes with the layout step.
    * - U7
      - With a tanh drive, 2 of 300 mismatch samples of core_ac at ff_cold settle with every load gate at vdd and no stage current, and the loss bench uses the same servo as its reference.
      - medium
      - The case holds, and the loss bench was hit more often (12 of 300 samples fell back to the transient op). The point is no DC solution: Newton fails on the tanh's flat tails, and ngspice's fallback transient cannot move a gate behind 1 Mohm and 1 F. The servo now drives through an arctangent, the transient fallback is off in core_ac and the loss bench, and both stop on a summed servo error above 10 mV. The dc bench prints every stage's common-mode error.
      - ``tests/servo.test`` re-runs the false samples of both benches by their seeds. 300 samples of core_ac at ff_cold give no gain below 20 dB (``signoff sim signoff/dcamp.toml core_ac --schematic --corner ff_cold --samples 300``). ``make startup-mc`` settles all 40 samples of the block at ff_cold and ss_hot to their operating points ("dcamp on the schematic").
+
+Review at the block on the schematic
+------------------------------------
+
+This review read the plan, the built block and the draft of the bias item, and ran the block's dc deck with zero-volt sensors in every branch at the five corners and the four crossings. Figures in the last column are from the committed point, N = 4, 4, 4 at 28.19 uA/um with one replica unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - At ss_hot the reference's NMOS copy (2/4 um) sat at 0.356 V against a Vdsat of 0.471 V, in triode, and carried 11.6 % too little. The one-diode up-mirror cost only 2.1 %.
+     - high
+     - The bias cell is rebuilt with cascoded, drain-matched mirrors and sized by the tool, and its hand calculation checks every device's saturation before it uses ro, with the rounding of the up-mirror's ratio. The rounding is now trimmed in the diode units' width.
+     - ``make currents`` prints each branch by hand and from the devices' currents at every corner and crossing ("Bias cell", section Hand calculation). ``tests/bias_cell.test`` holds them together at ss_hot (hand-bench-1), catches a copy or rounding taken twice, left out or of the wrong sign (hand-bench-2), and reports a device out of saturation without computing its branch (hand-2, hand-3).
+   * - V2
+     - A low-voltage cascode on the old up-mirror needs about 0.50 V at ss_cold, where vdd - vcm is 0.383 V, and widening without matched drains moved the copy to +8 % at tt and +17 % at ff_cold.
+     - high
+     - The up-mirror runs near weak inversion, so its bottoms and cascodes fit in 0.38 V, and each cascode is wide enough that a diode side holds both within its Vgs at ff_hot. The cascode bias diode and the shift resistor are found by bisection so that the bottoms' and the cascodes' least margins are equal, and every device keeps 20 mV over its Vdsat at every corner and crossing.
+     - ``make size`` prints the least margin of every bias device over the corners and crossings, 26 mV at the least (the reference's cascode at ff_hot). ``tests/bias_cell.test`` holds the committed cell to its limits (cell-margins-1) and the sizing's verdict just past each limit in both orders (verdict-1, verdict-2).
+   * - V3
+     - The loops held the stage outputs 3.4 to 6 mV above vcm, so stages 2 and 3 drew up to 7.4 % more than the replica, and the block's total hid that behind errors of the other sign; the sizes' total left out the PMOS diode's branch and the OTA feed.
+     - high
+     - The loop sizing holds the loops' systematic common-mode error to 2 mV at every corner and crossing, from a model checked against the dc bench, rather than biasing the replica with the same error ("Bias cell", section Stage currents, gives the reason). ``::sizer::bias::supply_ma`` counts every branch of the bias cell.
+     - The dc bench gives -0.86 to 1.86 mV of common-mode error over the nine points (``signoff sim signoff/crossings.toml``), and ``make currents`` holds every stage within 2 % of N times the replica (1.94 % at ff_cold). ``tests/loops.test`` holds the error model to the dc bench (bench-cm) and fails an error just past 2 mV on either side of vcm. ``tests/bias_cell.test`` (supply-1) checks the sizes' total by hand.
+   * - V4
+     - The loop sizing held the bias cell as a constant, wrote it into the sizes and ran its tail on it, so a new bias cell would be overwritten and the phase margin judged on the old tails.
+     - high
+     - ``sizer/bias.tcl`` owns the sizes' bias section, ``make size`` sizes the cell before the loops, and the loop sizing reads the bias from the sizes. The loops were sized again on the new cell, with the OTA's drain-charge zeros added to the phase model after a second simulation of one loop found them.
+     - The rebuilt sizes (``signoff run``, rebuilt 5 of 5). The loop-gain bench gives 64.47 degrees at ff_cold, against 64.5 in the tool, and at least that at every corner and crossing. ``tests/loops.test`` holds the tool within 1 degree of the bench at ff_cold and ss_hot (bench-margin-ff_cold, bench-margin-ss_hot).
+   * - V5
+     - The stop rule of the design point's passes, the done-when and the replica rule did not agree, and the four counts' 40-sample sigmas were noise, so the replica count flipped between passes.
+     - medium
+     - One definition of the same point (equal scales and replica units, density within 1 %), a new count that wins only by more than two standard errors, 200 samples a count, and a fixed-point driver that fails on a cycle or six passes.
+     - ``make fixed-point SIM_JOBS=8`` stopped after two passes (28.38, 28.09, 28.19 uA/um with one replica unit), and one more pass from the committed point gave the same point. ``tests/guard.test`` holds the committed guard file's point to the sizes (guard-point-committed), the replica rule with a count that wins by less and by more than two standard errors in both orders, and a converging, a cycling and a six-pass sequence.
+

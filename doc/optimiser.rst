@@ -1,7 +1,7 @@
 Optimiser and design point
 ==========================
 
-``make size`` writes ``design/dcamp.sizes`` with ``sizer/optimise.tcl``. It looks for the least stage current whose gain at 1.9 GHz reaches 22 dB plus the guard band G at the worst of the five corners and the four crossings of the specification, within the cap that the current's spread leaves under 5.0 mA. Each candidate is judged through the gain model ("Gain model") with the wiring table and the loops' term on every stage output. The loops are then sized for those stages by ``sizer/loops.tcl``, and the two steps are repeated until the loop no longer changes. The committed sizes are held equal to a fresh build by a [[rebuilt]] entry, and the core is drawn, netlisted and signed off from them.
+``make size`` writes ``design/dcamp.sizes`` with ``sizer/optimise.tcl``. It looks for the least stage current whose gain at 1.9 GHz reaches 22 dB plus the guard band G at the worst of the five corners and the four crossings of the specification, within the cap that the current's spread leaves under 5.0 mA. Each candidate is judged through the gain model ("Gain model") with the wiring table and the loops' term on every stage output. The bias cell is then sized for the design's density and replica count by ``sizer/bias.tcl`` ("Bias cell"), the loops for those stages by ``sizer/loops.tcl``, and the steps are repeated until the loop no longer changes. The committed sizes are held equal to a fresh build by a [[rebuilt]] entry, and the core is drawn, netlisted and signed off from them.
 
 Design point
 ------------
@@ -12,27 +12,29 @@ Design point
    * - Quantity
      - Value
    * - Stage current
-     - 3.379 mA
+     - 3.383 mA
    * - Scales N1, N2, N3
      - 4, 4, 4
    * - Unit
      - 5 um in 2 fingers, L = 0.13 um, input and load
    * - Density, overdrive at tt
-     - 28.16 uA/um, 0.175 V
+     - 28.19 uA/um, 0.175 V
    * - Neutralisers
      - MIM on stages 1 and 2, 2.5472 fF a unit
    * - Replica
-     - 1 unit, 0.141 mA, fed by a 1 to 7 up-mirror (``make spread``)
+     - 1 unit, 140.95 uA at the design density, fed by a 1 to 7 up-mirror with trimmed diode units
    * - Current with the replica
-     - 3.520 mA (``make spread``)
+     - 3.524 mA
    * - Budget cap at these scales
-     - 4.000 mA of stage current
+     - 3.976 mA of stage current
    * - Loop
-     - input pair 2/6 um, PMOS mirrors 3/1.5 um, NMOS mirror 1/8 um, tail 1/4 um fed from 32 diode units, Cint a 29 um plate, Rs 0.5 by 17 um
+     - input pair 4/2 um, PMOS mirrors 3/2 um, NMOS mirror 0.2/8 um, tail 1/4 um fed from 12 diode units, Cint a 38 um plate, Rs 0.5 by 10 um, 1496 um2
+   * - Bias cell
+     - cascoded reference and up-mirror, 2143 um2 of devices, least saturation margin 26 mV
    * - Area of the core
      - 501.17 um2 (``signoff run signoff/dcamp.toml``)
 
-These figures are from ``make size`` unless noted. The current with the replica is the stage current and one replica unit at the design density, the sum that ``make size`` weighs. The block draws 3.561 mA at tt on the schematic with its replica, up-mirror, loops and ibias, but only 3.135 mA at ss_hot ("dcamp on the schematic", and Model against the block below). ``make size`` took 395.8 s.
+These figures are from the ``make size`` of the last pass of ``make fixed-point`` (``tclsh sizer/sizer.tcl fixed-point -samples 200 -jobs 8``), which wrote the committed sizes, unless noted. The current with the replica is the stage current and one replica unit at the design density, the sum that ``make size`` weighs. On the schematic the block draws 3.600 mA at tt with every branch of its bias cell and its loops, and 3.552 to 3.628 mA over the nine points, with the replica within 0.22 % and every stage within 1.94 % of the sizes ("dcamp on the schematic", sections Bias cell and Results). ``make size`` took 365.4 s.
 
 .. list-table:: Margins of the design point, the least first (``make size``)
    :header-rows: 1
@@ -44,7 +46,7 @@ These figures are from ``make size`` unless noted. The current with the replica 
    * - stage 2 scale over the least drawable
      - 0.000 units
    * - worst-corner gain over the goal
-     - 0.013 dB
+     - 0.022 dB
    * - load gate inside the loop amplifier's range
      - 0.121 V
    * - load saturation, \|Vds\| over Vdsat
@@ -56,7 +58,7 @@ These figures are from ``make size`` unless noted. The current with the replica 
    * - stage 2 MIM over the smallest plate
      - 3.869 fF
 
-The design is bound by the gain goal at ss_bcs, which it passes by 0.013 dB, and by the least scale that a MIM stage can draw, since stages 1 and 2 sit at 4. The loads keep 0.124 V of \|Vds\| over Vdsat and their gates 0.121 V inside the loop amplifier's range at every corner and crossing.
+The design is bound by the gain goal at ss_bcs, which it passes by 0.022 dB, and by the least scale that a MIM stage can draw, since stages 1 and 2 sit at 4. The loads keep 0.124 V of \|Vds\| over Vdsat and their gates 0.121 V inside the loop amplifier's range at every corner and crossing.
 
 .. list-table:: Gain at 1.9 GHz in dB of the design point in the model, with the wiring table and the loops' term (``make size``)
    :header-rows: 1
@@ -72,50 +74,70 @@ The design is bound by the gain goal at ss_bcs, which it passes by 0.013 dB, and
      - ss_bcs
      - ff_wcs
    * - Gain
-     - 26.09
-     - 24.13
-     - 27.13
-     - 26.37
-     - 26.06
-     - 27.01
-     - 23.52
-     - 23.35
-     - 27.99
+     - 26.11
+     - 24.14
+     - 27.15
+     - 26.39
+     - 26.08
+     - 27.06
+     - 23.47
+     - 23.27
+     - 28.06
 
-The guard band at one replica unit is 1.34 dB, so the goal is 23.34 dB. The least gain is at ss_bcs (slow transistors with fast passives), and ff_hot follows at 23.52 dB. Both are crossings, so the design point would be lower without them.
+The guard band at one replica unit is 1.25 dB, so the goal is 23.25 dB. The least gain is at ss_bcs (slow transistors with fast passives), and ff_hot follows at 23.47 dB. Both are crossings, so the design point would be lower without them.
 
 Guard band
 ----------
 
-G is three times the sigma of the gain at 1.9 GHz over 40 mismatch samples at ss_hot, for the design's count of replica units, plus the model's largest excess over the block's ac bench on the schematic at the five corners and the four crossings. A model that reads below the block adds nothing. The model carries the loops' term, so the loops' loss is inside the modelled gain and is not counted again.
+G is three times the sigma of the gain at 1.9 GHz over mismatch samples at ss_hot, for the design's count of replica units, plus the model's largest excess over the block's ac bench on the schematic at the five corners and the four crossings. A model that reads below the block adds nothing. The model carries the loops' term, so the loops' loss is inside the modelled gain and is not counted again.
 
-``make guard`` measures both terms on the block's schematic at the committed sizes, outside CI. It runs the ac bench over 40 samples at ss_hot for one to four replica units (``signoff sim signoff/dcamp.toml ac --schematic --corner ss_hot --samples 40`` on netlists written for each count), and the ac bench at the nine corners and crossings (``signoff sim signoff/crossings.toml ac --schematic``). It writes ``design/dcamp.guard``, one figure a line with the run that made it, and ``make size`` reads that file.
+``make guard`` measures both terms on the block's schematic at the committed sizes, outside CI. It runs the ac bench over 200 samples at ss_hot for one to four replica units (``signoff sim signoff/dcamp.toml ac --schematic --corner ss_hot --samples 200`` on netlists written for each count), because a sigma over 40 samples scatters by about 11 %. The model's error comes from the ac bench without samples at the nine corners and crossings (``signoff sim signoff/crossings.toml ac --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0``) on the netlists built from the committed sizes. Without ``--samples 0`` the corner list would also run the 40-sample row gain_1g9_mc at every one of the nine points. The stretch row gain_1g9_125c still runs at each point at 125 C, since ``signoff sim`` runs every row of the bench, and the guard band does not read it. A failed run, a missing sample or a row that fails fails ``make guard``. GUARD_SAMPLES sets the sample count, and GUARD_DIR and GUARD_FILE move a trial run away from build/guard and the committed file.
 
-.. list-table:: Committed terms of the guard band (``make guard``, at N = 4, 4, 4 and 26.98 uA/um with two replica units)
+``design/dcamp.guard`` records the point that it was measured at, and then each figure with the run that made it. ``make size`` reads the file, and the loader fails on a missing or garbled field.
+
+.. list-table:: Fields of the guard file
+   :header-rows: 1
+
+   * - Field
+     - Content
+   * - scales
+     - the three stage scales of the sizes measured
+   * - density_ua_um
+     - their density in uA/um
+   * - replica_units
+     - their count of replica units, which is the chosen count for ``make size``
+   * - samples
+     - samples behind each sigma
+   * - sigma_db_1 to sigma_db_4
+     - the gain's sigma in dB at one to four replica units, with its run
+   * - model_error_db
+     - the model's largest excess over the block in dB, with its run
+
+.. list-table:: Committed terms of the guard band (``make guard`` in the last pass of ``make fixed-point``, at N = 4, 4, 4 and 28.19 uA/um with one replica unit, 200 samples a count)
    :header-rows: 1
 
    * - Figure
      - Value (dB)
      - Run
    * - sigma_db_1
-     - 0.3869
-     - gain_1g9_db of ac over 40 samples at ss_hot, 1 replica unit (build/guard/sigma_1)
+     - 0.4165
+     - gain_1g9_db of ac over 200 samples at ss_hot, 1 replica unit (build/guard/sigma_1)
    * - sigma_db_2
-     - 0.3785
+     - 0.2891
      - the same, 2 replica units (build/guard/sigma_2)
    * - sigma_db_3
-     - 0.2664
+     - 0.2741
      - the same, 3 replica units (build/guard/sigma_3)
    * - sigma_db_4
-     - 0.3072
+     - 0.2474
      - the same, 4 replica units (build/guard/sigma_4)
    * - model_error_db
-     - 0.1770
+     - -0.1100
      - model with the loops' term against ac on the schematic, largest at ss_bcs (build/guard/block/spec/values.csv)
 
-At one unit ``make size`` gives G as 1.34 dB, of which 3 sigma is 1.16 dB and the model's error 0.18 dB. The terms were measured at the design point of the pass before, 3.237 mA of stage current at 26.98 uA/um with two replica units and the committed loop. ``make guard`` was not run at the committed point.
+At one unit ``make size`` gives G as 1.25 dB, all of it 3 sigma, since the model reads below the block at every point and its error adds nothing. The file was measured at the committed point, and the one-unit netlist of the guard run is the committed block, whose gain at ss_hot without mismatch (26.70 dB) it reproduces.
 
-.. list-table:: Gain at 1.9 GHz in dB, model with the loops' term and no wiring against ac on the schematic, at the point of the committed guard band (``make guard``)
+.. list-table:: Gain at 1.9 GHz in dB, model with the loops' term and no wiring against ac on the schematic, at the committed point (``make guard``)
    :header-rows: 1
 
    * - Corner
@@ -125,70 +147,79 @@ At one unit ``make size`` gives G as 1.34 dB, of which 3 sigma is 1.16 dB and th
      - ac
      - Error
    * - tt
-     - 28.67
+     - 29.19
      - -0.64
-     - 28.03
-     - 28.42
-     - -0.38
+     - 28.54
+     - 28.68
+     - -0.13
    * - ss_hot
-     - 26.80
-     - -0.61
-     - 26.19
-     - 26.01
-     - +0.17
-   * - ff_cold
-     - 29.50
-     - -0.68
-     - 28.83
-     - 29.77
-     - -0.94
-   * - sf
-     - 29.01
-     - -0.66
-     - 28.36
-     - 28.75
-     - -0.40
-   * - fs
-     - 28.55
+     - 27.18
      - -0.62
-     - 27.93
-     - 28.34
-     - -0.40
+     - 26.56
+     - 26.70
+     - -0.14
+   * - ff_cold
+     - 30.06
+     - -0.68
+     - 29.38
+     - 29.57
+     - -0.19
+   * - sf
+     - 29.53
+     - -0.66
+     - 28.87
+     - 28.99
+     - -0.11
+   * - fs
+     - 29.11
+     - -0.63
+     - 28.48
+     - 28.62
+     - -0.14
    * - ss_cold
-     - 29.61
-     - -0.58
-     - 29.02
-     - 28.86
-     - +0.16
+     - 29.84
+     - -0.54
+     - 29.30
+     - 29.66
+     - -0.35
    * - ff_hot
-     - 25.94
-     - -0.73
-     - 25.20
-     - 25.65
-     - -0.45
+     - 26.43
+     - -0.82
+     - 25.60
+     - 25.73
+     - -0.13
    * - ss_bcs
-     - 25.89
-     - -0.74
-     - 25.15
-     - 24.97
-     - +0.18
+     - 26.26
+     - -0.86
+     - 25.40
+     - 25.51
+     - -0.11
    * - ff_wcs
-     - 30.56
-     - -0.57
-     - 29.99
-     - 31.00
-     - -1.01
+     - 31.16
+     - -0.52
+     - 30.64
+     - 30.86
+     - -0.22
 
-The model reads above the block at ss_hot, ss_cold and ss_bcs, by 0.16 to 0.18 dB, and up to 1.01 dB below it elsewhere (ff_wcs).
+The model reads below the block at all nine points, by 0.11 dB (sf and ss_bcs) to 0.35 dB (ss_cold). The largest error is -0.110 dB at ss_bcs, which is the file's model_error_db. At the previous point the model read 1.00 dB above the block at ss_hot, because the first bias cell ran the stages short there ("dcamp on the schematic", section Bias cell).
 
-The netlists that ``make guard`` writes for each count take the up-mirror ratio nearest to that count's replica current, with at most four diode units. At 26.98 uA/um one unit got 4 to 27 (build/guard/netlists/units_1), while the committed point at 28.16 uA/um has 1 to 7. So sigma_db_1 was measured with four diode units of 5 uA each, and the committed block runs its one diode unit at 20 uA, as the four-unit netlist of the guard run did (1 to 27). That netlist gave 25.19 dB at ss_hot without mismatch, 1.07 dB below the one-unit netlist.
+The stretch row gain_1g9_mc of ``signoff run signoff/dcamp.toml`` gives 25.31 dB as the mean less 3 sigma and 27.91 dB as the mean plus 3 sigma at ss_hot, a sigma of 0.43 dB over its 40 samples, within the scatter of a 40-sample sigma of the file's 0.417 dB.
 
-At the committed point the model reads the block 1.00 dB high at ss_hot (``make prediction``, see Model against the block), and the stretch row gain_1g9_mc gives 23.92 dB as the mean less 3 sigma and 27.04 dB as the mean plus 3 sigma at ss_hot, a sigma of 0.52 dB (``signoff run signoff/dcamp.toml``). Both are above the committed terms. With the file's one-unit sigma and that error alone, G would be 2.16 dB, more than the 1.35 dB that the design's worst gain of 23.35 dB keeps over 22 dB, so the committed point would not meet its goal in the model.
+Fixed point
+~~~~~~~~~~~
+
+The design point is a fixed point of its guard band: ``make guard`` at the point, then ``make size``, gives the same point. Two points are the same when their stage scales and replica units are equal and their densities differ by at most 1 % of the larger. ``::sizer::guard::same_point`` is the only test of this, and the stop rule, the test guard-point-committed and the done-when all use it. The tolerance covers the bisection of ``make size``, which ends within 0.012 mA of the least current (0.35 % at 3.4 mA) on a grid that moves with the cap, so two passes toward one goal can differ by that much. It is also below the 2 % to which the bias cell holds the block's current, so the block cannot tell two such points apart.
+
+``make fixed-point`` (outside CI) runs passes from the committed sizes. Each pass runs ``make guard`` into the committed guard file and then ``make size``, and copies the new sizes and netlists over the committed ones as ``make update-size`` and ``make update-netlist`` do. The passes stop when ``make size`` gives the same point as the one that the guard file was measured at. The sizes of that last pass are copied too, because the [[rebuilt]] entry holds the committed sizes equal to what ``make size`` builds from the committed guard file, and the two may differ inside the tolerance.
+
+A point that comes back after another point came between (a cycle) fails, and so does a sixth pass without the same point. Either prints every pass with the point it was measured at, the point that ``make size`` gave, its G, its stage current and its current with the replica, and leaves the sizes of the pass before committed. ``::sizer::guard::fixed_point`` holds the pass-sequence logic, and ``tests/guard.test`` runs it on scripted passes without simulation: converging, a cycle back to the start and between later passes, six passes without the same point, and a sixth pass that reaches it.
+
+The design point is done when ``make fixed-point`` from the committed sizes stops after its first pass, so that guard-point-committed passes. It did (pass 9 below), so the committed guard file and sizes are at the same point, 28.19 uA/um with one unit, as guard-point-committed checks.
 
 History of the design point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each ``make size`` read the guard file written by ``make guard`` at the point in the second column. The sigmas are at one to four replica units.
+Each ``make size`` read the guard file written by ``make guard`` at the point in the second column. The sigmas are at one to four replica units, over 40 samples up to pass 6 and over 200 from pass 7.
 
 .. list-table::
    :header-rows: 1
@@ -227,49 +258,77 @@ Each ``make size`` read the guard file written by ``make guard`` at the point in
      - 4, 4, 4 at 3.237 mA
      - 0.387, 0.378, 0.266, 0.307
      - 0.177
-     - 4, 4, 4 at 3.379 mA and 28.16 uA/um, one unit (committed)
+     - 4, 4, 4 at 3.379 mA and 28.16 uA/um, one unit
+   * - 7
+     - 4, 4, 4 at 28.38 uA/um, one unit, with the new bias cell and loops
+     - 0.410, 0.288, 0.269, 0.219
+     - -0.100
+     - 4, 4, 4 at 3.371 mA and 28.09 uA/um, one unit
+   * - 8
+     - 4, 4, 4 at 28.09 uA/um, one unit
+     - 0.421, 0.292, 0.282, 0.242
+     - -0.109
+     - 4, 4, 4 at 3.383 mA and 28.19 uA/um, one unit, the same point
+   * - 9
+     - 4, 4, 4 at 28.19 uA/um, one unit
+     - 0.417, 0.289, 0.274, 0.247
+     - -0.110
+     - 4, 4, 4 at 3.383 mA and 28.19 uA/um, one unit, the same point (committed)
 
 In pass 1 the sigma of the other counts was scaled by the computed current spread, a method we dropped when pass 2 measured 0.362 dB at two units against the scaled 0.52 dB. Within pass 2 the OTA feed became one feed for each diode unit of the up-mirror, so that the OTA tail no longer moves with the up-mirror's ratio. We kept pass 3's file over pass 4's. Before pass 5 the loop sizing took the mirrors' gates from the tables at their own current (see Loop sizing), and its phase margin limit was raised to 63 degrees, after a loop sized for a lower limit missed the row loop_phase_margin on the loop-gain bench at ff_cold.
 
-The replica choice flips between one and two units from pass to pass within the scatter of a 40-sample sigma (about 11 % each). Pass 6 measured 0.387 dB at one unit and 0.378 dB at two, so one unit won on the replica's current, while pass 3's figures (0.503 against 0.292 dB) gave two units. These runs do not settle the count.
+The replica choice flips between one and two units from pass to pass within the scatter of a 40-sample sigma (about 11 % each). Pass 6 measured 0.387 dB at one unit and 0.378 dB at two, so one unit won on the replica's current, while pass 3's figures (0.503 against 0.292 dB) gave two units. These runs do not settle the count, and no rule said when to stop, so the passes now follow Fixed point above and the choice follows Replica units below.
+
+Before pass 7 the block's bias cell was replaced by the cascoded cell that ``sizer/bias.tcl`` sizes ("Bias cell"), and the loops were sized again with the OTA's figures from a device run, its drain-charge zeros, the systematic common-mode error within 2 mV, the common-mode return and a phase margin limit of 64 degrees (see Loop sizing). ``make size`` on these gave 4, 4, 4 at 28.38 uA/um with one unit, the sizes from which ``make fixed-point`` started. No log of that ``make size`` run is kept, so its guard file is not recorded here.
+
+Passes 7 and 8 are one run of ``make fixed-point`` (``tclsh sizer/sizer.tcl fixed-point -samples 200 -jobs 8``, 29 min 38 s). Pass 7 moved the density by 1.02 % (28.38 to 28.09 uA/um), just past the tolerance, and pass 8 moved it by 0.35 % (to 28.19 uA/um), inside it, so the run stopped and the sizes of pass 8 were committed. Pass 9 is one more run of ``make fixed-point`` from the committed sizes (16 min 3 s), which measured the guard band at 28.19 uA/um and got the same point again, with sizes equal to the committed ones. Over 200 samples the sigma at one unit stays at 0.410 to 0.421 dB and at two units at 0.288 to 0.292 dB, and one unit stays chosen (Replica units).
 
 Replica units
 ~~~~~~~~~~~~~
 
-More replica units lower the sigma of the gain, because the replica moves every stage together, but they cost current and lower the cap. ``make size`` weighs one to four units in its first round. For each count it takes G with that count's sigma and the cap that the count's spread leaves, designs the least current that meets 22 dB plus G, and keeps the count of the least current with the replica. Where no count meets its goal, it keeps the least shortfall. The count is held in the later rounds.
+More replica units lower the sigma of the gain, because the replica moves every stage together, but they cost current and lower the cap. ``make size`` weighs one to four units in its first round. For each count it takes G with that count's sigma and the cap that the count's spread leaves, and designs the least current that meets 22 dB plus G. The count is held in the later rounds.
+
+The quantity compared is the current with the replica (the stage current and the replica units at the design density) of each count's design. The chosen count is the guard file's replica_units, and it is designed at its own G. Every other count is designed at G with its sigma raised by two standard errors, ``G' = 3 (sigma + 2 sigma / sqrt(2 (n - 1))) + max(0, e)``, where n is the guard file's sample count and e the model's error. Such a count replaces the chosen one only when its design at G' meets the goal with less current with the replica than the chosen count's design at its own G, or meets the goal where the chosen count misses it, or falls less short where both miss. Of several such counts the best at G' is taken, and it is then designed again at its own G. Two standard errors raise a sigma by 10.0 % over 200 samples and by 22.6 % over 40. ``tests/guard.test`` holds the rule in its choice cases with a count that wins by less than two standard errors (0.275 dB against a chosen 0.30 dB over 200 samples, which is 0.303 dB when raised) and one that wins by more (0.27 dB, raised to 0.297 dB), each with the chosen count first and second in the list.
+
+The chosen count at the committed point is one unit, the guard file's replica_units. Every other count is weighed with its sigma raised by 10.0 %, and none of them replaces it. Two units, whose own G is 0.38 dB less, needs 3.347 mA with the replica at its raised G of 0.95 dB, against 3.282 mA at one unit.
 
 .. list-table:: Replica units weighed in the first round (``make size``)
    :header-rows: 1
 
    * - Units
      - G (dB)
+     - Weighed at (dB)
      - Cap of stage current (mA)
      - Current with the replica (mA)
      - Worst gain (dB)
      - Goal
    * - 1
-     - 1.34
-     - 4.000
-     - 3.312
-     - 23.36
-     - met
+     - 1.25
+     - 1.25
+     - 3.976
+     - 3.282
+     - 23.25
+     - met, chosen
    * - 2
-     - 1.31
-     - 4.030
-     - 3.430
-     - 23.32
+     - 0.87
+     - 0.95
+     - 4.006
+     - 3.347
+     - 23.00
      - met
    * - 3
-     - 0.98
-     - 3.962
-     - 3.481
-     - 23.02
+     - 0.82
+     - 0.90
+     - 3.938
+     - 3.462
+     - 22.95
      - met
    * - 4
-     - 1.10
-     - 3.867
-     - 3.636
-     - 23.11
+     - 0.74
+     - 0.82
+     - 3.844
+     - 3.565
+     - 22.85
      - met
 
 One unit gives the least current. The first round's stages carry no loop yet, so these currents are below the final design's.
@@ -281,18 +340,18 @@ For a budget, N1 follows from N2, N3 and the current. ``::sizer::optimise::searc
 
 Every candidate is judged by its gain at the worst of nine points: the five corners of the specification and the four crossings ss_cold, ff_hot, ss_bcs and ff_wcs ("dcamp on the schematic", section Crossings). Each point takes its own table corner, supply and passives, and the tables hold ff at 85 C for ff_hot. The wiring table's capacitance is added at every node, and the loop of the previous round adds its term on every stage output: Rs with the OTA's input gate behind it, and the load gate held only by Cint. A density is refused where a load leaves saturation or a load gate leaves the loop amplifier's range at any of the nine points, and a MIM stage is refused below the smallest plate.
 
-The layout draws even scales only, so the refined point is rounded to the even scales around it, and the density is set again so that each rounding spends the whole budget. ``::sizer::optimise::design`` then bisects the budget to 0.02 mA for the least current that reaches the goal. The first search of ``make size`` weighs every length at 5.0 mA, and later searches keep the length of that design. At the cap, 0.13 um gives a worst gain of 25.26 dB.
+The layout draws even scales only, so the refined point is rounded to the even scales around it, and the density is set again so that each rounding spends the whole budget. ``::sizer::optimise::design`` then bisects the budget to 0.02 mA for the least current that reaches the goal. The first search of ``make size`` weighs every length at 5.0 mA, and later searches keep the length of that design. At the cap, 0.13 um gives a worst gain of 25.12 dB.
 
 ``make size`` runs in rounds. Each round designs the stages with the loop of the round before and then sizes the loop for them:
 
-- Round 1: N = 4, 4, 4 at 3.179 mA with one replica unit and no loop, worst 23.36 dB at ss_bcs.
-- Round 2: with that loop's term, 4, 4, 4 at 3.379 mA, worst 23.36 dB at ss_bcs. The loop sized for it differs from round 1's, though Cint and Rs are the same.
-- Round 3: 4, 4, 4 at 3.379 mA, worst 23.35 dB at ss_bcs, and the loop sized for it equals that of round 2, so the search ends.
+- Round 1: N = 4, 4, 4 at 3.150 mA with one replica unit and no loop, worst 23.25 dB at ff_hot. The loop sized for it has a 39 um Cint plate and Rs of 10 um.
+- Round 2: with that loop's term, 4, 4, 4 at 3.383 mA, worst 23.28 dB at ss_bcs. The loop sized for it has a 38 um plate.
+- Round 3: 4, 4, 4 at 3.383 mA, worst 23.27 dB at ss_bcs, and the loop sized for it equals that of round 2, so the search ends.
 
 Loop sizing
 -----------
 
-``sizer/loops.tcl`` sizes one loop (Rs, the symmetrical current-mirror OTA and Cint) for the stages of a round, from the device tables, the kit's mismatch library and one bias run, with no other simulation. It judges every candidate at the five corners and the four crossings in closed form, with the formulas of "Control loop worksheet". Its OTA tail comes from the bias run, and each mirror's gate and the sensing gate are taken from the L = 1 um table's Cgg at the device's own current rather than as the weak-inversion depletion share ("Control loop worksheet", section Worksheet and tool). In moderate inversion, where the NMOS mirror runs, the weak-inversion figure reads the gate low. At an earlier loop it read the NMOS mirror's gate about three times low, and the hand phase margin came out 9 degrees above the loop-gain bench at ff_cold.
+``sizer/loops.tcl`` sizes one loop (Rs, the symmetrical current-mirror OTA and Cint) for the stages of a round, from the device tables, the kit's mismatch library, one bias run and one OTA device run at each corner and crossing. It judges every candidate at the five corners and the four crossings in closed form. The OTA's figures come from the device run, one ngspice operating point a corner and tail-unit count that holds every option of the grid at its branch current, with each mirror's copy on the load gate. The tables stop at L = 1 um and read the 8 um NMOS gate about a fifth low, so only the offset sigma still comes from them. The phase model takes each mirror path's poles from its diode's own node, the copy's gate and the feeding drain, and a right-half-plane zero from the drain-charge of every device on the path, and it reads the margin at the true crossing of the loop gain. These terms, with the systematic common-mode error and the common-mode return, are derived and checked against a second simulation in "Control loop worksheet", section Phase margin and common mode in the tool.
 
 .. list-table:: Constraints of the loop sizing, each at every corner and crossing
    :header-rows: 1
@@ -300,26 +359,34 @@ Loop sizing
    * - Constraint
      - Limit
      - How it is judged
-   * - Offset
+   * - Offset (offset)
      - at most 3.3 mV sigma an OTA
      - input pair, both PMOS mirror pairs and the NMOS mirror pair from the kit's mismatch figures, each pair weighted by its gm/Id against the input pair's
-   * - Phase margin
-     - at least 63 degrees
-     - 90 degrees less the lag of the PMOS mirror pole, of the NMOS mirror's pole and zero pair and of the Rs pole at the crossing gm_p r_out f_ota of the worst stage; the row's 60 degrees and 3 degrees for the hand model's error
-   * - Gain at 10 kHz
+   * - Phase margin (phase_margin)
+     - at least 64 degrees
+     - 90 degrees less the lag of both mirror paths' poles and drain-charge zeros and of the Rs pole, at the crossing of the worst stage's loop gain
+   * - Gain at 10 kHz (gain_10k)
      - at most -20 dB
      - the product of (gm_n / gm_p)(10 kHz / f_ota) over the three stages
-   * - Loss
+   * - Loss (loss)
      - at most 0.9 dB
      - the model's chain with and without the loops' term, on the schematic, so that 0.6 dB of the row's 1.5 dB remains for the taps' wiring
-   * - Start-up
+   * - Start-up (startup)
      - at most 100 us
      - each load gate slewing from vdd to its bias on the tail current into Cint, one stage after the other, then five time constants of the crossing
-   * - Output range
+   * - Output range (output_range)
      - at least 0 V
      - the OTA's drive reaching the load gate from both rails, less the Vdsat of the NMOS and PMOS mirrors
+   * - Systematic common mode (common_mode)
+     - within 2 mV
+     - the sense input's offset from vcm at which the OTA's two copies onto the drive node carry the same current, with the NMOS copy's drain on the load gate
+   * - Common-mode return (cm_return)
+     - \|1 - G\| at least 0.5
+     - G, the return at vcm of a unit at the drivers' reference through the stages and their loops, against the replica's gm, from 0.3 to 6 times the loops' crossing, turned 20 degrees either way for the model's phase error
 
-The 3 degrees of the phase margin allow for the hand model's error. At the committed loop the loop-gain bench reads ff_cold 2.2 degrees below the tool (61.1 against 63.3 degrees, ``signoff run signoff/dcamp.toml`` and ``make size``), so the bench keeps 1.1 degrees over the row.
+The phase margin limit is 64 degrees. The loop-gain bench must give at least 63 degrees at every corner and crossing on the schematic, the row's 60 degrees and 3 degrees for the wiring that the layout will add on the OTA's inner nodes, and 1 degree more covers the model's error against the bench. At the committed loop the tool reads the bench's margin within -0.55 to +0.44 degrees at the nine points (``make size`` against ``signoff sim signoff/crossings.toml ac dc loss loopgain startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``), and the bench keeps 64.47 degrees at ff_cold. The earlier model left out the drain-charge zeros and read ff_cold 2.2 degrees above the bench (63.3 against 61.1 degrees at the previous point).
+
+The systematic error holds every stage output within 2 mV of vcm, so that stages 2 and 3, whose gates sit at the previous stage's output, stay within 2 % of N times the replica ("Bias cell", section Stage currents). The common-mode return keeps the loop round the whole chain through vcm stable. A loop sized with the 2 mV limit alone gave 4.0 degrees on the loop-gain bench at ff_cold, though each single loop was stable ("Control loop worksheet", section Common-mode return through vcm).
 
 .. list-table:: Grid of the loop sizing (um)
    :header-rows: 1
@@ -343,40 +410,42 @@ The 3 degrees of the phase margin allow for the hand model's error. At the commi
      - square plate of 14 to 40 um, by bisection to 1 um
      -
 
-The tail is a 1/4 um NMOS copying a tail diode of 8, 12, 16, 24, 32, 48 or 64 units, which shares the feed's current, so fewer units give each OTA more current. The search takes the input pair, the mirrors and the tail units in every combination, smallest area first, and judges the offset first, since it needs no Cint. For each Rs it then finds the least Cint that holds the phase margin and the loss at every corner, because a larger Cint only helps both, and last it checks the gain at 10 kHz, the output range and the start-up, which a larger Cint only worsens. It keeps the loop of least area (Cint, Rs and the nine OTA devices), and on equal area the one with more margin of loss.
+The tail is a 1/4 um NMOS copying a tail diode of 8, 12, 16, 24, 32, 48 or 64 units, which shares the feed's current, so fewer units give each OTA more current. The search takes the input pair, the mirrors and the tail units in every combination, smallest area first, and judges the offset and the systematic error first, since neither needs Rs or Cint. For each Rs it then finds the least Cint that holds the phase margin and the loss at every corner, because a larger Cint only helps both, and last it checks the gain at 10 kHz, the output range, the start-up and the common-mode return. It keeps the loop of least area (Cint, Rs and the nine OTA devices), and on equal area the one with more margin of loss.
 
 Bias run
 ~~~~~~~~
 
-The OTA tail current cannot be taken from the W/L ratios of the bias chain. The 0.3 um feed carries more than its ratio to the 4 um up-mirror diode, and each tail's drain sits higher than the tail diode's. So ``make size`` runs one ngspice operating point of the bias cell and one loop at each corner and crossing, with 16 tail diode units and the loop's gate held at half the supply. The tail current times 16 gives the feed, which the search shares out over each candidate's units. The feed does not depend on the OTA's devices, so one run serves the whole search.
+``make size`` runs one ngspice operating point of the bias cell and one loop at each corner and crossing, with 16 tail diode units and the loop's gate held at half the supply. The tail current times 16 gives the feed, which the search shares out over each candidate's units. The feed does not depend on the OTA's devices, so one run serves the whole search.
+
+The feed is now a cascoded 4/1 um copy of the up-mirror's diode unit, so it carries close to its W/L share of ibias, 2.034 to 2.052 uA against 2.014 uA (the bias cell's report of ``make size``). At 12 units each tail then reads 175.2 to 194.7 nA, 1.04 to 1.16 times its W/L share of 167.8 nA, the rest because each tail's drain sits at its pair's common node, above the tail diode's drain. The first cell's 0.3 um feed, uncascoded and far narrower than the diode it copied, gave the tails 1.15 to 1.53 times their share.
 
 Choices
 ~~~~~~~
 
-.. list-table:: The sized loop, 10140 candidates judged, 912 um2 (``make size``)
+.. list-table:: The sized loop, 483 candidates judged, 1496 um2 (``make size``)
    :header-rows: 1
 
    * - Part
      - Choice
      - What bounds it
    * - Input pair
-     - 2.0/6.0 um
-     - 3.0/3.0 um fails the phase margin by 2.94 degrees at ff_cold
+     - 4.0/2.0 um
+     - 2.0/4.0 um fails the offset by 0.195 mV at ss_bcs
    * - PMOS mirrors
-     - 3.0/1.5 um
-     - 4.0/1.0 um fails the offset by 0.0637 mV at ff_hot
+     - 3.0/2.0 um
+     - 2.0/3.0 um fails the phase margin by 5.25 degrees at ff_cold
    * - NMOS mirror
-     - 1.0/8.0 um
-     - 2.0/2.0 um fails the offset by 0.834 mV at ff_cold
+     - 0.2/8.0 um
+     - 0.5/2.0 um fails the systematic common mode by 5.73 mV at ff_hot
    * - Tail
-     - 32 diode units, 53.8 to 71.8 nA
-     - 48 units fails the phase margin by 1.09 degrees at ff_cold
+     - 12 diode units, 175.2 to 194.7 nA
+     - 16 units fails the offset by 0.125 mV at ff_hot
    * - Cint
-     - 29.0 um plate
-     - a 28.0 um plate fails the phase margin by 1.43 degrees at ff_cold
+     - 38.0 um plate
+     - a 37.0 um plate fails the phase margin by 0.669 degrees at ff_cold
    * - Rs
-     - 0.5/17.0 um
-     - 10.0 um fails the loss by 0.0485 dB at ss_bcs
+     - 0.5/10.0 um
+     - the shortest of the grid
 
 Each bound is the next smaller step of that part with the others held (for the tail, the next count of units, which gives less current).
 
@@ -387,25 +456,31 @@ Each bound is the next smaller step of that part with the others held (for the t
      - Margin
      - Where
    * - Offset
-     - 0.019 mV
+     - 0.010 mV
      - ff_hot
    * - Phase margin
-     - 0.286 degrees
+     - 0.468 degrees
      - ff_cold
    * - Gain at 10 kHz
-     - 23.119 dB
+     - 40.240 dB
      - ss_hot
    * - Loss
-     - 0.154 dB
+     - 0.043 dB
      - ss_bcs
    * - Start-up
-     - 37.325 us
+     - 66.218 us
      - ss_cold
    * - Output range
-     - 0.186 V
+     - 0.101 V
      - ss_hot
+   * - Systematic common mode
+     - 0.121 mV
+     - ff_wcs
+   * - Common-mode return
+     - 0.180
+     - ff_cold
 
-The loop is bound by the offset, at ff_hot, and by the phase margin, at ff_cold. It has the same devices as the loop of the pass before (3.237 mA with two replica units). The bias run gives it 53.8 to 71.8 nA of tail current, against 54.7 to 74.7 nA at the pass before, where two feeds copied two diode units of the up-mirror and one feed now copies one.
+The loop is bound by the offset at ff_hot, the phase margin at ff_cold and the systematic error at ff_wcs, and its loss keeps 0.043 dB at ss_bcs with the shortest Rs of the grid. Against the loop of the previous point (912 um2) it has a wider and shorter input pair, a narrower NMOS mirror, about three times the tail current from 12 units instead of 32, and a 38 um Cint plate instead of 29 um. The two passes of ``make fixed-point`` before the committed one sized the same loop.
 
 .. list-table:: The sized loop at every corner and crossing, hand figures of the tool (``make size``)
    :header-rows: 1
@@ -418,90 +493,110 @@ The loop is bound by the offset, at ff_hot, and by the phase margin, at ff_cold.
      - Gain at 10 kHz (dB)
      - Loss (dB)
      - Offset sigma (mV)
+     - Common mode (mV)
+     - \|1 - G\|
      - Start-up (us)
    * - tt
-     - 63.1
-     - 0.992
-     - 822
-     - 68.2
-     - -56.4
+     - 186.1
+     - 2.907
+     - 1317
+     - 72.2
+     - -69.4
      - 0.64
-     - 2.99
-     - 43.2
+     - 3.07
+     - 0.98
+     - 0.873
+     - 25.2
    * - ss_hot
-     - 53.8
-     - 0.699
-     - 399
-     - 75.1
-     - -43.1
-     - 0.61
-     - 3.05
-     - 61.9
+     - 186.2
+     - 2.383
+     - 761
+     - 78.4
+     - -60.2
+     - 0.62
+     - 3.16
+     - -0.44
+     - 0.958
+     - 30.7
    * - ff_cold
-     - 71.8
-     - 1.291
-     - 1417
-     - 63.3
-     - -67.7
+     - 186.5
+     - 3.817
+     - 2204
+     - 64.5
+     - -80.7
      - 0.68
-     - 3.19
-     - 31.1
+     - 2.94
+     - 1.88
+     - 0.680
+     - 20.6
    * - sf
-     - 65.0
-     - 0.929
-     - 796
-     - 69.2
-     - -55.2
+     - 184.8
+     - 2.892
+     - 1349
+     - 71.7
+     - -69.7
      - 0.66
-     - 3.20
-     - 40.0
+     - 3.07
+     - 0.96
+     - 0.864
+     - 24.1
    * - fs
-     - 61.9
-     - 0.975
-     - 797
-     - 70.3
-     - -55.6
+     - 187.4
+     - 2.927
+     - 1309
+     - 72.4
+     - -69.2
      - 0.63
-     - 3.21
-     - 46.2
+     - 3.07
+     - 0.99
+     - 0.873
+     - 26.3
    * - ss_cold
-     - 55.0
-     - 1.021
-     - 613
-     - 76.2
-     - -53.1
-     - 0.59
-     - 3.18
-     - 62.7
+     - 175.2
+     - 3.423
+     - 1144
+     - 76.4
+     - -69.7
+     - 0.54
+     - 3.04
+     - -0.84
+     - 0.934
+     - 33.8
    * - ff_hot
-     - 68.3
-     - 0.835
-     - 702
-     - 65.1
-     - -55.7
-     - 0.74
-     - 3.28
-     - 31.4
+     - 194.7
+     - 2.549
+     - 1169
+     - 72.2
+     - -69.7
+     - 0.82
+     - 3.29
+     - 1.56
+     - 0.914
+     - 18.9
    * - ss_bcs
-     - 53.8
-     - 0.699
-     - 487
-     - 72.1
-     - -48.3
-     - 0.75
-     - 3.05
-     - 50.7
+     - 186.2
+     - 2.383
+     - 919
+     - 76.1
+     - -65.3
+     - 0.86
+     - 3.16
+     - -0.44
+     - 0.949
+     - 25.2
    * - ff_wcs
-     - 71.8
-     - 1.291
-     - 1160
-     - 67.2
-     - -62.5
-     - 0.58
-     - 3.19
-     - 38.0
+     - 186.4
+     - 3.816
+     - 1849
+     - 68.2
+     - -75.7
+     - 0.52
+     - 2.94
+     - 1.88
+     - 0.746
+     - 25.1
 
-The same loop on the block's schematic is in "dcamp on the schematic", and its checks against the hand worksheet are in "Control loop worksheet".
+The tool's figures agree with the benches on the block's schematic at the nine points. Its phase margin is within -0.55 to +0.44 degrees of the loop-gain bench, its common-mode error within 0.04 mV of the dc bench's cm_error, and its crossing within 4 % of the bench's (1144 against 1191 kHz at ss_cold, 2204 against 2244 kHz at ff_cold). The same loop on the block's schematic is in "dcamp on the schematic", and its checks against the hand worksheet are in "Control loop worksheet".
 
 Model against the block
 -----------------------
@@ -522,52 +617,52 @@ Model against the block
      - Rest of the loss
      - Error
    * - tt
-     - 29.18
-     - 29.23
+     - 29.19
+     - 29.24
      - -0.05
-     - 26.62
+     - 26.63
      - -2.56
-     - 26.82
+     - 26.83
      - -2.41
      - +0.15
      - -0.20
    * - ss_hot
-     - 27.17
-     - 27.34
+     - 27.18
+     - 27.35
      - -0.17
-     - 24.62
-     - -2.55
-     - 24.78
+     - 24.63
+     - -2.54
+     - 24.79
      - -2.56
      - -0.01
      - -0.16
    * - ff_cold
-     - 30.05
-     - 30.07
+     - 30.06
+     - 30.08
      - -0.02
-     - 27.70
+     - 27.72
      - -2.35
-     - 28.04
+     - 28.05
      - -2.03
      - +0.32
      - -0.34
    * - sf
-     - 29.52
-     - 29.56
+     - 29.53
+     - 29.57
      - -0.04
-     - 26.91
+     - 26.92
      - -2.61
-     - 27.05
+     - 27.07
      - -2.51
      - +0.11
      - -0.15
    * - fs
-     - 29.09
-     - 29.15
+     - 29.11
+     - 29.16
      - -0.06
-     - 26.58
+     - 26.59
      - -2.51
-     - 26.83
+     - 26.84
      - -2.32
      - +0.19
      - -0.25
@@ -584,48 +679,46 @@ The model of the core is within 0.17 dB of the schematic and 0.34 dB of the extr
      - ac
      - Error
    * - tt
-     - 29.18
+     - 29.19
      - -0.64
-     - 28.53
-     - 28.62
-     - -0.09
-   * - ss_hot
-     - 27.17
-     - -0.61
-     - 26.56
-     - 25.56
-     - +1.00
-   * - ff_cold
-     - 30.05
-     - -0.68
-     - 29.37
-     - 30.00
-     - -0.63
-   * - sf
-     - 29.52
-     - -0.66
-     - 28.86
-     - 28.96
-     - -0.10
-   * - fs
-     - 29.09
-     - -0.63
-     - 28.47
      - 28.54
-     - -0.07
+     - 28.68
+     - -0.13
+   * - ss_hot
+     - 27.18
+     - -0.62
+     - 26.56
+     - 26.70
+     - -0.14
+   * - ff_cold
+     - 30.06
+     - -0.68
+     - 29.38
+     - 29.57
+     - -0.19
+   * - sf
+     - 29.53
+     - -0.66
+     - 28.87
+     - 28.99
+     - -0.11
+   * - fs
+     - 29.11
+     - -0.63
+     - 28.48
+     - 28.62
+     - -0.14
 
-The model reads the block 1.00 dB high at ss_hot, against 0.17 dB at the point of the pass before. ``make prediction`` passes, since its limit is 1.5 dB, but the error is far above the 0.18 dB of the committed guard band. The shortfall lies in the block's bias rather than in its loops. core_ac, whose replica has an ideal feed, keeps 3.374 mA in the stages at ss_hot (on the extracted core), but the block draws 3.135 mA in all at ss_hot against 3.561 mA at tt (``signoff run signoff/dcamp.toml``). The loss bench feeds the same core, its load gates held by the ideal servo, from the block's vcm pin, and that core gives 25.89 dB at ss_hot (``signoff sim signoff/dcamp.toml loss --schematic --corner tt,ss_hot,ff_cold,sf,fs``) against 27.34 dB in core_ac on the schematic (first table above), while the loops themselves lose only 0.33 dB there.
+The model reads slightly below the block, by 0.11 to 0.19 dB at the five corners, and ``make guard`` finds the same at the crossings (0.11 to 0.35 dB, see Guard band). Its largest error, -0.11 dB at ss_bcs, is the model error term of G, which adds nothing to the band because it is below zero. At the previous point the model read the block 1.00 dB high at ss_hot, because the first bias cell ran the stages about 11 % short there. With the cascoded cell the block carries its sized current at every corner and crossing ("dcamp on the schematic", section Bias cell), and the error at ss_hot is -0.14 dB.
 
-The likely cause is the up-mirror. At one replica unit it is 1 to 7, and its diode unit carries 20 uA, twice the current of a unit of the 2 to 27 mirror of the pass before. The guard run's four-unit netlist, whose 1 to 27 mirror also runs 20 uA a unit, read 1.07 dB below its one-unit netlist at ss_hot (see Guard band). No run of the bias cell alone has checked this yet.
-
-The loops' term of the model is 0.61 to 0.68 dB. The loss bench, wholly on the schematic, gives 0.16 to 0.33 dB for the same loop ("dcamp on the schematic"), so the model's term is 1.9 to 4.2 times the bench's loss. ``tests/loss.test`` (term-1) holds this ratio between 0.8 and 2.0, and the figures here lie outside that band at tt, ff_cold, sf and fs. term-1 is a listed miss in ``tests/known_misses``. The reason given there is that the loops hold every stage output about 5 mV above vcm, which raises the next stage's current and wins back part of the loss, so the bench's loss is not the term alone. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. Away from ss_hot the excess of the term makes the model read the block low. That hides any other error of the model below the block, and the guard band's model error sees only the excess. The block's gain_1g9_125c at ss_hot is 23.95 dB on the schematic (``signoff run signoff/dcamp.toml``).
+The loops' term of the model is 0.62 to 0.68 dB at the five corners. The loss bench, wholly on the schematic, gives 0.54 to 0.65 dB for the same loop ("dcamp on the schematic", section Results), so the model's term is 0.96 to 1.25 times the bench's loss, inside the 0.8 to 2.0 that ``tests/loss.test`` (term-1) holds. At the previous point the loops held every stage output 3.4 to 6 mV above vcm, which raised the next stage's current and won back part of the loss, and the bench read 0.16 to 0.33 dB. term-1 then failed and was a listed miss. It now passes and has left ``tests/known_misses``. The term itself was checked at the previous point by a second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, which gave 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3). The block's gain_1g9_125c at ss_hot is 25.29 dB on the schematic (``signoff run signoff/dcamp.toml``).
 
 Current spread and cap
 ----------------------
 
 ``sizer/spread.tcl`` computes the sigma of the supply current from the kit's mismatch figures (``sg13g2_moslv_mismatch.lib``: A_vt of 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, mobility 0.5 and 0.33 % um, and 2 nm of L and 4 nm of W a device) at the corner with the largest gm/Id, ff_cold (9.85/V).
 
-.. list-table:: Sigma of the supply current at the design point, ff_cold (``make spread``)
+.. list-table:: Sigma of the supply current at the previous point (28.16 uA/um), ff_cold (``make spread``)
    :header-rows: 1
 
    * - Source
@@ -643,9 +736,11 @@ Current spread and cap
    * - all, in quadrature
      - 189.4
 
-The loops are counted at the architecture's budget of 3.3 mV an OTA. The up-mirror is counted at the exact ratio of 7.04, while the block draws 1 to 7. The design draws 3.379 mA in its stages, and with the replica (0.141 mA), the loops (0.010 mA), ibias (0.020 mA), the trim DAC's reference (0.010 mA) and 3.75 sigma (3 sigma and 0.75 sigma for the scatter of a 40-sample estimate) it comes to 4.270 mA. The cap at these scales is 4.000 mA of stage current, where the same sum reaches 4.999 mA.
+The table was made at the previous point and ``make spread`` was not run again at the committed one, whose density differs by 0.1 %. The loops are counted at the architecture's budget of 3.3 mV an OTA. The up-mirror is counted at the exact ratio of 7.04 in generic 4/1 um PMOS units. The sized cell's up-mirror units are 40/1 um and cascoded, so this term overstates the committed cell's mismatch. It is kept as it is, and the cap it leaves errs low.
 
-``make spread-check`` runs ``benches/spread_dc.sp`` (the bias cell fed from 20 uA through the PMOS up-mirror, and the core with its load gates held) over 40 mismatch samples at ff_cold. It gives a sigma of 172.5 uA against 185.4 uA computed without the loops, a ratio of 0.930, inside two standard errors of a 40-sample sigma (11.3 % each). The mean is 3.531 mA and the mean plus 3 sigma 4.049 mA.
+The sum that the cap holds under 5.0 mA is the stage current, the replica, the loops (0.010 mA), every other branch of the bias cell, the trim DAC's reference (0.010 mA) and 3.75 sigma (3 sigma and 0.75 sigma for the scatter of a 40-sample estimate). The bias cell's branches besides the replica are now counted from the sizes (``::sizer::spread::bias_ma``): ibias and its copy (20 uA each), the cascode bias (a third of ibias, from one of the reference's three fingers) and the OTA feed (2.0 uA), 48.7 uA in all. The allowance had counted ibias alone. The cap at the committed scales is 3.976 mA of stage current (``make size``), against 4.000 mA at the previous point, and the design's 3.383 mA stays 0.593 mA under it.
+
+``make spread-check`` runs ``benches/spread_dc.sp`` (the replica fed from 20 uA through the same generic up-mirror at 7.048 units, and the core with its load gates held) over 40 mismatch samples at ff_cold. It gives a sigma of 172.6 uA against 185.6 uA computed without the loops, a ratio of 0.930, inside two standard errors of a 40-sample sigma (11.3 % each). The mean is 3.535 mA and the mean plus 3 sigma 4.053 mA. The bench shares the generic mirror with the computation, so it checks the computed sigma but not the sized cell.
 
 Unlimited budget
 ----------------
@@ -660,6 +755,8 @@ Perturbation
 A half of 2.5 N um in round(N) fingers has fingers wider or narrower than the unit's 2.5 um, and at the replica's vcm the current density follows the finger width. We therefore widen every input and load half by a width factor k, the unit's density over the density at the half's finger width. The PMOS load takes the NMOS factor, so it keeps its density and its gate. The MIM and any NMOS neutraliser are not widened.
 
 The factors come from ngspice operating points at tt before the points run. The bias cell's replica unit sets vcm from the design density, and every finger width that the points need is one single-finger device at Vgs = Vds = vcm. The widened fingers move the density by up to 0.9 %, so a second pass reads the factor again at the widened fingers, and that factor is used. The second pass is left out when no finger moved, as on a grid of even scales. A finger of the unit's width is the unit's own device in the deck, so its factor is exactly 1. At even scales the form's transistors are then the drawn netlist's less the dummies, and ``tests/perturb.test`` holds the form of even scales to the drawn netlist's gain within 0.1 dB (form-drawn-gain) and a scale of 5.2 to two halves of 13 um times its factor in 5 fingers a side (form-halves). The layout refuses 5.2 (layout-refuses).
+
+The figures of this section are of the previous point, 3.379 mA at 28.16 uA/um, and ``make perturb`` was not run again at the committed point, whose density differs by 0.1 %.
 
 .. list-table:: Width factors at tt, vcm 0.6239 V, 28.160 uA/um at fingers of 2.5 um (``make perturb PERTURB_JOBS=8``)
    :header-rows: 1
@@ -1036,7 +1133,7 @@ No point beats the design by more than 0.5 dB, so no miss is printed. The best p
 Benchmark of the model
 ----------------------
 
-``make bench-optimiser`` evaluates the gain model on every even N2 and N3 from 2 to 16 at the design's budget, length, density and neutralisers, with N1 the rest, and sweeps the same grid in ngspice at tt and ss_hot. Both sides use the simulation form without wiring, so a MIM stage at N = 2 is simulated too. The grid's scales are whole, so every finger is the unit's 2.5 um, and the calibration takes one pass and gives a factor of 1 at every scale. Points where N1 falls below 2 are dropped and counted. Each side picks its best point by the worse of its two corners, and the two are taken to agree when the model's choice is within 0.2 dB of the sweep's best in ngspice gain. The wall times depend on the machine's load and are not tested.
+``make bench-optimiser`` evaluates the gain model on every even N2 and N3 from 2 to 16 at the design's budget, length, density and neutralisers, with N1 the rest, and sweeps the same grid in ngspice at tt and ss_hot. Both sides use the simulation form without wiring, so a MIM stage at N = 2 is simulated too. The grid's scales are whole, so every finger is the unit's 2.5 um, and the calibration takes one pass and gives a factor of 1 at every scale. Points where N1 falls below 2 are dropped and counted. Each side picks its best point by the worse of its two corners, and the two are taken to agree when the model's choice is within 0.2 dB of the sweep's best in ngspice gain. The wall times depend on the machine's load and are not tested. The figures below are of the previous point (28.16 uA/um), and ``make bench-optimiser`` was not run again at the committed point.
 
 .. list-table:: Gain at 1.9 GHz in dB on the full even grid, budget of 12 units, no wiring (``make bench-optimiser PERTURB_JOBS=8``)
    :header-rows: 1
@@ -1115,8 +1212,6 @@ The grid holds 10 points, and 54 are dropped. ss_hot is the worse corner at ever
 Not run
 -------
 
-- ``make guard`` at the committed point. Its model error would be at least the 1.00 dB that ``make prediction`` gives at ss_hot, and its one-unit sigma would be measured with the committed 1 to 7 up-mirror (see Guard band).
-- The model against the block at the four crossings at the committed point, which only ``make guard`` runs.
-- A run of the bias cell alone at ss_hot, to confirm the up-mirror as the cause of the block's low current there.
-- ``make perturb-extracted`` at the committed point.
+- ``make perturb``, ``make perturb-extracted`` and ``make bench-optimiser`` at the committed point. Their tables are of the previous point.
+- ``make spread`` at the committed point. Its table is of the previous point, and its up-mirror term takes the generic 4/1 um unit rather than the sized cell.
 - The search at lengths other than 0.13 um after the first search of ``make size``.

@@ -296,8 +296,8 @@ proc ::sizer::loops::node_terms {sense loads} {
 
 # BIAS RUN
 # One operating point of the bias cell and a loop at each corner gives the
-# OTA tail current, because the feed's drain sits far from its diode's and
-# the W/L ratios alone read 1.3 to 1.5 times low
+# OTA tail current, which the W/L ratios read 1.04 to 1.16 times low with
+# the cascoded feed (1.3 to 1.5 times with the first bias cell)
 proc ::sizer::loops::bias_sizes {sizes loop units} {
     if {![dict exists $sizes bias up_units]} {
         fail "the sizes have no bias cell; the bias sizing (sizer/bias.tcl) must come first"

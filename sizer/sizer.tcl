@@ -265,11 +265,12 @@ switch -- $command {
             return [dict create point $point stage_ma $stage_ma total_ma $total_ma \
                 band [::sizer::guard::band $guard [dict get $point replica_units]]]
         }
+        # The pass's sizes are copied as they are, because make update-size
+        # would run make size once more through the wiring target
         proc adopt {pass} {
-            foreach step {update-size update-netlist} {
-                if {[catch {exec make $step >@ stdout 2>@ stderr}]} {
-                    error "make $step failed"
-                }
+            file copy -force build/size/dcamp.sizes design/dcamp.sizes
+            if {[catch {exec make update-netlist >@ stdout 2>@ stderr}]} {
+                error "make update-netlist failed"
             }
         }
         run {
