@@ -90,7 +90,7 @@ The error of each branch follows from one operating point of the cell:
 
 The trimmed diode units' fingers (4.965 um against the output units' 5 um at the design point) carry a little more than their width's share, which moves the up-mirror by -0.03 to -0.05 % in the bench (``make currents``). The hand calculation leaves that edge out.
 
-``tclsh sizer/sizer.tcl currents design/dcamp.sizes netlist FOLDER`` runs the block's dc operating point at the five corners and four crossings, with the inputs at the vcm pin as in the dc bench, and prints each branch's error by hand and from the devices' own currents (the bench), with the replica's and each stage's current against the sizes. ``tests/bias_cell.test`` holds the hand calculation to the bench at ss_hot, the copy and the rounding within a tenth of the bench plus 0.005 % points, and the up-mirror and the replica within 0.05 % points for the trim's edge. It shows that a copy or a rounding taken twice, left out or of the wrong sign is caught there. The up-mirror's own drain term at ss_hot (about 0.01 %) is below what the test resolves.
+``tclsh sizer/sizer.tcl currents design/dcamp.sizes netlist FOLDER`` runs the block's dc operating point at the five corners and four crossings, with the inputs at the vcm pin as in the dc bench, and prints each branch's error from the hand calculation and from the devices' own currents (the bench), with the replica's and each stage's current against the sizes. ``tests/bias_cell.test`` holds the hand calculation to the bench at ss_hot, the copy and the rounding within a tenth of the bench plus 0.005 % points, and the up-mirror and the replica within 0.15 % points for the trim's edge, which holds a trim up to the 1.8 % that whole units can leave. It shows that a copy or a rounding taken twice, left out or of the wrong sign is caught there. The up-mirror's own drain term at ss_hot (about 0.01 %) is below what the test resolves.
 
 Stage currents
 --------------

@@ -214,7 +214,7 @@ This review read "sunstage-sizer architecture" and the three work items of the b
 Review at the block on the schematic
 ------------------------------------
 
-This review read the plan, the built block and the draft of the bias item, and ran the block's dc deck with zero-volt sensors in every branch at the five corners and the four crossings. Figures in the last column are from the committed point, N = 4, 4, 4 at 28.19 uA/um with one replica unit.
+This review read "sunstage-sizer architecture", the built block and the draft of the bias item, and ran the block's dc deck with zero-volt sensors in every branch at the five corners and the four crossings. Figures in the last column are from the committed point, N = 4, 4, 4 at 28.19 uA/um with one replica unit.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ This review read the plan, the built block and the draft of the bias item, and r
      - At ss_hot the reference's NMOS copy (2/4 um) sat at 0.356 V against a Vdsat of 0.471 V, in triode, and carried 11.6 % too little. The one-diode up-mirror cost only 2.1 %.
      - high
      - The bias cell is rebuilt with cascoded, drain-matched mirrors and sized by the tool, and its hand calculation checks every device's saturation before it uses ro, with the rounding of the up-mirror's ratio. The rounding is now trimmed in the diode units' width.
-     - ``make currents`` prints each branch by hand and from the devices' currents at every corner and crossing ("Bias cell", section Hand calculation). ``tests/bias_cell.test`` holds them together at ss_hot (hand-bench-1), catches a copy or rounding taken twice, left out or of the wrong sign (hand-bench-2), and reports a device out of saturation without computing its branch (hand-2, hand-3).
+     - ``make currents`` prints each branch from the hand calculation and from the devices' currents at every corner and crossing ("Bias cell", section Hand calculation). ``tests/bias_cell.test`` holds them together at ss_hot (hand-bench-1), catches a copy or rounding taken twice, left out or of the wrong sign (hand-bench-2), and reports a device out of saturation without computing its branch (hand-2, hand-3).
    * - V2
      - A low-voltage cascode on the old up-mirror needs about 0.50 V at ss_cold, where vdd - vcm is 0.383 V, and widening without matched drains moved the copy to +8 % at tt and +17 % at ff_cold.
      - high
@@ -239,7 +239,7 @@ This review read the plan, the built block and the draft of the bias item, and r
      - The loops held the stage outputs 3.4 to 6 mV above vcm, so stages 2 and 3 drew up to 7.4 % more than the replica, and the block's total hid that behind errors of the other sign; the sizes' total left out the PMOS diode's branch and the OTA feed.
      - high
      - The loop sizing holds the loops' systematic common-mode error to 2 mV at every corner and crossing, from a model checked against the dc bench, rather than biasing the replica with the same error ("Bias cell", section Stage currents, gives the reason). ``::sizer::bias::supply_ma`` counts every branch of the bias cell.
-     - The dc bench gives -0.86 to 1.86 mV of common-mode error over the nine points (``signoff sim signoff/crossings.toml``), and ``make currents`` holds every stage within 2 % of N times the replica (1.94 % at ff_cold). ``tests/loops.test`` holds the error model to the dc bench (bench-cm) and fails an error just past 2 mV on either side of vcm. ``tests/bias_cell.test`` (supply-1) checks the sizes' total by hand.
+     - The dc bench gives -0.86 to 1.86 mV of common-mode error over the nine points (``signoff sim signoff/crossings.toml``), and ``make currents`` holds every stage within 2 % of N times the replica (1.94 % at ff_cold). ``tests/loops.test`` holds the error model to the dc bench (bench-cm) and fails an error just past 2 mV on either side of vcm. ``tests/bias_cell.test`` (supply-1) checks the sizes' total against a hand calculation.
    * - V4
      - The loop sizing held the bias cell as a constant, wrote it into the sizes and ran its tail on it, so a new bias cell would be overwritten and the phase margin judged on the old tails.
      - high
