@@ -147,13 +147,8 @@ proc ::sizer::bias::branches_ua {sizes} {
 # density, and every branch of the bias cell. The OTAs' own branches
 # (two of the feed's tail share each) are counted through the feed.
 proc ::sizer::bias::supply_ma {sizes} {
-    set scales 0
-    foreach stage [dict get $sizes stages] {
-        incr scales [dict get $stage scale]
-    }
-    set stages_ua [expr {2 * $scales * [dict get $sizes unit input w] * [dict get $sizes density_ua_um]}]
     set branches [branches_ua $sizes]
-    set total [expr {$stages_ua + [::tcl::mathop::+ {*}[dict values $branches]]}]
+    set total [expr {[::sizer::sizes::stage_ua $sizes] + [::tcl::mathop::+ {*}[dict values $branches]]}]
 
     # Each OTA draws its tail current twice, once in the pair and once in
     # the output branches, and the six tails share the feed's current
@@ -166,13 +161,8 @@ proc ::sizer::bias::supply_ma {sizes} {
 # One ngspice operating point of the bias cell and its replica at a corner,
 # reading every judged device's current, Vds and Vdsat
 proc ::sizer::bias::deck {sizes corner} {
-    variable judged
-    set settings [::sizer::loops::corner_settings $corner]
-    dict with settings {}
     set sizes [with_loop $sizes]
-    set lines [list "* bias cell at $corner" \
-        ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib res_$passive" ".lib cornerCAP.lib cap_$passive" \
-        ".temp $temp" ".param vdd=$vdd" ""]
+    set lines [list {*}[::sizer::loops::corner_header "bias cell" $corner] ""]
     lappend lines {*}[::sizer::netlist::reference_lines $sizes] ""
     lappend lines "vdd vdd 0 {vdd}" [format "ibias vdd ibias %.6gu" [dict get $sizes bias ibias_ua]] \
         "xref ibias vcm tail vdd 0 dcamp_ref"
@@ -298,26 +288,11 @@ proc ::sizer::bias::evaluate {sizes corners folder} {
 # Runs one deck a corner, each in its own folder, and returns a dict of
 # corner to {log text, log path}; a failed run fails
 proc ::sizer::bias::run_corners {sizes corners folder deck jobs what} {
-    set setup [::sizer::tables::kit_setup [dict get $sizes kit]]
-    set decks {}
-    foreach corner $corners {
-        lappend decks [::sizer::tables::ngspice_job [file join $folder $corner] [{*}$deck $corner] $setup]
-    }
-    if {$jobs == 0} {
-        set jobs [::sizer::tables::processors]
-    }
-    set failures [::sizer::tables::run_jobs $decks $jobs]
-    if {[dict size $failures] > 0} {
-        fail "$what failed: [join [dict values $failures] {; }]"
-    }
-    set result {}
-    foreach corner $corners {
-        set path [file join $folder $corner run.log]
-        set channel [open $path r]
-        dict set result $corner [list [read $channel] $path]
-        close $channel
-    }
-    return $result
+    set decks [lmap corner $corners {list [file join $folder $corner] [{*}$deck $corner]}]
+    set logs [::sizer::tables::run_decks [dict get $sizes kit] $decks $jobs $what]
+    return [dict create {*}[concat {*}[lmap corner $corners {
+        list $corner [dict get $logs [file join $folder $corner]]
+    }]]]
 }
 
 # Least margin over the corners of a group of devices
@@ -494,11 +469,7 @@ proc ::sizer::bias::report {outcome} {
 # current and each stage output's common mode. The netlists are the core
 # and the block in one folder.
 proc ::sizer::bias::block_deck {sizes netlists corner} {
-    set settings [::sizer::loops::corner_settings $corner]
-    dict with settings {}
-    set lines [list "* dcamp branch currents at $corner" \
-        ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib res_$passive" ".lib cornerCAP.lib cap_$passive" \
-        ".temp $temp" ".param vdd=$vdd" \
+    set lines [list {*}[::sizer::loops::corner_header "dcamp branch currents" $corner] \
         ".include \"[file normalize [file join $netlists dcamp_core.spice]]\"" \
         ".include \"[file normalize [file join $netlists dcamp.spice]]\"" "" \
         "vdd vdd 0 {vdd}" [format "ibias vdd ibias %.6gu" [dict get $sizes bias ibias_ua]] \

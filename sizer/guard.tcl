@@ -214,13 +214,8 @@ proc ::sizer::guard::same_point {first second} {
 # Stage current and the current with the replica in mA, both at the
 # design density
 proc ::sizer::guard::currents {sizes} {
-    set unit [expr {[dict get $sizes unit input w] * [dict get $sizes density_ua_um] * 1e-3}]
-    set units 0
-    foreach stage [dict get $sizes stages] {
-        incr units [dict get $stage scale]
-    }
-    set stages [expr {2 * $units * $unit}]
-    return [list $stages [expr {$stages + [dict get $sizes replica units] * $unit}]]
+    set stages [expr {[::sizer::sizes::stage_ua $sizes] * 1e-3}]
+    return [list $stages [expr {$stages + [::sizer::sizes::replica_ua $sizes] * 1e-3}]]
 }
 
 # FIXED POINT

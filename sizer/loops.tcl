@@ -307,12 +307,17 @@ proc ::sizer::loops::bias_sizes {sizes loop units} {
     return $sizes
 }
 
-proc ::sizer::loops::bias_deck {sizes corner gate_v} {
+# Title, models, temperature and supply of a deck at a corner
+proc ::sizer::loops::corner_header {title corner} {
     set settings [corner_settings $corner]
     dict with settings {}
-    set lines [list "* OTA tail current at $corner" \
+    return [list "* $title at $corner" \
         ".lib cornerMOSlv.lib mos_$process" ".lib cornerRES.lib res_$passive" ".lib cornerCAP.lib cap_$passive" \
-        ".temp $temp" ".param vdd=$vdd" ""]
+        ".temp $temp" ".param vdd=$vdd"]
+}
+
+proc ::sizer::loops::bias_deck {sizes corner gate_v} {
+    set lines [list {*}[corner_header "OTA tail current" $corner] ""]
     lappend lines {*}[::sizer::netlist::loop_lines $sizes] "" {*}[::sizer::netlist::reference_lines $sizes] ""
     lappend lines "vdd vdd 0 {vdd}" "vloop loopvdd 0 {vdd}" \
         [format "ibias vdd ibias %.6gu" [dict get $sizes bias ibias_ua]] \
@@ -329,23 +334,14 @@ proc ::sizer::loops::bias_deck {sizes corner gate_v} {
 proc ::sizer::loops::tail_currents {folder sizes loop corners out} {
     variable bias_units
     set sizes [bias_sizes $sizes $loop $bias_units]
-    set setup [::sizer::tables::kit_setup [dict get $sizes kit]]
-    set jobs {}
-    foreach corner $corners {
+    set decks [lmap corner $corners {
         set gate [expr {0.5 * [dict get [corner_settings $corner] vdd]}]
-        lappend jobs [::sizer::tables::ngspice_job [file join $out $corner] [bias_deck $sizes $corner $gate] $setup]
-    }
-    set failures [::sizer::tables::run_jobs $jobs [::sizer::tables::processors]]
-    if {[dict size $failures] > 0} {
-        fail "the bias run failed: [join [dict values $failures] {; }]"
-    }
+        list [file join $out $corner] [bias_deck $sizes $corner $gate]
+    }]
+    set logs [::sizer::tables::run_decks [dict get $sizes kit] $decks 0 "the bias run"]
     set result {}
     foreach corner $corners {
-        set path [file join $out $corner run.log]
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        dict set result $corner [parse_tail $text $path]
+        dict set result $corner [parse_tail {*}[dict get $logs [file join $out $corner]]]
     }
     return $result
 }
@@ -522,30 +518,23 @@ proc ::sizer::loops::device_run {sizes corners feed levels options out} {
     variable choices
     variable device_jobs
     variable runs
-    set setup [::sizer::tables::kit_setup [dict get $sizes kit]]
-    set jobs {}
+    set decks {}
     foreach corner $corners {
         foreach units [dict get $choices tail_units] {
             set branches [dict create $units [expr {[dict get $feed $corner] / $units / 2.0}]]
-            lappend jobs [::sizer::tables::ngspice_job [file join $out $corner units$units] \
-                [device_deck $corner $branches {*}[dict get $levels $corner] $options] $setup]
+            lappend decks [list [file join $out $corner units$units] \
+                [device_deck $corner $branches {*}[dict get $levels $corner] $options]]
         }
     }
-    set most [expr {$device_jobs > 0 ? $device_jobs : [::sizer::tables::processors]}]
-    set failures [::sizer::tables::run_jobs $jobs $most]
-    if {[dict size $failures] > 0} {
-        fail "the OTA device run failed: [join [dict values $failures] {; }]"
-    }
+    set logs [::sizer::tables::run_decks [dict get $sizes kit] $decks $device_jobs "the OTA device run"]
     incr runs
     set result {}
     foreach corner $corners {
         set vdd [dict get [corner_settings $corner] vdd]
         dict set result $corner run $runs
         foreach units [dict get $choices tail_units] {
-            set path [file join $out $corner units$units run.log]
-            set channel [open $path r]
-            set values [parse_devices [read $channel] $path]
-            close $channel
+            lassign [dict get $logs [file join $out $corner units$units]] text path
+            set values [parse_devices $text $path]
             set key [tail_key [expr {[dict get $feed $corner] / $units}]]
             foreach kind {input pmirror nmirror} {
                 set index 0

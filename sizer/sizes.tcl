@@ -427,6 +427,15 @@ proc ::sizer::sizes::load_loops {path} {
     return [dict remove $loops kit]
 }
 
+# Design current of both sides of every stage at the design density
+proc ::sizer::sizes::stage_ua {sizes} {
+    set units 0
+    foreach stage [dict get $sizes stages] {
+        incr units [dict get $stage scale]
+    }
+    return [expr {2 * $units * [dict get $sizes unit input w] * [dict get $sizes density_ua_um]}]
+}
+
 # Design current of the replica: whole input units at the design density
 proc ::sizer::sizes::replica_ua {sizes} {
     return [expr {[dict get $sizes replica units] * [dict get $sizes unit input w] \

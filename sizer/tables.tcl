@@ -479,6 +479,29 @@ proc ::sizer::tables::ngspice_job {folder text setup} {
     return [list $folder "ngspice -b run.sp" run.log]
 }
 
+# Each deck is {folder text}: it is written into its own folder and run
+# there, at most 'most' at once (0 takes every processor). Returns a dict
+# of folder to {log text, log path}; a failed run fails, naming 'what'.
+proc ::sizer::tables::run_decks {kit decks most what} {
+    set setup [kit_setup $kit]
+    set jobs [lmap {folder text} [concat {*}$decks] {ngspice_job $folder $text $setup}]
+    if {$most == 0} {
+        set most [processors]
+    }
+    set failures [run_jobs $jobs $most $kit]
+    if {[dict size $failures] > 0} {
+        fail "$what failed: [join [dict values $failures] {; }]"
+    }
+    set result {}
+    foreach deck $decks {
+        set path [file join [lindex $deck 0] run.log]
+        set channel [open $path r]
+        dict set result [lindex $deck 0] [list [read $channel] $path]
+        close $channel
+    }
+    return $result
+}
+
 # Each job is {folder command log}, run in its folder with the kit named
 # and one thread, at most 'most' at once. Returns a dict of the folders
 # that failed, with their messages.
