@@ -282,6 +282,13 @@ test currents-block-1 {the replica and every stage are within 2 % of the sizes a
     return within
 } -result within
 
+test currents-cli-1 {the currents command fails and says so when the netlists are missing} -body {
+    set folder [run_folder cli]
+    set status [catch {exec tclsh [file join $root sizer sizer.tcl] currents -jobs 3 $design \
+        [file join $folder no_netlists] [file join $folder runs]} message]
+    list $status [string match "*the block's run failed*" $message]
+} -result {1 1}
+
 # THE COMMITTED CELL
 test cell-margins-1 {the committed bias cell keeps every device saturated by 20 mV and the replica within 1 % at every corner and crossing} -body {
     set results [::sizer::bias::evaluate $sizes $corners [run_folder cell]]
