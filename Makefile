@@ -48,20 +48,33 @@ update-netlist: $(NETLISTS)
 	cp $^ netlist/
 
 # LAYOUT
-layout: build/gds/dcamp_core.gds
+# The core alone, and the block with the core as its subcell. Magic leaves
+# two layers out of every rhigh, which rhigh_marks.py adds to the block.
+LAYOUT := $(wildcard layout/*.tcl)
+PYTHON := "$${PYTHON_EXE:?must name a Python with the klayout module}"
 
-build/gds/dcamp_core.gds: layout/dcamp_core.tcl $(SIZES) $(SIZER)
+layout: build/gds/dcamp_core.gds build/gds/dcamp.gds
+
+build/gds/dcamp_core.gds: layout/dcamp_core.tcl layout/lib.tcl layout/core.tcl $(SIZES) $(SIZER)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dcamp_core.tcl < /dev/null
 
-# Guard rings around every transistor group of the built core
-rings: build/gds/dcamp_core.gds
-	"$${PYTHON_EXE:?must name a Python with the klayout module}" layout/guard_rings.py build/gds/dcamp_core.gds --cell dcamp_core
+build/gds/dcamp.gds: $(LAYOUT) layout/rhigh_marks.py $(SIZES) $(SIZER)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dcamp.tcl < /dev/null > build/gds/dcamp.log 2>&1 \
+	    || { tail -n 20 build/gds/dcamp.log; exit 1; }
+	$(PYTHON) layout/rhigh_marks.py $@
 
-# Wiring of every node of the extracted core
-node-wiring: build/gds/dcamp_core.gds
-	signoff extract signoff/dcamp.toml dcamp_core
+# Guard rings around every transistor group of the built core and block
+rings: layout
+	$(PYTHON) layout/guard_rings.py build/gds/dcamp_core.gds --cell dcamp_core
+	$(PYTHON) layout/guard_rings.py build/gds/dcamp.gds --cell dcamp
+
+# Wiring of every node of the extracted core and block
+node-wiring: layout
+	signoff extract signoff/dcamp.toml dcamp_core dcamp
 	tclsh sizer/sizer.tcl wiring build/extracted/dcamp_core.spice
+	tclsh sizer/sizer.tcl wiring build/extracted/dcamp.spice
 
 # WIRING
 # The core drawn and extracted at every scale set of design/wiring/, and
@@ -82,7 +95,7 @@ build/wiring/%/schematic/dcamp_core.spice: design/wiring/%.sizes $(SIZER)
 	@mkdir -p $(@D)
 	tclsh sizer/sizer.tcl netlist $< $@
 
-build/wiring/%/dcamp_core.gds: design/wiring/%.sizes layout/dcamp_core.tcl $(SIZER)
+build/wiring/%/dcamp_core.gds: design/wiring/%.sizes layout/dcamp_core.tcl layout/lib.tcl layout/core.tcl $(SIZER)
 	@mkdir -p $(@D)
 	DCAMP_SIZES=$< DCAMP_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/dcamp_core.tcl \
 	    < /dev/null > $(@D)/magic.log 2>&1 || { tail -n 20 $(@D)/magic.log; exit 1; }
@@ -110,8 +123,10 @@ update-size: build/size/dcamp.sizes
 	cp $< $(SIZES)
 
 # PREDICTION
-# The gain model against core_ac on the schematic and against the extracted
-# figures of the last sign-off run, at every corner
+# The gain model against core_ac, and with the loops' term against the
+# block's ac, each on the schematic and after extraction at every corner.
+# The extracted figures are those of the last sign-off run, and the
+# schematic ones come from ten short runs of signoff sim.
 prediction: build/tables/.done wiring
 	tclsh sizer/sizer.tcl prediction build/tables $(SIZES) build/wiring/fit.csv \
 	    build/signoff/dcamp/spec/values.csv

@@ -16,6 +16,11 @@ xdut inp inn outp outn vcm ibias vdd 0 dcamp
 cloadp outp 0 400f
 cloadn outn 0 400f
 
+* A node that only a capacitor holds, such as an unconnected plate, left
+* the operating point to gmin and source stepping for half an hour. The
+* shunts of 1e12 ohm move the gain by less than 0.001 dB.
+.option rshunt=1e12
+
 .control
 op
 ac lin 3 1.8e9 2.0e9

@@ -23,7 +23,8 @@ proc ::sizer::wiring::femtofarad {text} {
 }
 
 # Capacitances of an extracted netlist, summed a pair of nets, in fF. The
-# pair is kept in sorted order, so 'a b' and 'b a' add up.
+# pair is kept in sorted order, so 'a b' and 'b a' add up. A netlist with
+# resistance names a net's pieces NET__PIECE, which count as the net.
 proc ::sizer::wiring::read {path} {
     if {![file readable $path]} {
         fail "extracted netlist $path cannot be read"
@@ -41,6 +42,8 @@ proc ::sizer::wiring::read {path} {
             fail "$path line $number is not 'name net net value': [string trim $line]"
         }
         lassign $fields name first second value
+        regsub {__.*$} $first {} first
+        regsub {__.*$} $second {} second
         if {[catch {femtofarad $value} capacitance]} {
             fail "$path line $number: $capacitance"
         }

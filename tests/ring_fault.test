@@ -12,7 +12,9 @@ proc draw_and_check {name patch} {
     global root python magicrc
     set folder [makeDirectory ring_fault_${name}_[pid]]
     file mkdir [file join $folder layout]
-    file copy -force [file join $root layout dcamp_core.tcl] [file join $folder layout]
+    foreach script {lib.tcl core.tcl dcamp_core.tcl} {
+        file copy -force [file join $root layout $script] [file join $folder layout]
+    }
     foreach link {sizer design} {
         file link -symbolic [file join $folder $link] [file join $root $link]
     }

@@ -37,6 +37,10 @@ test hand-suffix "values with and without a scale suffix agree" -body {
     list [node wiring_hand.spice outp] [node wiring_hand.spice outn]
 } -result {{7.00 0.50 0.25 7.75} {7.00 0.50 0.00 7.50}}
 
+test pieces "a net extracted in pieces counts as one, and a capacitor between its pieces is left out" -body {
+    list [node wiring_pieces.spice n1p] [node wiring_pieces.spice inp]
+} -result {{8.00 2.00 1.50 11.50} {2.00 1.50 0.00 3.50}}
+
 test report-rows "the report has a header and one row a node" -body {
     llength [split [::sizer::wiring::report [file join $cases wiring_hand.spice]] \n]
 } -result 9
