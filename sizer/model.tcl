@@ -396,7 +396,6 @@ proc ::sizer::model::values_rows {path what {hint ""}} {
     return $rows
 }
 
-# Extracted gains of core_gain_1g9 from the sign-off run's spec values
 # The model with the loops' term against the block's ac on the schematic,
 # the term printed apart; no wiring on either side. Returns the table, the
 # failures and the model's gain at each corner.
@@ -418,13 +417,43 @@ proc ::sizer::model::compare_block {folder sizes block {limit 1.5}} {
     return [list [join $lines \n] $failures $gains]
 }
 
+# The model with the loops' term and the wiring table against the block's
+# ac after extraction. The wiring term is taken with the loops' term in
+# place, so bare, loops and wiring add up to the model. extracted is a dict
+# of corner to gain in dB.
+proc ::sizer::model::compare_block_extracted {folder sizes wiring extracted {limit 1.5}} {
+    set lines [list [format "%-8s %8s %8s %8s %8s %8s %7s" corner bare loops wiring model extract error]]
+    set failures {}
+    set loop [dict get $sizes loop]
+    dict for {corner measured} $extracted {
+        set bare [dict get [evaluate $folder $sizes $corner] gain_db]
+        set loaded [dict get [evaluate $folder $sizes $corner -loop $loop] gain_db]
+        set model [dict get [evaluate $folder $sizes $corner -loop $loop -wiring $wiring] gain_db]
+        set error [expr {$model - $measured}]
+        lappend lines [format "%-8s %8.2f %+8.2f %+8.2f %8.2f %8.2f %+7.2f" $corner $bare \
+            [expr {$loaded - $bare}] [expr {$model - $loaded}] $model $measured $error]
+        if {abs($error) > $limit} {
+            lappend failures [format "%s: %.2f dB off the extracted block" $corner $error]
+        }
+    }
+    return [list [join $lines \n] $failures]
+}
+
+# Extracted figures of one row from the sign-off run's spec values, as a
+# dict of place to value
 proc ::sizer::model::signoff_values {path row} {
     set result {}
     foreach fields [values_rows $path "sign-off values" "; run signoff first"] {
         lassign $fields name where value unit netlist
         if {$name ne $row} continue
-        if {![string is double -strict $value] || $netlist ne "layout"} {
+        if {$netlist ne "layout"} {
             fail "$path: row $row at $where is '$value' on '$netlist', not an extracted figure"
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            fail "$path: row $row at $where is '$value', not a number"
+        }
+        if {[dict exists $result $where]} {
+            fail "$path holds row $row at $where twice"
         }
         dict set result $where $value
     }
@@ -434,19 +463,81 @@ proc ::sizer::model::signoff_values {path row} {
     return $result
 }
 
-# core_ac's gain on the schematic at each corner, from signoff sim
-proc ::sizer::model::schematic_gains {config corners} {
+# The extracted gains of the core (core_gain_1g9) and of the block
+# (gain_1g9) at exactly the given corners, as {core GAINS block GAINS}
+proc ::sizer::model::extracted_gains {path corners} {
     set result {}
-    foreach corner $corners {
-        if {[catch {exec signoff sim $config core_ac --schematic --corner $corner --out build/prediction/core_ac_$corner 2>@1} output]} {
-            fail "signoff sim of core_ac at $corner failed: [lindex [split $output \n] end]"
+    foreach {part row} {core core_gain_1g9 block gain_1g9} {
+        set gains [signoff_values $path $row]
+        foreach place [dict keys $gains] {
+            if {$place ni $corners} {
+                fail "$path: row $row at '$place' is at none of the corners [join $corners {, }]"
+            }
         }
-        if {![regexp {gain_1g9_db=([-0-9.eE+]+)} $output -> gain]} {
-            fail "signoff sim of core_ac at $corner printed no gain_1g9_db"
+        set ordered {}
+        foreach corner $corners {
+            if {![dict exists $gains $corner]} {
+                fail "$path holds no extracted $row at $corner"
+            }
+            dict set ordered $corner [dict get $gains $corner]
         }
-        dict set result $corner $gain
+        dict set result $part $ordered
     }
     return $result
+}
+
+# The gain_1g9_db that a signoff sim run printed for its bench at the
+# corner. The ac bench prints a second line at ss_hot for its 125 C row
+# ("ac ss_hot temp=125: ..."), so only the line of the corner alone is read.
+proc ::sizer::model::printed_gain {output bench corner} {
+    set pattern "^[regsub -all {\W} "$bench $corner" {\\&}]: (.*)$"
+    if {![regexp -line $pattern $output -> figures]} {
+        fail "signoff sim of $bench at $corner printed no line '$bench $corner: ...'"
+    }
+    if {![regexp {(?:^|[ ,])gain_1g9_db=([^, ]*)} $figures -> gain]} {
+        fail "signoff sim of $bench at $corner printed no gain_1g9_db"
+    }
+    if {![string is double -strict $gain] || [regexp -nocase {nan|inf} $gain]} {
+        fail "signoff sim of $bench at $corner printed gain_1g9_db=$gain, not a number"
+    }
+    return $gain
+}
+
+# A bench's gain on the schematic at each corner, one signoff sim run a
+# corner without mismatch samples
+proc ::sizer::model::schematic_gains {config corners {bench core_ac}} {
+    set result {}
+    foreach corner $corners {
+        if {[catch {exec signoff sim $config $bench --schematic --corner $corner --samples 0 -j 2 \
+                --out build/prediction/${bench}_$corner 2>@1} output]} {
+            fail "signoff sim of $bench at $corner failed: [lindex [split [string trim $output] \n] end]"
+        }
+        dict set result $corner [printed_gain $output $bench $corner]
+    }
+    return $result
+}
+
+# The three comparisons of make prediction: the model against core_ac on
+# the schematic and extracted, against the block's ac on the schematic, and
+# against the block's ac after extraction. schematic and extracted are each
+# {core GAINS block GAINS}. Returns the report and the failures.
+proc ::sizer::model::prediction {folder sizes wiring schematic extracted {limit 1.5}} {
+    lassign [compare $folder $sizes $wiring [dict get $schematic core] [dict get $extracted core] $limit] \
+        core_text failures
+    lassign [compare_block $folder $sizes [dict get $schematic block] $limit] block_text block_failures
+    lassign [compare_block_extracted $folder $sizes $wiring [dict get $extracted block] $limit] \
+        extracted_text extracted_failures
+    lappend failures {*}$block_failures {*}$extracted_failures
+    set report [join [list \
+        "Gain at 1.9 GHz (dB): model, core_ac on the schematic and after extraction" \
+        $core_text \
+        "The loops' load is left out, as core_ac has none." \
+        "Gain at 1.9 GHz (dB): model with the loops' term against the block's ac on the schematic" \
+        $block_text \
+        "Gain at 1.9 GHz (dB): model with the loops' term and the wiring table against the block's ac after extraction" \
+        "The wiring table holds the core's nodes only, not the taps and sense resistors that the block adds to the stage outputs." \
+        $extracted_text] \n]
+    return [list $report $failures]
 }
 
 # Wiring a node kind from the wiring table at the sizes' own scales

@@ -97,24 +97,22 @@ switch -- $command {
         run {
             set sizes [::sizer::sizes::load $sizes_path]
             set wiring [::sizer::model::fitted_wiring $fit_path $sizes]
-            set extracted [::sizer::model::signoff_values $values_path core_gain_1g9]
-            set schematic [::sizer::model::schematic_gains signoff/dcamp.toml \
-                $::sizer::estimate::spec_corners]
-            lassign [::sizer::model::compare $tables $sizes $wiring $schematic $extracted] text failures
-            set block [::sizer::guard::block_gains $values_path]
-            lassign [::sizer::model::compare_block $tables $sizes $block] block_text block_failures
-            lappend failures {*}$block_failures
+            set corners $::sizer::estimate::spec_corners
+            set extracted [::sizer::model::extracted_gains $values_path $corners]
+
+            # The sign-off run holds the block after extraction only, so its
+            # schematic gains come from signoff sim
+            set schematic [dict create \
+                core [::sizer::model::schematic_gains signoff/dcamp.toml $corners core_ac] \
+                block [::sizer::model::schematic_gains signoff/dcamp.toml $corners ac]]
+            lassign [::sizer::model::prediction $tables $sizes $wiring $schematic $extracted] report failures
         }
-        puts "Gain at 1.9 GHz (dB): model, core_ac on the schematic and after extraction"
-        puts $text
-        puts "The loops' load is left out, as core_ac has none."
-        puts "Gain at 1.9 GHz (dB): model with the loops' term against the block's ac on the schematic"
-        puts $block_text
+        puts $report
         if {[llength $failures] > 0} {
             puts stderr "sizer: the prediction misses by more than 1.5 dB:\n[join $failures \n]"
             exit 1
         }
-        puts "sizer: the model is within 1.5 dB of core_ac at every corner, on the schematic and extracted, and of the block on the schematic"
+        puts "sizer: the model is within 1.5 dB of core_ac at every corner, on the schematic and extracted, and of the block on the schematic and extracted"
     }
     size {
         set words [lrange $argv 1 end]

@@ -260,7 +260,7 @@ test compare-limit "an error just past 1.5 dB fails the comparison and one just 
 # about 5 s; a failed run or a missing gain fails.
 test block-prediction-1 {the model with the loops' term is within 0.3 dB of the block's ac on the schematic at every corner} -body {
     set folder [file join $root build test_block_prediction]
-    exec sh -c {cd "$0" && signoff sim signoff/dcamp.toml ac --schematic --corner tt,ss_hot,ff_cold,sf,fs --samples 0 -j 3 --out "$1" 2>&1} \
+    exec sh -c {cd "$0" && signoff sim signoff/dcamp.toml ac --schematic --corner tt,ss_hot,ff_cold,sf,fs --samples 0 -j 2 --out "$1" 2>&1} \
         $root $folder
     set block [::sizer::guard::block_gains [file join $folder spec values.csv]]
     lassign [::sizer::model::compare_block $tables $design $block 0.3] text failures

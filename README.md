@@ -56,7 +56,7 @@ On a fresh machine of this kind, from a clone:
 | `estimate` | the gain feasibility estimate from the tables, also in `build/estimate.txt` |
 | `forms` | the first slice's chain in the device forms of the tables, the netlist and the layout |
 | `wiring` | the core drawn and extracted at the scale sets of `design/wiring/`, and the wiring table fitted from them |
-| `prediction` | the gain model against core_ac on the schematic and extracted, and with the loops' term against the block on the schematic, after `signoff` |
+| `prediction` | the gain model against core_ac on the schematic and extracted, with the loops' term against the block on the schematic, and with the loops' term and the wiring table against the extracted block, after `signoff` |
 | `size`, `update-size` | the optimiser's design point with the sized loops into `build/size/dcamp.sizes`, and its copy over the committed sizes |
 | `guard` | the gain's sigma over 200 samples at ss_hot for each replica count and the model's error against the block at the corners and crossings, into `design/dcamp.guard` (outside CI) |
 | `fixed-point` | `make guard` and `make size` repeated, the new sizes and netlists committed each time, until the point is the one that the guard band was measured at; a cycle or six passes without it fail (outside CI) |
