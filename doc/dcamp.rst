@@ -1,7 +1,7 @@
-dcamp on the schematic
-======================
+dcamp
+=====
 
-The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the bias cell (``sizer/bias.tcl``) and the loops (``sizer/loops.tcl``) together with the stages. The block is not drawn yet, so every row of the specification is judged on its schematic, and each row's extracted item stays open in ``signoff/pending``.
+The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the bias cell (``sizer/bias.tcl``) and the loops (``sizer/loops.tcl``) together with the stages. Magic Tcl draws the block from the same sizes, with ``dcamp_core`` as its subcell, and every row of the specification is judged on the extracted block, with the resistance of its wiring, at the five corners and over mismatch. Seven of the eight binding rows of the block are met after extraction. The start-up row is missed, and the loops' phase margin can only be judged on the schematic, so both stay in ``signoff/pending``.
 
 The design point is N = 4, 4, 4 at 3.383 mA of stage current and 28.19 uA/um, with MIM neutralisers on stages 1 and 2 and one replica unit. It meets 22 dB plus a guard band of 1.25 dB at the worst of the five corners and four crossings in the model with the wiring table and the loops' term (23.27 dB at ss_bcs). The guard band was measured at this point over 200 samples, and one more pass of ``make fixed-point`` from it gave the same point. The point, its margins and its passes are in "Optimiser and design point".
 
@@ -202,6 +202,62 @@ The replica is against its design current of 140.95 uA, and each stage against N
 
 By the W/L ratios of the sizes the feed carries 2.014 uA (4 um against the diode unit's 39.72 um) and each of the 12 tails 167.8 nA. The bias cell's report of ``make size`` gives the feed 2.034 to 2.052 uA, and the bias run of the loop sizing gives each tail 175.2 to 194.7 nA, 1.04 to 1.16 times its share, mostly because the tails' drains sit at the pairs' common nodes above the tail diode's. The first cell's narrow, uncascoded 0.3 um feed had given the tails 1.15 to 1.53 times their share.
 
+Layout
+------
+
+Magic Tcl draws the layout from the sizes (``make layout``). ``layout/dcamp_core.tcl`` draws the core alone and ``layout/dcamp.tcl`` the block, and both source ``layout/lib.tcl``, the shared primitives (rectangles, vias and stacks, pins, the kit's rules, devices from the kit's generators, MIMs, tap rings and the rhigh). Each cell has its own file: ``core.tcl``, ``loop.tcl``, ``ref.tcl`` and ``top.tcl``. ``layout/rhigh_marks.py`` then adds to every rhigh the nSD and EXTBlock layers that Magic leaves out.
+
+.. list-table:: Cells as drawn
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Contents
+   * - ``dcamp_core``
+     - 31.52 x 15.90
+     - the three stages, unchanged, placed at the origin of the block
+   * - ``dcamp_loop``
+     - 39.20 x 40.46
+     - the OTA under its Cint, in three rings: the input pair (dummy, XMR, XMS, XMS, XMR, dummy, each side two fingers of 2 um) with the tail, the NMOS mirror (dummy, XMNC, XMNO, dummy) and the four PMOS mirrors (dummy, PU, PD, PC, PO, dummy, each two fingers of 1.5 um)
+   * - ``dcamp_ref``
+     - 112.37 x 48.87
+     - the up-mirror in half units with the diode unit in the middle and its cascodes above each bottom, the reference and its copy (A A B B B B A A, fingers of 1.5 um) with the cascodes (A B B A), the tail diode units, the shift resistor, the vcm decoupling MIM over the mirror rows, and the replica at the edge that faces the core
+   * - ``dcamp``
+     - 181.45 x 157.39
+     - the core, the bias cell mirrored so that its replica faces the core, the loops of stages 1 and 3 in a row above, those of stage 2 in a row below, flipped, and a channel of metal3 tracks between each row and the middle band
+
+Each stage output is tapped on metal4 beyond the neutralisers and the load gates' pins, and its Rs (the kit's rhigh, straight, 0.5 by 10 um) stands just outside the core, so that the RF node carries only the tap and the resistor's near head. The far end, the sense node, runs to its loop on the channel. The loops' ports lie clear of the bias cell's ports and the links between the channels, so that the tracks can be stacked in one order. The core's vss leaves through metal1 tabs with a via array at every level at both ends of the input band's ring, and its vdd through tabs on the rail between the upper loads and below the lower load. The first drawing had one stack of single vias a rail, about 13 ohm for vss and 9 ohm for vdd, which cost 3.3 dB at ss_hot with resistance. With the supply resistance of that netlist set to zero the gain came back to 24.05 dB, and the vss path alone made 2.0 dB of it (ngspice on copies of the extracted run's deck). The via arrays brought the gain from 20.85 to 23.45 dB.
+
+The sign-off run passes drc, lvs (ports, wiring and device sizes) and pex on both cells. The guard-ring check finds 40 transistor groups in the block, every one in its ring (``make rings``). Dummies have their gate and both sides on one net, so that LVS drops them, which for the input pair and the NMOS mirror is a signal net (down, copy and gate), not the rail.
+
+The block is 28558 um2, against the stretch row's 10000 um2. The six Cint plates alone take 8660 um2, and the lower right corner beside the two lower loops is empty.
+
+.. list-table:: Wiring of the stage nodes in fF, core alone and in the block (``make node-wiring``)
+   :header-rows: 1
+
+   * - Node
+     - Core
+     - Block
+     - Added
+   * - inp, inn
+     - 3.59, 3.89
+     - 4.20, 4.64
+     - 0.61, 0.75
+   * - n1p, n1n
+     - 13.12, 12.90
+     - 13.86, 13.83
+     - 0.74, 0.93
+   * - n2p, n2n
+     - 11.67, 11.71
+     - 12.37, 12.57
+     - 0.70, 0.86
+   * - outp, outn
+     - 8.03, 7.59
+     - 8.68, 8.38
+     - 0.65, 0.79
+
+The wiring table of the gain model (``make wiring``) is fitted on the core alone, so it leaves out these 0.6 to 0.9 fF a node of taps and Rs heads.
+
 Benches
 -------
 
@@ -231,10 +287,125 @@ Every bench is a plain ngspice deck in ``benches/`` that ``signoff`` runs with t
 
 The startup bench judges settling against the DC operating point, not against its own last value, and a run that ends more than 5 mV away reads as the whole 150 us run, so it fails the row. It integrates with Gear's method, because the trapezoidal rule stopped on a too small timestep in one ff_cold sample while an output fell from the rail. Its step is held to 20 ns, because the last stage's output rises from the rail to vcm in about 20 ns at ff_cold, and with a 100 ns step the timestep collapsed there in 2 of 40 mismatch samples (Start-up over mismatch).
 
-Results
--------
+Results after extraction
+------------------------
 
-All figures are on the schematic at the committed sizes, from ``signoff run signoff/dcamp.toml`` (its ROW/schematic items), except loop_loss and startup. The loss bench instantiates ``dcamp_core`` beside ``dcamp``, and in ``signoff run`` its cells file holds the extracted ``dcamp_core`` ahead of the schematic one inside ``dcamp``. ngspice keeps the first definition, so the run's loop_loss/schematic item takes the extracted core in both halves and reads lower (0.42 to 0.52 dB). The loss below is wholly on the schematic, and it and the start-up are from the runs after the loss bench's servo was clipped and the start-up bench's step held to 20 ns (``signoff sim signoff/crossings.toml loss startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``). ``tests/loss.test`` holds the loss to the row at every corner until the block is drawn.
+The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted block with resistance, at the committed sizes and layout, in the run of 23 December 2026 that this item made (spec took 1384 s on 8 cores). loop_loss is from ``signoff sim signoff/dcamp.toml loss --samples 0 -j 5`` after the core too was extracted with resistance, so that both halves of the loss bench carry their wiring's resistance. The loop-gain bench cannot break a loop inside the extracted block, so its figures are on the schematic (``signoff sim signoff/dcamp.toml loopgain --schematic --samples 0 -j 5``).
+
+.. list-table:: Rows at the five corners, extracted
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - Limit
+   * - gain_1g9 (dB)
+     - 25.79
+     - 23.45
+     - 27.09
+     - 25.98
+     - 25.84
+     - at least 22
+   * - gain_10k (dB)
+     - -71.13
+     - -60.24
+     - -86.37
+     - -71.52
+     - -70.80
+     - at most -20
+   * - supply_current (mA)
+     - 3.675
+     - 3.632
+     - 3.707
+     - 3.675
+     - 3.676
+     - at most 5.0
+   * - cm_error (mV)
+     - 0.82
+     - -0.64
+     - 1.73
+     - 0.80
+     - 0.82
+     - within 50
+   * - loop_loss (dB)
+     - 1.32
+     - 0.96
+     - 1.40
+     - 1.32
+     - 1.32
+     - at most 1.5
+   * - startup (us)
+     - not settled
+     - 29.2
+     - no value
+     - not settled
+     - not settled
+     - at most 100
+   * - loop_phase_margin (deg), schematic
+     - 72.41
+     - 78.51
+     - 64.47
+     - 71.95
+     - 72.59
+     - at least 60
+
+gain_1g9_125c, a stretch row, gives 22.04 dB at ss_hot and 125 C. The loss row has 0.10 dB of margin at ff_cold, and gain_1g9 1.45 dB at ss_hot. The model with the loops' term and the wiring table reads the extracted block 0.06 to 0.69 dB high, most at ss_hot (``make prediction``), partly because its wiring table leaves out the taps.
+
+.. list-table:: Rows over 40 mismatch samples, extracted
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+   * - supply_current_mc (mean plus 3 sigma)
+     - 4.187 mA
+     - ff_cold
+     - at most 5.0 mA
+   * - cm_error_mc (every sample)
+     - 4.13 mV
+     - tt, sample 28
+     - within 50 mV
+   * - offset_3sigma (mean less 3 sigma)
+     - -14.24 mV
+     - ss_hot
+     - within 20 mV
+   * - cm_error_mc_corners (stretch, every sample at every corner)
+     - 5.12 mV
+     - ff_cold, sample 28
+     - within 50 mV
+   * - gain_1g9_mc (stretch, mean less 3 sigma)
+     - 22.37 dB
+     - ss_hot
+     - at least 22 dB
+
+The offset's 3 sigma grew from 11.53 mV on the schematic to 14.24 mV. The start-up is the row that the drawn block misses. At ss_hot it settles in 29.2 us, but at tt the outputs are still 73 mV from the operating point at 25 us, 33 mV at 100 us and 6.6 mV at 150 us, a tail of about 40 us that the schematic does not show, and at sf and fs they end 15 and 35 mV away. At ff_cold ngspice stops on a too small timestep at ibias at 21 us, and neither a gmin of 1e-10, a reltol of 1e-4 nor the second-order Gear method moved the stop by more than 0.2 us. The tail has not been traced to its loop yet.
+
+Resistance against capacitance alone, at ss_hot without samples (``signoff sim`` with the cell's parasitics set to "c" in a scratch copy of the configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - gain_1g9 (dB)
+   * - dcamp, capacitance only
+     - 24.11
+   * - dcamp, with resistance
+     - 23.45
+   * - dcamp_core (core_ac), capacitance only
+     - 24.79
+   * - dcamp_core (core_ac), with resistance
+     - 23.78
+
+With the resistance of one group of nets set to zero at a time in a copy of the extracted deck, the block's gain at ss_hot rises by 0.39 dB (vss), 0.20 dB (vdd), 0.28 dB (the load gates' nets) and 0.25 dB (the signal nets), so no one group carries the rest of the loss.
+
+Results on the schematic
+------------------------
+
+These figures are on the schematic at the committed sizes, from ``signoff run signoff/dcamp.toml`` before the block was drawn (its ROW/schematic items), except loop_loss and startup. The loss bench instantiates ``dcamp_core`` beside ``dcamp``, and in ``signoff run`` its cells file holds the extracted ``dcamp_core`` ahead of the schematic one inside ``dcamp``. ngspice keeps the first definition, so the run's loop_loss/schematic item takes the extracted core in both halves and reads lower (0.42 to 0.52 dB). The loss below is wholly on the schematic, and it and the start-up are from the runs after the loss bench's servo was clipped and the start-up bench's step held to 20 ns (``signoff sim signoff/crossings.toml loss startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``). ``tests/loss.test`` holds the loss on the schematic to the row at every corner.
 
 .. list-table:: Rows at the five corners
    :header-rows: 1
@@ -695,7 +866,7 @@ The loss, loop-gain and start-up benches ran at the crossings too, in the same n
 
 The least phase margin of the nine points stays at ff_cold (64.47 degrees), and ff_wcs follows at 68.24 degrees. The loss is largest at ss_bcs, 0.90 dB, where the loop sizing's own figure is 0.86 dB against its limit of 0.9 dB, so the 1.5 dB row keeps 0.60 dB there for the wiring of the loop taps. Before the servo's error was clipped, the loss bench failed at ff_wcs on an overflow (see The core's ideal servo).
 
-The model of "Optimiser and design point" reads ss_bcs, with the wiring table and the loops' term, at 23.27 dB. The block less the core's own extraction loss at each point (core_ac on the schematic less extracted, here and in ``make prediction``) would read 24.14 dB at ss_hot, 23.67 dB at ff_hot and 23.22 dB at ss_bcs before any loop tap is drawn.
+The model of "Optimiser and design point" reads ss_bcs, with the wiring table and the loops' term, at 23.27 dB. The block less the core's own extraction loss at each point (core_ac on the schematic less extracted, here and in ``make prediction``) would read 24.14 dB at ss_hot, 23.67 dB at ff_hot and 23.22 dB at ss_bcs before any loop tap is drawn. Drawn and extracted with resistance, the block gives 23.45 dB at ss_hot (Results after extraction).
 
 The core's ideal servo
 ----------------------
@@ -711,7 +882,10 @@ Over 300 samples of the loss bench at ff_cold, one sample passed 1.5 dB at a tru
 Not run
 -------
 
-- The block is not drawn, so nothing of the block is extracted, and no row of the block is signed off. ``make perturb-extracted`` was not run at the committed point.
+- The extracted block at the crossings (``make crossings`` runs the block on the schematic and only the core extracted), and ``make perturb-extracted`` at the committed point.
+- The two faults on rows, open_cint_gain_10k and half_width, run only with ``signoff run --release``, because a fault on a row needs a clean run of the specification beside its own. Run by hand, open_cint_gain_10k survives, as design review R9 analyses (-86.3 dB at 10 kHz at tt with every Cint open, against -20 dB, while the gain at 1.9 GHz falls from 25.8 to 20.2 dB). half_width cannot be drawn: at scale 2 the last stage's outn bus lies under its load gates' pins and leaves no room for its tap. The model gives it 19.95 dB at ss_hot, below 22 dB.
+- The loop-gain bench on the extracted block, which a deck cannot break.
+- The design point was not regenerated with the extracted block's figures: the guard band's model-error term, the loop sizing's 0.6 dB allowance for the taps (design review U1) and the wiring table are still those of the schematic and of the core alone.
 - ``make mc`` and ``make startup-mc`` at the crossings, and the sampled rows of ``signoff run`` there.
 - The runs of the ideal servo's false points, which were made at an earlier design point.
 - The noise bench and the calibration bench are not built.

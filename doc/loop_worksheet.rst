@@ -471,4 +471,4 @@ Not run
 -------
 
 - The worksheet at sf, fs and the crossings. The tool's figures there are in "Optimiser and design point", and the loop-gain bench at sf and fs in "dcamp on the schematic".
-- Anything after extraction, because the block is not drawn yet.
+- The loops after extraction: the loop-gain bench cannot break a loop inside the extracted block ("dcamp", section Results after extraction).

@@ -601,7 +601,7 @@ The tool's figures agree with the benches on the block's schematic at the nine p
 Model against the block
 -----------------------
 
-``make prediction`` compares the gain model with core_ac at the five corners, on the schematic and after extraction, and the model with the loops' term against the block's ac bench on the schematic. It fails when either error passes 1.5 dB.
+``make prediction`` compares the gain model with core_ac at the five corners, on the schematic and after extraction, the model with the loops' term against the block's ac bench on the schematic, and the model with the loops' term and the wiring table against the extracted block, each term printed apart. The block's schematic gains come from ``signoff sim --schematic``, since the sign-off run now judges the extracted block. It fails when any error passes 1.5 dB. The tables below come from runs before the core was extracted with resistance.
 
 .. list-table:: Gain at 1.9 GHz in dB of the core at the design point (``make prediction``)
    :header-rows: 1

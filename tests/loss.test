@@ -3,11 +3,8 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# The loss bench wholly on the schematic. In signoff run the bench's cells
-# file holds both the extracted dcamp_core and the schematic one inside
-# dcamp, and ngspice keeps the first, so the loop_loss/schematic item there
-# takes the extracted core in both halves. This test stands in for the row
-# on the schematic until dcamp is drawn.
+# The loss bench wholly on the schematic, beside the row that signoff run
+# judges on the extracted block and core
 set corners {tt ss_hot ff_cold sf fs}
 set limit_db 1.5
 
