@@ -9,18 +9,7 @@ foreach script {lib.tcl core.tcl loop.tcl ref.tcl top.tcl} {
 }
 
 proc dcamp::main {} {
-    lappend ::auto_path [file join [pwd] sizer]
-    package require sizer
-    load_rules
-
-    set sizes_path design/dcamp.sizes
-    set gds_path build/gds/dcamp.gds
-    if {[info exists ::env(DCAMP_SIZES)]} {
-        set sizes_path $::env(DCAMP_SIZES)
-    }
-    if {[info exists ::env(DCAMP_GDS)]} {
-        set gds_path $::env(DCAMP_GDS)
-    }
+    lassign [start build/gds/dcamp.gds] sizes_path gds_path
     set sizes [::sizer::sizes::load $sizes_path]
     ::sizer::netlist::require_block $sizes
 

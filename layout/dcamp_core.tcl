@@ -8,18 +8,7 @@ source [file join $here lib.tcl]
 source [file join $here core.tcl]
 
 proc dcamp::main {} {
-    lappend ::auto_path [file join [pwd] sizer]
-    package require sizer
-    load_rules
-
-    set sizes_path design/dcamp.sizes
-    set gds_path build/gds/dcamp_core.gds
-    if {[info exists ::env(DCAMP_SIZES)]} {
-        set sizes_path $::env(DCAMP_SIZES)
-    }
-    if {[info exists ::env(DCAMP_GDS)]} {
-        set gds_path $::env(DCAMP_GDS)
-    }
+    lassign [start build/gds/dcamp_core.gds] sizes_path gds_path
     units microns
     drc off
     draw_core $sizes_path

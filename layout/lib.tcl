@@ -228,6 +228,24 @@ proc dcamp::ring {diffusion contact x0 y0 x1 y1} {
     }
 }
 
+# RUNS
+
+# Loads the sizer and the kit's rules, and returns the sizes and GDS paths
+# of the run: the defaults, or DCAMP_SIZES and DCAMP_GDS where set
+proc dcamp::start {gds_path} {
+    lappend ::auto_path [file join [pwd] sizer]
+    package require sizer
+    load_rules
+    set sizes_path design/dcamp.sizes
+    if {[info exists ::env(DCAMP_SIZES)]} {
+        set sizes_path $::env(DCAMP_SIZES)
+    }
+    if {[info exists ::env(DCAMP_GDS)]} {
+        set gds_path $::env(DCAMP_GDS)
+    }
+    return [list $sizes_path $gds_path]
+}
+
 # GDS
 
 # Writes the cell and its subcells, and fails on any problem Magic reports

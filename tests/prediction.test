@@ -166,7 +166,7 @@ test prediction-failures "a miss of the extracted block is among the failures, w
 } -result {{fs: 1.70 dB off the extracted block}}
 
 # GAINS PRINTED BY SIGNOFF SIM
-set printed_ac "signoff 1.6c: dcamp (analog, ihp-sg13g2); logs in /tmp/x
+set printed_ac "signoff 1.6c: dcamp (analog, ihp-sg13g2); logs in build/prediction/ac_ss_hot
 ac ss_hot temp=125: gain_1g9_db=25.289, gain_10k_db=-57.91, gain_peak_db=55.606
 ac ss_hot: gain_1g9_db=26.7, gain_10k_db=-59.808, gain_peak_db=56.764
 row gain_1g9, met on the schematic: 26.6997 dB (at least 22) at ss_hot"
