@@ -226,7 +226,7 @@ Magic Tcl draws the layout from the sizes (``make layout``). ``layout/dcamp_core
      - 181.45 x 157.39
      - the core, the bias cell mirrored so that its replica faces the core, the loops of stages 1 and 3 in a row above, those of stage 2 in a row below, flipped, and a channel of metal3 tracks between each row and the middle band
 
-Each stage output is tapped on metal4 beyond the neutralisers and the load gates' pins, and its Rs (the kit's rhigh, straight, 0.5 by 10 um) stands just outside the core, so that the RF node carries only the tap and the resistor's near head. The far end, the sense node, runs to its loop on the channel. The loops' ports lie clear of the bias cell's ports and the links between the channels, so that the tracks can be stacked in one order. The core's vss leaves through metal1 tabs with a via array at every level at both ends of the input band's ring, and its vdd through tabs on the rail between the upper loads and below the lower load. The first drawing had one stack of single vias a rail, about 13 ohm for vss and 9 ohm for vdd, which cost 3.3 dB at ss_hot with resistance. With the supply resistance of that netlist set to zero the gain came back to 24.05 dB, and the vss path alone made 2.0 dB of it (ngspice on copies of the extracted run's deck). The via arrays brought the gain from 20.85 to 23.45 dB.
+Each stage output is tapped on metal4 beyond the neutralisers and the load gates' pins, and its Rs (the kit's rhigh, straight, 0.5 by 10 um) stands just outside the core, so that the RF node carries only the tap and the resistor's near head. A tap that would come within the metal4 spacing of a load gate's riser steps along its bus to the nearest clear place, which other scale sets need (a top cell at N = 4, 4, 6 put the outn tap on pg3p's riser). The far end, the sense node, runs to its loop on the channel. The loops' ports lie clear of the bias cell's ports and the links between the channels, so that the tracks can be stacked in one order. The core's vss leaves through metal1 tabs with a via array at every level at both ends of the input band's ring, and its vdd through tabs on the rail between the upper loads and below the lower load. The first drawing had one stack of single vias a rail, about 13 ohm for vss and 9 ohm for vdd, which cost 3.3 dB at ss_hot with resistance. With the supply resistance of that netlist set to zero the gain came back to 24.05 dB, and the vss path alone made 2.0 dB of it (ngspice on copies of the extracted run's deck). The via arrays brought the gain from 20.85 to 23.45 dB.
 
 The sign-off run passes drc, lvs (ports, wiring and device sizes) and pex on both cells. The guard-ring check finds 40 transistor groups in the block, every one in its ring (``make rings``). Dummies have their gate and both sides on one net, so that LVS drops them, which for the input pair and the NMOS mirror is a signal net (down, copy and gate), not the rail.
 

@@ -119,8 +119,9 @@ class Conductors:
                 for source, target in ((first, second), (second, first)):
                     if net[source].is_empty():
                         continue
-                    reached = self.layers[target].interacting(net[source])
-                    if reached.count() > net[target].count():
+                    # A layer reached from both sides keeps what each side found
+                    reached = (net[target] + self.layers[target].interacting(net[source])).merged()
+                    if reached.area() > net[target].area():
                         net[target] = reached
                         grown = True
         return net

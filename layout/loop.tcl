@@ -103,6 +103,20 @@ proc dcamp::loop::place {name device fingers width length contacts left bottom} 
     return [dict create columns $columns step $step right [expr {$left + $span}]]
 }
 
+# The column pitch of a generated device, read from a copy placed at the
+# origin and deleted again
+proc dcamp::loop::step_of {device fingers width length contacts} {
+    set cell [fet_cell $device $fingers $width $length $contacts]
+    set well [expr {$device eq "sg13_lv_pmos" ? [rule sub_surround] : 0}]
+    getcell $cell child 0 0 parent 0 0
+    identify step_probe
+    select cell step_probe
+    lassign [lmap value [box values] {nm $value}] x0 - x1
+    delete
+    select clear
+    return [expr {($x1 - $x0 - 2 * $well - [rule bar]) / $fingers}]
+}
+
 proc dcamp::loop::fingers {columns} {
     return [lmap a [lrange $columns 0 end-1] b [lrange $columns 1 end] {expr {($a + $b) / 2}}]
 }
@@ -399,7 +413,14 @@ proc dcamp::draw_dcamp_loop {sizes} {
 
     # ROWS
     set first [loop::input_row $input $tail $margin 300]
-    set second [loop::mirror_row $nmirror $margin [expr {[lindex [dict get $first ring] 3] + $ring_gap}]]
+    # The NMOS mirror's drive column rises on metal4 past the input row, so
+    # the row moves right, on a 10 nm step, until that column clears the
+    # input row's ring. The column is the fourth of its row.
+    set drive_offset [expr {2 * [rule bar] + [rule row_clearance] - [rule bar] / 2 \
+        + 3 * [loop::step_of sg13_lv_nmos 4 [dict get $nmirror w] [dict get $nmirror l] top]}]
+    set clear_x [expr {[lindex [dict get $first ring] 2] + 150 + [rule mmetal_spacing]}]
+    set mirror_left [expr {max($margin, 10 * int(ceil(($clear_x - $drive_offset) / 10.0)))}]
+    set second [loop::mirror_row $nmirror $mirror_left [expr {[lindex [dict get $first ring] 3] + $ring_gap}]]
     set channel [expr {[lindex [dict get $second ring] 3] + 400}]
     set nets {down up copy drive}
     set pitch [rule track_pitch]

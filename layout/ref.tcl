@@ -1,5 +1,6 @@
 namespace eval dcamp::ref {
     namespace path ::dcamp
+    variable lanes {}
 }
 
 # COLUMNS AND FINGERS
@@ -210,6 +211,7 @@ proc dcamp::ref::draw_row {band rail entries tracks {reach {}}} {
 # A metal3 line at x through its stops: {y track} lands on a metal2 track,
 # {y bar} on a metal1 gate bar, {y end} only reaches there
 proc dcamp::ref::lane {x stops} {
+    variable lanes
     set ys {}
     foreach stop $stops {
         lassign $stop y kind
@@ -223,6 +225,7 @@ proc dcamp::ref::lane {x stops} {
     }
     rect m3 [expr {$x - 150}] [expr {[tcl::mathfunc::min {*}$ys] - 150}] \
         [expr {$x + 150}] [expr {[tcl::mathfunc::max {*}$ys] + 150}]
+    lappend lanes [list $x [expr {[tcl::mathfunc::max {*}$ys] + 250}]]
 }
 
 # metal2 at a row's gate bar height from a gate at x0, over dummies, to x1
@@ -249,6 +252,8 @@ proc dcamp::draw_dcamp_ref {sizes} {
 }
 
 proc dcamp::ref::draw {sizes} {
+    variable lanes
+    set lanes {}
     set bias [dict get $sizes bias]
     set diode_side [::sizer::sizes::diode_side $sizes]
     set diode_units [dict get $bias up_units diode]
@@ -509,7 +514,15 @@ proc dcamp::ref::draw {sizes} {
     set p_rows {}
     set index 0
     foreach entries $mirror_rows row_band $p_bands {
+        # A half of two fingers has one source column, at its centre, so
+        # the track reaches out to the source lane beside it
         set reach {}
+        foreach entry $entries {
+            if {[dict exists $entry role]} {
+                set source [expr {[dict get $entry role] eq "output" ? "upo" : "upd"}]
+                dict lappend reach $source [expr {[centre $entry] - $lane_step}]
+            }
+        }
         if {$index == 0} {
             set tracks {upo 0 upd 1 feedd 0 tail 1}
             lappend entries $feed_island $feed_dummy
@@ -520,7 +533,7 @@ proc dcamp::ref::draw {sizes} {
                 dict set tracks pcas 0
             }
             if {$index == 2} {
-                dict set reach vcm [list $replica_x]
+                dict lappend reach vcm $replica_x
             }
         }
         lappend p_rows [draw_row $row_band vdd $entries $tracks $reach]
@@ -588,11 +601,14 @@ proc dcamp::ref::draw {sizes} {
         }
         lane $x $stops
 
+        # The last half's bar ends at its last finger, short of a lane a
+        # step right of a two-finger half's centre
+        set last [finger_x $entry [expr {[llength [dict get $entry gates]] - 1}]]
         set stops {}
         foreach row $cascode_p_rows {
             lappend stops [list [dict get $row gate] bar]
         }
-        lane [expr {$x + $lane_step}] $stops
+        lane [expr {min($x + $lane_step, $last)}] $stops
     }
 
     # FEED AND CASCODE BIAS WIRING
@@ -668,7 +684,31 @@ proc dcamp::ref::draw {sizes} {
     rect m4 $vss_x0 [lindex $n_bars 0] $vss_x1 $top
     dict set ports vss [list m4 $vss_x0 [expr {$top - 600}] $vss_x1 $top]
 
+    # The vdd stacks on the top bar step right from the middle, 10 nm at a
+    # time, until their metal3 clears every lane that reaches the bar
     set vdd_x [snap $middle]
+    set reaching {}
+    foreach lane $lanes {
+        lassign $lane x lane_top
+        if {$lane_top + [rule mmetal_spacing] > $bus_y - 250} {
+            lappend reaching $x
+        }
+    }
+    for {set step 0} {1} {incr step} {
+        set clear 1
+        foreach offset {-700 0 700} {
+            foreach x $reaching {
+                if {abs($vdd_x + $offset - $x) < 300 + [rule mmetal_spacing]} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} break
+        if {$step == 1000} {
+            error "the vdd stacks find no place clear of the lanes within 10 um right of the mirror's middle"
+        }
+        incr vdd_x 10
+    }
     foreach offset {-700 0 700} {
         stack [expr {$vdd_x + $offset}] $bus_y 1 4
     }

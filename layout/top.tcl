@@ -11,19 +11,46 @@ namespace eval dcamp::top {
 # FLOORPLAN
 
 # Output taps, each an x on its bus and the side that its Rs lies on. The
-# taps sit beyond the neutralisers and the load gates' pins.
+# taps sit beyond the neutralisers and the load gates' pins. A tap whose
+# metal4 would come within the spacing of a load gate's riser on its side,
+# as the last stage's taps do at some scales, steps along its bus in 10 nm
+# steps, nearer side first, until it clears.
 proc dcamp::top::taps {core} {
     set spans [dict get $core spans]
+    set pins [dict get $core pins]
     set taps {}
     foreach {net stage edge offset side} {
         n1p 1 1 -300 up    n1n 1 1 3000 up
         n2p 2 1 1100 down  n2n 2 1 3100 down
         outp 3 0 1800 up   outn 3 0 6600 up
     } {
-        set x [expr {[lindex $spans [expr {$stage - 1}] $edge] + $offset}]
+        set gates [expr {$side eq "up" ? {pg1p pg1n pg3p pg3n} : {pg2p pg2n}}]
+        set obstacles [lmap gate $gates {
+            lassign [dict get $pins $gate] layer x0 y0 x1 y1
+            list [expr {($x0 + $x1) / 2}] [expr {$x1 - $x0}]
+        }]
+        set nominal [expr {[lindex $spans [expr {$stage - 1}] $edge] + $offset}]
         lassign [lrange [dict get $core buses $net] 1 end] x0 y0 x1 y1
-        if {$x - 150 < $x0 || $x + 150 > $x1} {
-            error "the tap of $net at [dcamp::um $x] um is off its bus"
+        set x ""
+        for {set step 0} {$step <= 2000 && $x eq ""} {incr step} {
+            foreach trial [list [expr {$nominal - 10 * $step}] [expr {$nominal + 10 * $step}]] {
+                if {$trial - 150 < $x0 || $trial + 150 > $x1} continue
+                set clear 1
+                foreach obstacle $obstacles {
+                    lassign $obstacle centre width
+                    if {abs($trial - $centre) < (300 + $width) / 2 + 400} {
+                        set clear 0
+                        break
+                    }
+                }
+                if {$clear} {
+                    set x $trial
+                    break
+                }
+            }
+        }
+        if {$x eq ""} {
+            error "no place on the bus of $net within 20 um of [dcamp::um $nominal] um clears the load gates' risers"
         }
         lappend taps [dict create net $net x $x y [expr {($y0 + $y1) / 2}] side $side]
     }

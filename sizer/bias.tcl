@@ -104,6 +104,11 @@ proc ::sizer::bias::section {sizes up reference shift_l diode_w} {
     dict with reference {set reference_w $w; set reference_l $l}
     set cascode_w [expr {$cascode_ratio * $reference_w / $reference_l * $cascode_length}]
     set feed_w [snap [expr {$feed_share * $up_w}]]
+    set feed [mos sg13_lv_pmos $feed_w $up_l $up_finger]
+
+    # The feed and its cascode share one island in the layout, so the
+    # cascode takes the feed's finger width
+    set feed_finger [expr {$feed_w / [dict get $feed fingers]}]
     set section [dict create ibias_ua [format %g $ibias_ua] \
         shift [dict create device rhigh w [um $shift_width] l [snap $shift_l]] \
         reference [mos sg13_lv_nmos $reference_w $reference_l $reference_finger] \
@@ -112,8 +117,8 @@ proc ::sizer::bias::section {sizes up reference shift_l diode_w} {
         cascode_bias [mos sg13_lv_pmos [snap $diode_w] $up_l $up_finger] \
         up [mos sg13_lv_pmos $up_w $up_l $up_finger] \
         up_cascode [mos sg13_lv_pmos [expr {$up_cascode_ratio * $up_w}] $up_l $up_finger] \
-        feed [mos sg13_lv_pmos $feed_w $up_l $up_finger] \
-        feed_cascode [mos sg13_lv_pmos [snap [expr {$up_cascode_ratio * $feed_w}]] $up_l $up_finger] \
+        feed $feed \
+        feed_cascode [mos sg13_lv_pmos [snap [expr {$up_cascode_ratio * $feed_w}]] $up_l $feed_finger] \
         decouple $decouple \
         tail_diode_units [expr {[dict exists $sizes bias tail_diode_units] ? [dict get $sizes bias tail_diode_units] : 16}]]
     dict set sizes bias $section

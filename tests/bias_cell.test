@@ -299,4 +299,28 @@ test cell-margins-1 {the committed bias cell keeps every device saturated by 20 
     return met
 } -result met
 
+# FEED
+# The feed and its cascode share one island in the layout, which draws one
+# finger width an island
+proc feed_fingers {up_w} {
+    set sizes [::sizer::sizes::load $::design]
+    set bias [::sizer::bias::section $sizes [dict create w $up_w l 1.0] \
+        [dict create w 6.0 l 8.0] 0.8 2.95]
+    set widths {}
+    foreach role {feed feed_cascode} {
+        dict with bias $role {lappend widths [format %.3f [expr {$w / $fingers}]] $w $fingers}
+    }
+    return $widths
+}
+
+test feed-finger-1 {the feed cascode takes the feed's finger width where the feed is one finger under the up-mirror's} -body {
+    # a 20 um up-mirror feeds 2.0 um in one finger; its cascode of 8.0 um
+    # is four fingers of 2.0 um, not two of 4.0 um
+    feed_fingers 20.0
+} -result {2.000 2.0 1 2.000 8.0 4}
+
+test feed-finger-2 {the design's 40 um up-mirror keeps its feed of one 4.0 um finger and the cascode's four} -body {
+    feed_fingers 40.0
+} -result {4.000 4.0 1 4.000 16.0 4}
+
 cleanupTests

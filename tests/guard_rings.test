@@ -57,6 +57,11 @@ test good-2 {a ring tied to its label through Via1 and Metal2 passes} -body {
     list $status [verdict $output nmos $nmos]
 } -result {0 PASS}
 
+test good-two-sides {a ring whose label is reached down from Metal3, past a Via2 that Metal2 alone reaches, passes} -body {
+    lassign [check [case two_sides]] status output
+    list $status [verdict $output nmos $nmos]
+} -result {0 PASS}
+
 test good-3 {the ring names its own net} -body {
     lassign [check [case good]] status output
     list [string match {*nmos  (1.000, 1.000)-(3.100, 2.000)  p+ ring (0.000, 0.000)-(5.000, 3.000) on vss  PASS*} $output] \

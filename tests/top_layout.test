@@ -72,6 +72,73 @@ print(" ".join(sorted(found)))
 } $gds
 }
 
+# OUTPUT TAPS
+# A core of three stages whose spans start at 0, 20 and 40 um, each bus
+# 18 um long, with every load gate's pin far from the taps unless moved
+proc core {{moves {}}} {
+    set spans {{0 10000} {20000 30000} {40000 50000}}
+    set buses {}
+    foreach {net stage} {n1p 1 n1n 1 n2p 2 n2n 2 outp 3 outn 3} {
+        set x0 [lindex $spans [expr {$stage - 1}] 0]
+        dict set buses $net [list m2 $x0 1000 [expr {$x0 + 18000}] 1300]
+    }
+    set pins {}
+    foreach gate {pg1p pg1n pg2p pg2n pg3p pg3n} {
+        dict set pins $gate {m3 -30150 0 -29850 300}
+    }
+    dict for {gate x} $moves {
+        dict set pins $gate [list m3 [expr {$x - 150}] 0 [expr {$x + 150}] 300]
+    }
+    return [dict create spans $spans buses $buses pins $pins]
+}
+
+proc tap_x {core net} {
+    foreach tap [dcamp::top::taps $core] {
+        if {[dict get $tap net] eq $net} {
+            return [dict get $tap x]
+        }
+    }
+}
+
+test taps-nominal "a tap clear of every load gate stays at its offset" -body {
+    list [tap_x [core] n1p] [tap_x [core] outn]
+} -result {9700 46600}
+
+test taps-step-off "a load gate's riser 0.5 um right of the outn tap moves it to 0.7 um left of the gate" -body {
+    # 300 nm of each metal4 and 400 nm of spacing: 700 nm between centres
+    tap_x [core {pg3p 47100}] outn
+} -result {46400}
+
+test taps-step-off-left "a gate 0.5 um left of the tap moves it to 0.7 um right of the gate" -body {
+    tap_x [core {pg3n 46100}] outn
+} -result {46800}
+
+test taps-just-clear "a gate exactly 0.7 um away leaves the tap where it is" -body {
+    tap_x [core {pg3p 47300}] outn
+} -result {46600}
+
+test taps-other-side "a gate that rises on the other side does not move a tap" -body {
+    # pg2p leaves downwards, the outputs' taps upwards
+    tap_x [core {pg2p 46600}] outn
+} -result {46600}
+
+test taps-boxed-in "a bus with no clear place fails and names the net" -body {
+    set gates {}
+    set index 0
+    foreach gate {pg1p pg1n pg3p pg3n} {
+        dict set gates $gate [expr {40000 + 1200 * $index}]
+        incr index
+    }
+    # four gates 1.2 um apart leave no 1.4 um gap; the bus ends keep the
+    # tap inside 40.15 to 57.85 um
+    set core [core $gates]
+    dict set core buses outn {m2 40000 1000 43800 1300}
+    dict set core buses outp {m2 40000 1000 43800 1300}
+    catch {dcamp::top::taps $core} message
+    set message
+} -result {no place on the bus of outp within 20 um of 41.800 um clears the load gates' risers}
+
+
 test rhigh-marks "the built block's rhigh cells carry nSD and EXTBlock" -body {
     set layers [layers [file join $root build gds dcamp.gds]]
     list [expr {"7/0" in $layers}] [expr {"111/0" in $layers}]

@@ -14,6 +14,8 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "NWell": (31, 0),
 }
 UNKNOWN = (200, 0)  # no layer of the kit uses 200
@@ -100,7 +102,7 @@ def ring(sketch, frame, pmos=False, net="vss", gap=0.0, tied=True, label_on="Met
         sketch.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         sketch.box("Metal2", x - 0.15, y - 0.3, x + 0.15, y + 0.3)
         sketch.label("Metal2.text", net, x, y)
-    else:
+    elif label_on == "Metal1":
         sketch.label("Metal1.text", net, x, y)
 
 
@@ -140,6 +142,20 @@ def draw_all(folder):
     fingers(sketch, 8.0, 1.0, 3)
     ring(sketch, SECOND_RING)
     sketch.write(folder, "first_bare")
+
+    # The NMOS ring reaches two Metal2 pieces, each with a Via2, and its
+    # label only through Metal3 over one of them and down again to a third
+    # piece. Metal3 then reaches as many Via2 as Metal2 did, but not the same.
+    sketch = block(label_on="none")
+    for x, top in ((1.0, 3.4), (3.5, 4.0)):
+        sketch.box("Via1", x - 0.095, 2.785, x + 0.095, 2.975)
+        sketch.box("Metal2", x - 0.15, 2.7, x + 0.15, top)
+        sketch.box("Via2", x - 0.095, top - 0.25, x + 0.095, top - 0.06)
+    sketch.box("Metal3", 0.85, 3.1, 6.5, 3.4)
+    sketch.box("Via2", 6.255, 3.15, 6.445, 3.34)
+    sketch.box("Metal2", 6.2, 3.1, 6.5, 3.7)
+    sketch.label("Metal2.text", "vss", 6.35, 3.5)
+    sketch.write(folder, "two_sides")
 
     sketch = Sketch()
     fingers(sketch, 1.0, 1.0, 3, gated=False)
