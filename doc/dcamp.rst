@@ -885,7 +885,7 @@ Not run
 - The extracted block at the crossings (``make crossings`` runs the block on the schematic and only the core extracted), and ``make perturb-extracted`` at the committed point.
 - The two faults on rows, open_cint_gain_10k and half_width, run only with ``signoff run --release``, because a fault on a row needs a clean run of the specification beside its own. Run alone, outside the sign-off run, open_cint_gain_10k survives, as design review R9 analyses (-86.3 dB at 10 kHz at tt with every Cint open, against -20 dB, while the gain at 1.9 GHz falls from 25.8 to 20.2 dB). half_width cannot be drawn: at scale 2 the last stage's outn bus lies under its load gates' pins and leaves no room for its tap. The model gives it 19.95 dB at ss_hot, below 22 dB.
 - The loop-gain bench on the extracted block, which a deck cannot break.
-- The design point was not regenerated with the extracted block's figures: the guard band's model-error term, the loop sizing's 0.6 dB allowance for the taps (design review U1) and the wiring table are still those of the schematic and of the core alone.
+- The design point was not regenerated with the extracted block's figures: the guard band's model-error term, the loop sizing's 0.6 dB allowance for the taps (design review U1) and the wiring table are still those of the schematic and of the core alone. A trial that took them from the extracted block gave a point that was not yet its own fixed point and left the loss row 0.04 dB of margin after extraction (design review U1 and U4).
 - ``make mc`` and ``make startup-mc`` at the crossings, and the sampled rows of ``signoff run`` there.
 - The runs of the ideal servo's false points, which were made at an earlier design point.
 - The noise bench and the calibration bench are not built.

@@ -179,7 +179,7 @@ This review read "sunstage-sizer architecture" and the three work items of the b
      - With Rs of 200 kohm and 0.45 pF on each load gate the schematic core loses 1.25 dB at ss_hot and 1.36 dB at ff_cold, before any tap wiring, and each fF of tap adds 0.17 to 0.2 dB.
      - high
      - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing, so that 0.6 dB remains for the taps' wiring. The sized loop has Rs of 0.5 by 10 um (32.7 kohm at tt) and Cint of 2.172 pF at tt, which the phase margin needs, and keeps 0.043 dB under 0.9 dB in the model (ss_bcs, ``make size``).
-     - The loss bench wholly on the schematic gives 0.54 to 0.65 dB at the five corners and 0.35 to 0.90 dB at the crossings, ss_bcs the most (``signoff sim signoff/crossings.toml loss --schematic`` at the nine points), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. term-1 passes now that the loops hold the outputs within 2 mV of vcm; at the previous loops, which held them 5 mV high, the bench read 0.16 to 0.33 dB and term-1 was a listed miss. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. After extraction, with both the block and the core extracted with resistance, the loss is 0.96 to 1.40 dB at the five corners, ff_cold the most (``signoff sim signoff/dcamp.toml loss``), so the taps and the block's wiring take 0.4 to 0.8 dB over the schematic's loss, about the 0.6 dB allowance. The allowance in the loop sizing has not been replaced with this figure yet, and the design point was not regenerated.
+     - The loss bench wholly on the schematic gives 0.54 to 0.65 dB at the five corners and 0.35 to 0.90 dB at the crossings, ss_bcs the most (``signoff sim signoff/crossings.toml loss --schematic`` at the nine points), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. term-1 passes now that the loops hold the outputs within 2 mV of vcm; at the previous loops, which held them 5 mV high, the bench read 0.16 to 0.33 dB and term-1 was a listed miss. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. After extraction, with both the block and the core extracted with resistance, the loss is 0.96 to 1.40 dB at the five corners, ff_cold the most (``signoff sim signoff/dcamp.toml loss``), so the taps and the block's wiring take 0.4 to 0.8 dB over the schematic's loss, about the 0.6 dB allowance. The allowance in the loop sizing has not been replaced with this figure yet, and the design point was not regenerated. A trial that replaced it (0.64 dB for the model, the row's 1.5 dB less 0.86 dB), with the block's wiring in the wiring table and the model's excess over the extracted block in G, sized N = 4, 4, 6 at 25.22 uA/um with Rs of 0.5 by 17 um (commit 874a014 on the branch block-wiring). Its sign-off run gave 1.20 to 1.46 dB of loss after extraction against 0.33 to 0.47 dB on the schematic (``signoff sim signoff/dcamp.toml loss --schematic``), 1.13 dB apart at ff_cold, so the taps' share is no constant of the layout, and the trial was not adopted.
    * - U2
      - Writing a fractional scale as whole units plus a narrow device biases a perturbation point by 0.16 to 0.70 dB, more than the 0.5 dB the proof resolves.
      - high
@@ -194,7 +194,7 @@ This review read "sunstage-sizer architecture" and the three work items of the b
      - With G as loss plus 3 sigma plus the model's error against the block, the error already holds the loss, so G comes to about 4.1 dB instead of 2.8 dB.
      - medium
      - The model carries the loops' term, and G is 3 sigma of the gain plus the model's error against the block at the worst corner or crossing.
-     - ``design/dcamp.guard`` holds both terms with the run that made each (``make guard``), and ``make size`` reads it. G at one replica unit is 1.25 dB: 3 sigma of 0.417 dB over 200 samples at ss_hot, and a model error of -0.11 dB (ss_bcs), which adds nothing. Both were measured at the committed point (``make fixed-point``). ``tests/guard.test`` fails a missing figure, a figure without its run and a garbled line, and shows a made-up loss in the block moving G by the model's error only (not-twice). The model reads 0.11 to 0.19 dB below the block at the five corners (``make prediction``), and ``tests/model.test`` (block-prediction-1) holds it within 0.3 dB.
+     - ``design/dcamp.guard`` holds both terms with the run that made each (``make guard``), and ``make size`` reads it. G at one replica unit is 1.25 dB: 3 sigma of 0.417 dB over 200 samples at ss_hot, and a model error of -0.11 dB (ss_bcs), which adds nothing. Both were measured at the committed point (``make fixed-point``). ``tests/guard.test`` fails a missing figure, a figure without its run and a garbled line, and shows a made-up loss in the block moving G by the model's error only (not-twice). The model reads 0.11 to 0.19 dB below the block at the five corners (``make prediction``), and ``tests/model.test`` (block-prediction-1) holds it within 0.3 dB. After extraction the model with the wiring table reads the block 0.06 to 0.69 dB high, most at ss_hot (``make prediction``), which the term does not hold. With the block's wiring in the table the excess is 0.50 dB at the committed point and 0.57 dB at the trial's point of U1, where sigma at one replica unit rose to 0.521 dB (the trial's ``make guard`` at each point), so a guard band with the extracted term needs more passes than the trial ran.
    * - U5
      - A trim step set by a fraction of vcm across rhigh moves by 13.4 % either way at the crossings, past 10 %, and the half step reaches 1.13 mV.
      - medium
