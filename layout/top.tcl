@@ -11,10 +11,10 @@ namespace eval dcamp::top {
 # FLOORPLAN
 
 # Output taps, each an x on its bus and the side that its Rs lies on. The
-# taps sit beyond the neutralisers and the load gates' pins. A tap whose
-# metal4 would come within the spacing of a load gate's riser on its side,
-# as the last stage's taps do at some scales, steps along its bus in 10 nm
-# steps, nearer side first, until it clears.
+# taps sit beyond the neutralisers and the load gates' pins. A tap off its
+# bus, or whose metal4 would come within the spacing of a load gate's riser
+# on its side, as the last stage's taps do at some scales, steps along the
+# bus in 10 nm steps, nearer side first, until it lies on the bus clear.
 proc dcamp::top::taps {core} {
     set spans [dict get $core spans]
     set pins [dict get $core pins]

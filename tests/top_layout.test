@@ -122,6 +122,13 @@ test taps-other-side "a gate that rises on the other side does not move a tap" -
     tap_x [core {pg2p 46600}] outn
 } -result {46600}
 
+test taps-off-bus "a tap whose offset lies past its bus's end moves back onto the bus" -body {
+    # a bus that ends at 46.5 um holds a 0.3 um tap up to 46.35 um
+    set core [core]
+    dict set core buses outn {m2 40000 1000 46500 1300}
+    tap_x $core outn
+} -result {46350}
+
 test taps-boxed-in "a bus with no clear place fails and names the net" -body {
     set gates {}
     set index 0
