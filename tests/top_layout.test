@@ -136,15 +136,14 @@ test taps-boxed-in "a bus with no clear place fails and names the net" -body {
         dict set gates $gate [expr {40000 + 1200 * $index}]
         incr index
     }
-    # four gates 1.2 um apart leave no 1.4 um gap; the bus ends keep the
-    # tap inside 40.15 to 57.85 um
+    # four gates 1.2 um apart leave no 1.4 um gap, and the shortened buses
+    # keep the tap inside 40.15 to 43.65 um
     set core [core $gates]
     dict set core buses outn {m2 40000 1000 43800 1300}
     dict set core buses outp {m2 40000 1000 43800 1300}
     catch {dcamp::top::taps $core} message
     set message
 } -result {no place on the bus of outp within 20 um of 41.800 um clears the load gates' risers}
-
 
 test rhigh-marks "the built block's rhigh cells carry nSD and EXTBlock" -body {
     set layers [layers [file join $root build gds dcamp.gds]]
