@@ -284,6 +284,11 @@ Every bench is a plain ngspice deck in ``benches/`` that ``signoff`` runs with t
    * - startup
      - dcamp
      - settle_us, the time after which both outputs stay within 5 mV of the operating point of the same deck, from every node at 0 V with vdd and ibias ramped in 1 us
+   * - hold
+     - dcamp
+     - hold_cm_mv, the output common mode's error from vcm farthest from zero, and hold_diff_mv, the output difference peak to peak, both over the last 10 us of a 20 us transient from the operating point with a 1 uV differential step at 0.5 us
+
+The ac, dc and loss benches take an operating point, which is an equilibrium whether it is stable or not, so the hold bench checks that the block stays there. Its rows hold_cm and hold_diff bound the common mode within 50 mV of vcm, as cm_error does, and the difference within 1 mV peak to peak, far above a still block's numerical floor (about 5e-5 mV) and far below a cycle of the loops. ``tests/hold.test`` runs the deck on ideal outputs of known swing.
 
 The startup bench judges settling against the DC operating point, not against its own last value, and a run that ends more than 5 mV away reads as the whole 150 us run, so it fails the row. It integrates with Gear's method, because the trapezoidal rule stopped on a too small timestep in one ff_cold sample while an output fell from the rail. Its step is held to 20 ns, because the last stage's output rises from the rail to vcm in about 20 ns at ff_cold, and with a 100 ns step the timestep collapsed there in 2 of 40 mismatch samples (Start-up over mismatch).
 
