@@ -1,7 +1,7 @@
 dcamp
 =====
 
-The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the bias cell (``sizer/bias.tcl``) and the loops (``sizer/loops.tcl``) together with the stages. Magic Tcl draws the block from the same sizes, with ``dcamp_core`` as its subcell, and every row of the specification is judged on the extracted block, with the resistance of its wiring, at the five corners and over mismatch. Seven of the eight binding rows of the block are met after extraction. The start-up row is missed, and the loops' phase margin can only be judged on the schematic, so both stay in ``signoff/pending``.
+The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the bias cell (``sizer/bias.tcl``) and the loops (``sizer/loops.tcl``) together with the stages. Magic Tcl draws the block from the same sizes, with ``dcamp_core`` as its subcell, and every row of the specification is judged on the extracted block, with the resistance of its wiring, at the five corners and over mismatch. Every binding row of the block is met after extraction, and the extracted block holds its operating point at the five corners and the four crossings. The loops' phase margin can only be judged on the schematic, so it stays in ``signoff/pending``.
 
 The design point is N = 4, 4, 4 at 3.383 mA of stage current and 28.19 uA/um, with MIM neutralisers on stages 1 and 2 and one replica unit. It meets 22 dB plus a guard band of 1.25 dB at the worst of the five corners and four crossings in the model with the wiring table and the loops' term (23.27 dB at ss_bcs). The guard band was measured at this point over 200 samples, and one more pass of ``make fixed-point`` from it gave the same point. The point, its margins and its passes are in "Optimiser and design point".
 
@@ -61,7 +61,7 @@ The core's layout labels the four inner buses on metal 3 where they leave the ro
 Loop
 ----
 
-Each loop senses its stage output through Rs into the sensing input of a symmetrical current-mirror OTA, which compares it with vcm. The sensing side's PMOS diode feeds the PMOS that sources into the drive node, so a rising output raises the load gate and lowers the load current, and the loop is negative. The drive charges Cint against vdd, and that node is the gate of the stage's PMOS load.
+Each loop senses its stage output through Rs into the sensing input of a symmetrical current-mirror OTA, which compares it with vcm. The sensing side's PMOS diode feeds the PMOS that sources into the drive node, so a rising output raises the load gate and lowers the load current, and the loop is negative. The drive charges Cint against vdd, and that node is the gate of the stage's PMOS load. Cint therefore holds the load's Vsg only where its vdd plate sits at the potential of the load's source, and in the layout each loop takes its vdd from its own stage's load ring (see Layout).
 
 .. list-table:: Devices of one loop, sized by ``make size``
    :header-rows: 1
@@ -223,14 +223,16 @@ Magic Tcl draws the layout from the sizes (``make layout``). ``layout/dcamp_core
      - 112.37 x 48.87
      - the up-mirror in half units with the diode unit in the middle and its cascodes above each bottom, the reference and its copy (A A B B B B A A, fingers of 1.5 um) with the cascodes (A B B A), the tail diode units, the shift resistor, the vcm decoupling MIM over the mirror rows, and the replica at the edge that faces the core
    * - ``dcamp``
-     - 181.45 x 157.39
+     - 181.45 x 165.19
      - the core, the bias cell mirrored so that its replica faces the core, the loops of stages 1 and 3 in a row above, those of stage 2 in a row below, flipped, and a channel of metal3 tracks between each row and the middle band
 
 Each stage output is tapped on metal4 beyond the neutralisers and the load gates' pins, and its Rs (the kit's rhigh, straight, 0.5 by 10 um) stands just outside the core, so that the RF node carries only the tap and the resistor's near head. A tap that would come within the metal4 spacing of a load gate's riser steps along its bus to the nearest clear place, which other scale sets need (a top cell at N = 4, 4, 6 put the outn tap on pg3p's riser). The far end, the sense node, runs to its loop on the channel. The loops' ports lie clear of the bias cell's ports and the links between the channels, so that the tracks can be stacked in one order. The core's vss leaves through metal1 tabs with a via array at every level at both ends of the input band's ring, and its vdd through tabs on the rail between the upper loads and below the lower load. The first drawing had one stack of single vias a rail, about 13 ohm for vss and 9 ohm for vdd, which cost 3.3 dB at ss_hot with resistance. With the supply resistance of that netlist set to zero the gain came back to 24.05 dB, and the vss path alone made 2.0 dB of it (ngspice on copies of the extracted run's deck). The via arrays brought the gain from 20.85 to 23.45 dB.
 
+The loops of each stage take vdd on a metal3 track of their own (loop_vdd1, loop_vdd2 and loop_vdd3) from a via stack on the inner corner of that stage's load ring, next to the loads' sources. The corner lies on the ring's left side bar, or on its right one where a riser on the left would pass under a loop's port or beside a tap, and all three stages take the left one. A riser under a loop's port would force that port's track above its own, and under a loop's vss port it would lift the vss track off the bottom of the channel, lengthen the core's vss riser and cost the stages' current. A loop draws about twice its tail current, under 0.4 uA, so the track adds no drop of its own. The core's rails drop 13 to 15 mV from the vdd pin to the loads' sources at tt (the operating point of the hold bench), and the drop moves with the stage currents. A loop fed from the channel's vdd track would hold its load gate against a point above that drop, so the drop would enter the load's Vsg and close a second path around the loop that the schematic does not have.
+
 The sign-off run passes drc, lvs (ports, wiring and device sizes) and pex on both cells. The guard-ring check finds 40 transistor groups in the block, every one in its ring (``make rings``). Dummies have their gate and both sides on one net, so that LVS drops them, which for the input pair and the NMOS mirror is a signal net (down, copy and gate), not the rail.
 
-The block is 28558 um2, against the stretch row's 10000 um2. The six Cint plates alone take 8660 um2, and the lower right corner beside the two lower loops is empty.
+The block is 29974 um2, against the stretch row's 10000 um2. The six Cint plates alone take 8660 um2, and the lower right corner beside the two lower loops is empty.
 
 .. list-table:: Wiring of the stage nodes in fF, core alone and in the block (``make node-wiring``)
    :header-rows: 1
@@ -241,20 +243,20 @@ The block is 28558 um2, against the stretch row's 10000 um2. The six Cint plates
      - Added
    * - inp, inn
      - 3.59, 3.89
-     - 4.20, 4.64
-     - 0.61, 0.75
+     - 4.21, 4.64
+     - 0.62, 0.75
    * - n1p, n1n
      - 13.12, 12.90
-     - 13.86, 13.83
-     - 0.74, 0.93
+     - 13.89, 13.80
+     - 0.77, 0.90
    * - n2p, n2n
      - 11.67, 11.71
-     - 12.37, 12.57
-     - 0.70, 0.86
+     - 12.40, 12.58
+     - 0.73, 0.87
    * - outp, outn
      - 8.03, 7.59
-     - 8.68, 8.38
-     - 0.65, 0.79
+     - 8.76, 8.38
+     - 0.73, 0.79
 
 The wiring table of the gain model (``make wiring``) is fitted on the core alone, so it leaves out these 0.6 to 0.9 fF a node of taps and Rs heads.
 
@@ -295,7 +297,7 @@ The startup bench judges settling against the DC operating point, not against it
 Results after extraction
 ------------------------
 
-The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted block with resistance, at the committed sizes and layout, in the run of 23 December 2026 that this item made (spec took 1384 s on 8 cores). loop_loss is from ``signoff sim signoff/dcamp.toml loss --samples 0 -j 5`` after the core too was extracted with resistance, so that both halves of the loss bench carry their wiring's resistance. The loop-gain bench cannot break a loop inside the extracted block, so its figures are on the schematic (``signoff sim signoff/dcamp.toml loopgain --schematic --samples 0 -j 5``).
+The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted block with resistance, at the committed sizes and layout, in the run of 24 December 2026 that this item made (spec took 1333 s on 8 cores). The core is extracted with resistance too, so that both halves of the loss bench carry their wiring's resistance. The loop-gain bench cannot break a loop inside the extracted block, so its figures are on the schematic (``signoff sim signoff/dcamp.toml loopgain --schematic --samples 0 -j 5``).
 
 .. list-table:: Rows at the five corners, extracted
    :header-rows: 1
@@ -308,18 +310,18 @@ The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted bl
      - fs
      - Limit
    * - gain_1g9 (dB)
-     - 25.79
-     - 23.45
+     - 25.78
+     - 23.44
      - 27.09
-     - 25.98
-     - 25.84
+     - 25.97
+     - 25.83
      - at least 22
    * - gain_10k (dB)
-     - -71.13
-     - -60.24
-     - -86.37
-     - -71.52
-     - -70.80
+     - -71.08
+     - -60.19
+     - -86.31
+     - -71.47
+     - -70.75
      - at most -20
    * - supply_current (mA)
      - 3.675
@@ -330,25 +332,39 @@ The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted bl
      - at most 5.0
    * - cm_error (mV)
      - 0.82
-     - -0.64
+     - -0.65
      - 1.73
      - 0.80
      - 0.82
      - within 50
    * - loop_loss (dB)
-     - 1.32
-     - 0.96
+     - 1.33
+     - 0.97
      - 1.40
-     - 1.32
-     - 1.32
+     - 1.33
+     - 1.33
      - at most 1.5
    * - startup (us)
-     - not settled
-     - 29.2
-     - no value
-     - not settled
-     - not settled
+     - 23.5
+     - 28.6
+     - 19.2
+     - 22.7
+     - 24.4
      - at most 100
+   * - hold_cm (mV)
+     - 0.82
+     - -0.65
+     - 1.73
+     - 0.80
+     - 0.82
+     - within 50
+   * - hold_diff (mV)
+     - 2.3e-5
+     - 1.2e-5
+     - 5.8e-5
+     - 4.3e-5
+     - 2.7e-5
+     - at most 1
    * - loop_phase_margin (deg), schematic
      - 72.41
      - 78.51
@@ -357,7 +373,7 @@ The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted bl
      - 72.59
      - at least 60
 
-gain_1g9_125c, a stretch row, gives 22.04 dB at ss_hot and 125 C. The loss row has 0.10 dB of margin at ff_cold, and gain_1g9 1.45 dB at ss_hot. The model with the loops' term and the wiring table reads the extracted block 0.06 to 0.69 dB high, most at ss_hot (``make prediction``), partly because its wiring table leaves out the taps.
+gain_1g9_125c, a stretch row, gives 22.03 dB at ss_hot and 125 C. The loss row has 0.10 dB of margin at ff_cold, and gain_1g9 1.44 dB at ss_hot. The model with the loops' term and the wiring table reads the extracted block 0.06 to 0.70 dB high, most at ss_hot (``make prediction``), partly because its wiring table leaves out the taps.
 
 .. list-table:: Rows over 40 mismatch samples, extracted
    :header-rows: 1
@@ -367,27 +383,27 @@ gain_1g9_125c, a stretch row, gives 22.04 dB at ss_hot and 125 C. The loss row h
      - Where
      - Limit
    * - supply_current_mc (mean plus 3 sigma)
-     - 4.187 mA
+     - 4.123 mA
      - ff_cold
      - at most 5.0 mA
    * - cm_error_mc (every sample)
-     - 4.13 mV
-     - tt, sample 28
+     - -4.48 mV
+     - tt, sample 34
      - within 50 mV
-   * - offset_3sigma (mean less 3 sigma)
-     - -14.24 mV
+   * - offset_3sigma (mean plus 3 sigma)
+     - 14.76 mV
      - ss_hot
      - within 20 mV
    * - cm_error_mc_corners (stretch, every sample at every corner)
-     - 5.12 mV
-     - ff_cold, sample 28
+     - -6.09 mV
+     - ss_hot, sample 34
      - within 50 mV
    * - gain_1g9_mc (stretch, mean less 3 sigma)
-     - 22.37 dB
+     - 22.47 dB
      - ss_hot
      - at least 22 dB
 
-The offset's 3 sigma grew from 11.53 mV on the schematic to 14.24 mV. The start-up is the row that the drawn block misses. At ss_hot it settles in 29.2 us, but at tt the outputs are still 73 mV from the operating point at 25 us, 33 mV at 100 us and 6.6 mV at 150 us, a tail of about 40 us that the schematic does not show, and at sf and fs they end 15 and 35 mV away. At ff_cold ngspice stops on a too small timestep at ibias at 21 us, and neither a gmin of 1e-10, a reltol of 1e-4 nor the second-order Gear method moved the stop by more than 0.2 us. The tail has not been traced to its loop yet.
+The offset's mean plus 3 sigma grew from 11.53 mV on the schematic to 14.76 mV. From a dead supply the extracted block settles in 19.2 to 28.6 us, at most 0.3 us later than the schematic at each corner, and ss_hot is the slowest. After a 1 uV differential step it holds its operating point. The output common mode stays at its dc figure, and the outputs' difference moves by at most 6e-5 mV peak to peak, the numerical floor of the transient.
 
 Resistance against capacitance alone, at ss_hot without samples (``signoff sim`` with the cell's parasitics set to "c" in a scratch copy of the configuration):
 
@@ -397,15 +413,15 @@ Resistance against capacitance alone, at ss_hot without samples (``signoff sim``
    * - Netlist
      - gain_1g9 (dB)
    * - dcamp, capacitance only
-     - 24.11
+     - 24.10
    * - dcamp, with resistance
-     - 23.45
+     - 23.44
    * - dcamp_core (core_ac), capacitance only
      - 24.79
    * - dcamp_core (core_ac), with resistance
      - 23.78
 
-With the resistance of one group of nets set to zero at a time in a copy of the extracted deck, the block's gain at ss_hot rises by 0.39 dB (vss), 0.20 dB (vdd), 0.28 dB (the load gates' nets) and 0.25 dB (the signal nets), so no one group carries the rest of the loss.
+With the resistance of one group of nets set to zero at a time in a copy of the extracted deck of the layout before the loops' own supply tracks (23.45 dB at ss_hot), the block's gain at ss_hot rises by 0.39 dB (vss), 0.20 dB (vdd), 0.28 dB (the load gates' nets) and 0.25 dB (the signal nets), so no one group carries the rest of the loss.
 
 Results on the schematic
 ------------------------
@@ -871,7 +887,33 @@ The loss, loop-gain and start-up benches ran at the crossings too, in the same n
 
 The least phase margin of the nine points stays at ff_cold (64.47 degrees), and ff_wcs follows at 68.24 degrees. The loss is largest at ss_bcs, 0.90 dB, where the loop sizing's own figure is 0.86 dB against its limit of 0.9 dB, so the 1.5 dB row keeps 0.60 dB there for the wiring of the loop taps. Before the servo's error was clipped, the loss bench failed at ff_wcs on an overflow (see The core's ideal servo).
 
-The model of "Optimiser and design point" reads ss_bcs, with the wiring table and the loops' term, at 23.27 dB. The block less the core's own extraction loss at each point (core_ac on the schematic less extracted, here and in ``make prediction``) would read 24.14 dB at ss_hot, 23.67 dB at ff_hot and 23.22 dB at ss_bcs before any loop tap is drawn. Drawn and extracted with resistance, the block gives 23.45 dB at ss_hot (Results after extraction).
+The hold bench ran on the extracted block at the crossings (``signoff sim signoff/crossings.toml hold --corner ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0``), and the block holds its operating point at each:
+
+.. list-table:: Hold rows at the crossings, extracted
+   :header-rows: 1
+
+   * - Row
+     - ss_cold
+     - ff_hot
+     - ss_bcs
+     - ff_wcs
+     - Limit
+   * - hold_cm (mV)
+     - -1.02
+     - 1.36
+     - -0.65
+     - 1.73
+     - within 50
+   * - hold_diff (mV)
+     - 1.2e-5
+     - 2.4e-5
+     - 1.2e-5
+     - 3.5e-5
+     - at most 1
+
+A sweep of the tt, ss_hot and ff_cold corners over -40, 27 and 85 C and 1.08, 1.2 and 1.32 V, 27 points, keeps hold_cm within -1.02 to 2.62 mV and hold_diff below 6.6e-5 mV (``signoff sim signoff/dcamp.toml hold --corner tt,ss_hot,ff_cold --at temp=-40,27,85 --at vdd=1.08,1.2,1.32 --samples 0``).
+
+The model of "Optimiser and design point" reads ss_bcs, with the wiring table and the loops' term, at 23.27 dB. The block less the core's own extraction loss at each point (core_ac on the schematic less extracted, here and in ``make prediction``) would read 24.14 dB at ss_hot, 23.67 dB at ff_hot and 23.22 dB at ss_bcs before any loop tap is drawn. Drawn and extracted with resistance, the block gives 23.44 dB at ss_hot (Results after extraction).
 
 The core's ideal servo
 ----------------------
@@ -887,8 +929,8 @@ Over 300 samples of the loss bench at ff_cold, one sample passed 1.5 dB at a tru
 Not run
 -------
 
-- The extracted block at the crossings (``make crossings`` runs the block on the schematic and only the core extracted), and ``make perturb-extracted`` at the committed point.
-- The two faults on rows, open_cint_gain_10k and half_width, run only with ``signoff run --release``, because a fault on a row needs a clean run of the specification beside its own. Run alone, outside the sign-off run, open_cint_gain_10k survives, as design review R9 analyses (-86.3 dB at 10 kHz at tt with every Cint open, against -20 dB, while the gain at 1.9 GHz falls from 25.8 to 20.2 dB). half_width cannot be drawn: at scale 2 the last stage's outn bus lies under its load gates' pins and leaves no room for its tap. The model gives it 19.95 dB at ss_hot, below 22 dB.
+- The extracted block at the crossings, but for the hold bench (``make crossings`` runs the block on the schematic and only the core extracted), and ``make perturb-extracted`` at the committed point.
+- The three faults on rows, open_cint_gain_10k, half_width and loop_vdd_on_track, run only with ``signoff run --release``, because a fault on a row needs a clean run of the specification beside its own. loop_vdd_on_track, planted by hand in a copy and run alone (``signoff sim signoff/dcamp.toml hold --corner tt,ff_cold --samples 0``), fails hold_diff with 53.6 mV at tt and 246.9 mV at ff_cold. Run alone, outside the sign-off run, open_cint_gain_10k survives, as design review R9 analyses (-86.3 dB at 10 kHz at tt with every Cint open, against -20 dB, while the gain at 1.9 GHz falls from 25.8 to 20.2 dB). half_width cannot be drawn: at scale 2 the last stage's outn bus lies under its load gates' pins and leaves no room for its tap. The model gives it 19.95 dB at ss_hot, below 22 dB.
 - The loop-gain bench on the extracted block, which a deck cannot break.
 - The design point was not regenerated with the extracted block's figures: the guard band's model-error term, the loop sizing's 0.6 dB allowance for the taps (design review U1) and the wiring table are still those of the schematic and of the core alone. A trial that took them from the extracted block gave a point that was not yet its own fixed point and left the loss row 0.04 dB of margin after extraction (design review U1 and U4).
 - ``make mc`` and ``make startup-mc`` at the crossings, and the sampled rows of ``signoff run`` there.

@@ -39,7 +39,7 @@ First review
      - 4.7 mV sigma per OTA leaves no margin for a 40-sample 3-sigma statistic.
      - medium
      - Budget 3.3 mV sigma per OTA and a mean below 3 mV. The loop sizing holds 3.3 mV an OTA at every corner and crossing, each pair weighted by its gm/Id (see U3).
-     - The sized loop reads 2.94 to 3.29 mV an OTA in the tool, and the offset binds it at ff_hot (``make size``). ``tests/loops.test`` (offset-past) fails a sigma just past 3.3 mV. offset_3sigma on the block's schematic over 40 samples lies within 11.53 mV (ss_hot, mean plus 3 sigma) at every corner, against 20 mV (``signoff run``). Over 200 samples the output offset has a sigma of 4.018 to 4.292 mV, about 3 mV an OTA, and a mean of -0.018 to -0.031 mV (``make mc N=200 SIM_JOBS=8``). After extraction with resistance offset_3sigma lies within 14.24 mV (ss_hot, mean less 3 sigma) against 20 mV (``signoff run``, "dcamp", section Results after extraction).
+     - The sized loop reads 2.94 to 3.29 mV an OTA in the tool, and the offset binds it at ff_hot (``make size``). ``tests/loops.test`` (offset-past) fails a sigma just past 3.3 mV. offset_3sigma on the block's schematic over 40 samples lies within 11.53 mV (ss_hot, mean plus 3 sigma) at every corner, against 20 mV (``signoff run``). Over 200 samples the output offset has a sigma of 4.018 to 4.292 mV, about 3 mV an OTA, and a mean of -0.018 to -0.031 mV (``make mc N=200 SIM_JOBS=8``). After extraction with resistance offset_3sigma lies within 14.76 mV (ss_hot, mean plus 3 sigma) against 20 mV (``signoff run``, "dcamp", section Results after extraction).
    * - R6
      - A fixed-current trim step follows the resistor corner, and a steering DAC shifts the common mode.
      - medium
@@ -54,7 +54,7 @@ First review
      - The OTA transconductance is lowest at ss_hot, and gain_10k fails there with a 1 pF integrator.
      - medium
      - Cint sized from gm_ota at ss_hot, OTA gain of at least 40 dB, gain_10k at ss_hot a constraint of the loop sizing. The loop sizing holds gain_10k at every corner and crossing directly, and it does not size for the OTA's DC gain.
-     - The sized loop keeps 23.119 dB under -20 dB at ss_hot in the tool (``make size``), and ``tests/loops.test`` (gain-10k-past) fails a gain just above -20 dB. gain_10k on the block's schematic is at most -43.32 dB (ss_hot, ``signoff run``) and -48.23 dB at the crossings (ss_bcs, ``make crossings SIM_JOBS=8``). No bench prints the OTA's DC gain at the sized loop. After extraction gain_10k is at most -60.24 dB (ss_hot, ``signoff run``).
+     - The sized loop keeps 23.119 dB under -20 dB at ss_hot in the tool (``make size``), and ``tests/loops.test`` (gain-10k-past) fails a gain just above -20 dB. gain_10k on the block's schematic is at most -43.32 dB (ss_hot, ``signoff run``) and -48.23 dB at the crossings (ss_bcs, ``make crossings SIM_JOBS=8``). No bench prints the OTA's DC gain at the sized loop. After extraction gain_10k is at most -60.19 dB (ss_hot, ``signoff run``).
    * - R9
      - Two planted faults (last pair halved, Cint open) may survive the rows named for them.
      - medium
@@ -64,7 +64,7 @@ First review
      - Stage gains at 1.9 GHz are small, so neutralisation gains little, and stage 3's neutraliser only loads the 400 fF node.
      - high
      - Neutralisation stage by stage, stage 3 without. With MIM neutralisers, which have no junction, stages 1 and 2 gain 2.8 dB at tt and 2.9 dB at ss_hot in the worksheet, and a stage 3 MIM would add only 0.1 to 0.2 dB (``tclsh doc/first_order.tcl``). The core gives 28.13 dB at ss 125 C on the schematic and 25.46 dB after extraction (``signoff sim signoff/dcamp.toml core_ac --corner ss_hot --at temp=125``, with and without ``--schematic``).
-     - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on the block's schematic give 26.70 dB at ss_hot and 25.29 dB at ss and 125 C at the present design point (``signoff run``), and after extraction with resistance 23.45 dB at ss_hot and 22.04 dB at ss and 125 C (``signoff run``).
+     - ``core_ac`` at every corner in ``signoff run``. The feasibility estimate (``make estimate``) gives 25.58 dB for slow transistors at 125 C and 4.9 mA, and a density limit of 44.7 uA/um for the loads at 1.08 V, set at ss and 125 C rather than at the slow, cold crossing. Its best design at 4.9 mA and 10 fF neutralises stage 3 too, with a plain capacitor, while its best designs at 3.0 and 4.0 mA do not. gain_1g9 and gain_1g9_125c on the block's schematic give 26.70 dB at ss_hot and 25.29 dB at ss and 125 C at the present design point (``signoff run``), and after extraction with resistance 23.44 dB at ss_hot and 22.03 dB at ss and 125 C (``signoff run``).
    * - R11
      - A full-finger replica costs 75 to 150 uA, and a narrow one sets the stages 1.3 to 1.5 times too high.
      - medium
@@ -79,7 +79,7 @@ First review
      - The OTA's own mirror is the loop's second pole, leaving about 45 degrees at ff_cold.
      - medium
      - The loop sizing includes both mirror poles and the Rs pole, takes the mirrors' gates at their own current, and requires 64 degrees at every corner and crossing in the tool, so that the loop-gain bench gives 63. A second simulation of one loop found the drain-charge zeros of the long OTA devices, which the model now carries ("Control loop worksheet", section Phase margin and common mode in the tool).
-     - The sized loop keeps 0.468 degrees over 64 degrees at ff_cold in the tool (``make size``), and ``tests/loops.test`` (margin-past) fails a margin just under 64 degrees. The loop-gain bench (``benches/loopgain.sp``, Middlebrook's double injection on ``dcamp_probe``) gives at least 64.47 degrees for all six loops at the five corners and the four crossings, ff_cold the least (``signoff run`` and ``signoff sim signoff/crossings.toml loopgain --schematic``). ``tests/loops.test`` holds the tool within 1 degree of the bench at ff_cold and ss_hot, and ``tests/worksheet.test`` holds the bench to the hand worksheet at tt. The bench cannot break a loop inside the extracted block, so the row stays open in ``signoff/pending`` with its schematic figure, and the start-up bench stands in on the extracted block, where it misses its row at tt, sf, fs and ff_cold ("dcamp", section Results after extraction).
+     - The sized loop keeps 0.468 degrees over 64 degrees at ff_cold in the tool (``make size``), and ``tests/loops.test`` (margin-past) fails a margin just under 64 degrees. The loop-gain bench (``benches/loopgain.sp``, Middlebrook's double injection on ``dcamp_probe``) gives at least 64.47 degrees for all six loops at the five corners and the four crossings, ff_cold the least (``signoff run`` and ``signoff sim signoff/crossings.toml loopgain --schematic``). ``tests/loops.test`` holds the tool within 1 degree of the bench at ff_cold and ss_hot, and ``tests/worksheet.test`` holds the bench to the hand worksheet at tt. The bench cannot break a loop inside the extracted block, so the row stays open in ``signoff/pending`` with its schematic figure, and the start-up and hold benches stand in on the extracted block, where both meet their rows at every corner ("dcamp", section Results after extraction).
    * - R14
      - Stage 1's current follows the driver's common mode (53 % more at 50 mV above vcm).
      - low
@@ -179,7 +179,7 @@ This review read "sunstage-sizer architecture" and the three work items of the b
      - With Rs of 200 kohm and 0.45 pF on each load gate the schematic core loses 1.25 dB at ss_hot and 1.36 dB at ff_cold, before any tap wiring, and each fF of tap adds 0.17 to 0.2 dB.
      - high
      - Rs of about 50 kohm and Cint of about 0.9 pF, the gate-hold term in the model's loops' term, and a schematic loss of at most 0.9 dB in the loop sizing, so that 0.6 dB remains for the taps' wiring. The sized loop has Rs of 0.5 by 10 um (32.7 kohm at tt) and Cint of 2.172 pF at tt, which the phase margin needs, and keeps 0.043 dB under 0.9 dB in the model (ss_bcs, ``make size``).
-     - The loss bench wholly on the schematic gives 0.54 to 0.65 dB at the five corners and 0.35 to 0.90 dB at the crossings, ss_bcs the most (``signoff sim signoff/crossings.toml loss --schematic`` at the nine points), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. term-1 passes now that the loops hold the outputs within 2 mV of vcm; at the previous loops, which held them 5 mV high, the bench read 0.16 to 0.33 dB and term-1 was a listed miss. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. After extraction, with both the block and the core extracted with resistance, the loss is 0.96 to 1.40 dB at the five corners, ff_cold the most (``signoff sim signoff/dcamp.toml loss``), so the taps and the block's wiring take 0.4 to 0.8 dB over the schematic's loss, about the 0.6 dB allowance. The allowance in the loop sizing has not been replaced with this figure yet, and the design point was not regenerated. A trial that replaced it (0.64 dB for the model, the row's 1.5 dB less 0.86 dB), with the block's wiring in the wiring table and the model's excess over the extracted block in G, sized N = 4, 4, 6 at 25.22 uA/um with Rs of 0.5 by 17 um (commit 874a014 on the branch block-wiring). Its sign-off run gave 1.20 to 1.46 dB of loss after extraction against 0.33 to 0.47 dB on the schematic (``signoff sim signoff/dcamp.toml loss --schematic``), 1.13 dB apart at ff_cold, so the taps' share is no constant of the layout, and the trial was not adopted.
+     - The loss bench wholly on the schematic gives 0.54 to 0.65 dB at the five corners and 0.35 to 0.90 dB at the crossings, ss_bcs the most (``signoff sim signoff/crossings.toml loss --schematic`` at the nine points), held to the row by ``tests/loss.test`` (schematic-1). ``tests/loss.test`` (term-1, term-2) holds the model's loops' term to that bench within 0.8 to 2.0 times, and ``tests/model.test`` (design-loop-term) holds the term on the stage outputs and off the input. term-1 passes now that the loops hold the outputs within 2 mV of vcm; at the previous loops, which held them 5 mV high, the bench read 0.16 to 0.33 dB and term-1 was a listed miss. A second simulation at tt, core_ac with each stage output loaded as a loop loads it (Rs to a loop input device, the load gate held by Cint) at the same operating point, gives 0.636 dB against the model's 0.643 dB (``tests/loss.test``, term-3), so the term itself holds and the loss bench carries more than the term. ``tests/loops.test`` (loss-past) fails a loss just past 0.9 dB. After extraction, with both the block and the core extracted with resistance, the loss is 0.97 to 1.40 dB at the five corners, ff_cold the most (``signoff sim signoff/dcamp.toml loss``), so the taps and the block's wiring take 0.4 to 0.8 dB over the schematic's loss, about the 0.6 dB allowance. The allowance in the loop sizing has not been replaced with this figure yet, and the design point was not regenerated. A trial that replaced it (0.64 dB for the model, the row's 1.5 dB less 0.86 dB), with the block's wiring in the wiring table and the model's excess over the extracted block in G, sized N = 4, 4, 6 at 25.22 uA/um with Rs of 0.5 by 17 um (commit 874a014 on the branch block-wiring). Its sign-off run gave 1.20 to 1.46 dB of loss after extraction against 0.33 to 0.47 dB on the schematic (``signoff sim signoff/dcamp.toml loss --schematic``), 1.13 dB apart at ff_cold, so the taps' share is no constant of the layout, and the trial was not adopted.
    * - U2
      - Writing a fractional scale as whole units plus a narrow device biases a perturbation point by 0.16 to 0.70 dB, more than the 0.5 dB the proof resolves.
      - high
@@ -194,7 +194,7 @@ This review read "sunstage-sizer architecture" and the three work items of the b
      - With G as loss plus 3 sigma plus the model's error against the block, the error already holds the loss, so G comes to about 4.1 dB instead of 2.8 dB.
      - medium
      - The model carries the loops' term, and G is 3 sigma of the gain plus the model's error against the block at the worst corner or crossing.
-     - ``design/dcamp.guard`` holds both terms with the run that made each (``make guard``), and ``make size`` reads it. G at one replica unit is 1.25 dB: 3 sigma of 0.417 dB over 200 samples at ss_hot, and a model error of -0.11 dB (ss_bcs), which adds nothing. Both were measured at the committed point (``make fixed-point``). ``tests/guard.test`` fails a missing figure, a figure without its run and a garbled line, and shows a made-up loss in the block moving G by the model's error only (not-twice). The model reads 0.11 to 0.19 dB below the block at the five corners (``make prediction``), and ``tests/model.test`` (block-prediction-1) holds it within 0.3 dB. After extraction the model with the wiring table reads the block 0.06 to 0.69 dB high, most at ss_hot (``make prediction``), which the term does not hold. With the block's wiring in the table the excess is 0.50 dB at the committed point and 0.57 dB at the trial's point of U1, where sigma at one replica unit rose to 0.521 dB (the trial's ``make guard`` at each point), so a guard band with the extracted term needs more passes than the trial ran.
+     - ``design/dcamp.guard`` holds both terms with the run that made each (``make guard``), and ``make size`` reads it. G at one replica unit is 1.25 dB: 3 sigma of 0.417 dB over 200 samples at ss_hot, and a model error of -0.11 dB (ss_bcs), which adds nothing. Both were measured at the committed point (``make fixed-point``). ``tests/guard.test`` fails a missing figure, a figure without its run and a garbled line, and shows a made-up loss in the block moving G by the model's error only (not-twice). The model reads 0.11 to 0.19 dB below the block at the five corners (``make prediction``), and ``tests/model.test`` (block-prediction-1) holds it within 0.3 dB. After extraction the model with the wiring table reads the block 0.06 to 0.70 dB high, most at ss_hot (``make prediction``), which the term does not hold. With the block's wiring in the table the excess is 0.50 dB at the committed point and 0.57 dB at the trial's point of U1, where sigma at one replica unit rose to 0.521 dB (the trial's ``make guard`` at each point), so a guard band with the extracted term needs more passes than the trial ran.
    * - U5
      - A trim step set by a fraction of vcm across rhigh moves by 13.4 % either way at the crossings, past 10 %, and the half step reaches 1.13 mV.
      - medium
@@ -204,7 +204,7 @@ This review read "sunstage-sizer architecture" and the three work items of the b
      - The extracted core gives 23.66 dB at ss_hot but 23.06 dB for ss transistors with bcs passives and 23.10 dB for ff transistors at 85 C and 1.08 V, which the optimiser never judges.
      - high
      - ff at 85 C in the tables, the passives' corner apart in the model, every candidate judged at the worst of the corners and the crossings, and ``make crossings`` outside CI.
-     - ``make size`` judges every candidate of the stages and of the loop sizing at the five corners and the four crossings, and the worst is ss_bcs, 23.27 dB with the wiring table and the loops' term in the model. ``make crossings SIM_JOBS=8`` gives the block 25.51 dB at ss_bcs on the schematic and the extracted core 24.13 dB at ss_bcs and 24.42 dB at ff_hot, with every row met. ``tests/crossings.test`` holds the target's table and its mismatch statistics. The loss, loop-gain and start-up benches met their rows at the crossings on the schematic (``signoff sim signoff/crossings.toml``). The extracted block at the crossings was not run.
+     - ``make size`` judges every candidate of the stages and of the loop sizing at the five corners and the four crossings, and the worst is ss_bcs, 23.27 dB with the wiring table and the loops' term in the model. ``make crossings SIM_JOBS=8`` gives the block 25.51 dB at ss_bcs on the schematic and the extracted core 24.13 dB at ss_bcs and 24.42 dB at ff_hot, with every row met. ``tests/crossings.test`` holds the target's table and its mismatch statistics. The loss, loop-gain and start-up benches met their rows at the crossings on the schematic (``signoff sim signoff/crossings.toml``). The extracted block at the crossings was run with the hold bench only, which it meets there.
    * - U7
      - With a tanh drive, 2 of 300 mismatch samples of core_ac at ff_cold settle with every load gate at vdd and no stage current, and the loss bench uses the same servo as its reference.
      - medium
@@ -251,3 +251,20 @@ This review read "sunstage-sizer architecture", the built block and the draft of
      - One definition of the same point (equal scales and replica units, density within 1 %), a new count that wins only by more than two standard errors, 200 samples a count, and a fixed-point driver that fails on a cycle or six passes.
      - ``make fixed-point SIM_JOBS=8`` stopped after two passes (28.38, 28.09, 28.19 uA/um with one replica unit), and one more pass from the committed point gave the same point. ``tests/guard.test`` holds the committed guard file's point to the sizes (guard-point-committed), the replica rule with a count that wins by less and by more than two standard errors in both orders, and a converging, a cycling and a six-pass sequence.
 
+At the extracted block
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Extracted, the loops cycled at 2.7 to 4.9 MHz, as each Cint held its load gate against vdd 13 mV above the loads' sources.
+     - high
+     - Each stage's loops take vdd from its load ring.
+     - Rows hold_cm and hold_diff.

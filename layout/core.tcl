@@ -225,8 +225,9 @@ proc dcamp::role_entries {stages} {
 
 # Draws dcamp_core from the sizes at sizes_path into the open Magic
 # session. Returns its pins and output buses (name, then layer and
-# rectangle in nm), the stage spans, the input band's height range, and
-# the vss ring bar and vdd rail where the block ties them.
+# rectangle in nm), the stage spans, each load ring with the direction it
+# faces away from the band, the input band's height range, and the vss
+# ring bar and vdd rail where the block ties them.
 proc dcamp::draw_core {sizes_path} {
     drawn_scales $sizes_path
     set stages [dict get [::sizer::sizes::load $sizes_path] stages]
@@ -477,7 +478,15 @@ proc dcamp::draw_core {sizes_path} {
         }
         pin $name {*}[dict get $pins $name]
     }
-    return [dict create pins $pins buses $buses spans $spans \
+    set load_rings {}
+    dict for {index row} $rows {
+        lassign [lindex $spans [expr {$index - 1}]] x0 x1
+        set edge [dict get $row load_edge]
+        set outer [dict get $row outer]
+        dict set load_rings $index [list $x0 [expr {min($edge, $outer)}] $x1 [expr {max($edge, $outer)}] \
+            [dict get $row up]]
+    }
+    return [dict create pins $pins buses $buses spans $spans load_rings $load_rings \
         band [list 0 $input_height] vss_bar [list $first_x 0 [expr {$first_x + $bar}] $input_height] \
         vss_bar_right [list [expr {$last_x - $bar}] 0 $last_x $input_height] \
         vdd_low [list [expr {[lindex $spans 1 1] - $bar / 2}] $bottom $last_x [expr {$bottom + $bar}]] \

@@ -57,6 +57,25 @@ proc dcamp::top::taps {core} {
     return $taps
 }
 
+# The inner corner of a stage's load ring, {x0 y0 x1 y1 up}, that its
+# loops take vdd from, 0.25 um in from the edge that faces the band. It
+# lies on the left side bar, or on the right one where a riser on the left
+# would come within the metal4 spacing of an obstacle, each {x width}. A
+# riser under a loop's port would force that port's track above its own,
+# and for vss that lengthens the core's vss riser, which lowers the stage
+# currents and costs gain.
+proc dcamp::top::loop_supply {ring obstacles} {
+    lassign $ring x0 y0 x1 y1 up
+    set bar [dcamp::rule bar]
+    foreach x [list [expr {$x0 + $bar / 2}] [expr {$x1 - $bar / 2}]] {
+        if {[free_x $obstacles $x 300] == $x} {
+            return [list $x [expr {$up > 0 ? $y0 + 250 : $y1 - 250}]]
+        }
+    }
+    error "neither side bar of the load ring from [dcamp::um $x0] to [dcamp::um $x1] um\
+        has room for a riser clear of the loops' ports and the taps"
+}
+
 # Loop placements: the loop of each output, its row and its place in it
 proc dcamp::top::loop_slots {} {
     return {
@@ -118,8 +137,8 @@ proc dcamp::top::via_grid {x0 y0 x1 y1} {
 # y0. A pin enters from the channel's top or bottom edge, and where two
 # pins of other nets overlap in x the one from the top needs the higher
 # track, so the order is sorted from those constraints, the order given
-# breaking ties. Power tracks are 2 um wide. Returns each net's track
-# centre and width, and the channel's top as 'top'.
+# breaking ties. Returns each net's track centre and width, and the
+# channel's top as 'top'.
 proc dcamp::top::tracks {nets pins y0} {
     set space 600
     set above {}
@@ -166,7 +185,7 @@ proc dcamp::top::tracks {nets pins y0} {
     set y [expr {$y0 + $space}]
     set tracks {}
     foreach net $order {
-        set width [expr {$net in {vdd vss} ? 2000 : 400}]
+        set width [track_width $net]
         dict set tracks $net [list [expr {$y + $width / 2}] $width]
         set y [expr {$y + $width + $space}]
     }
@@ -174,11 +193,18 @@ proc dcamp::top::tracks {nets pins y0} {
     return $tracks
 }
 
+# Supply tracks are 2 um wide, and so is each stage's loop_vdd track,
+# which carries the RF current between the Cint plates of its two loops
+# as well
+proc dcamp::top::track_width {net} {
+    return [expr {$net in {vdd vss} || [string match loop_vdd* $net] ? 2000 : 400}]
+}
+
 # The height that tracks of these nets take
 proc dcamp::top::channel_height {nets} {
     set height 600
     foreach net $nets {
-        incr height [expr {($net in {vdd vss} ? 2000 : 400) + 600}]
+        incr height [expr {[track_width $net] + 600}]
     }
     return $height
 }
@@ -419,8 +445,8 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
     set ref_ports [place_mirrored dcamp_ref XREF $ref_info $ref_x $ref_y]
 
     # LOOPS
-    set upper_nets {vss n1p_sense n1n_sense outp_sense outn_sense pg1p pg1n pg3p pg3n vcm tail vdd}
-    set lower_nets {vdd pg2p pg2n n2p_sense n2n_sense vcm tail vss}
+    set upper_nets {vss n1p_sense n1n_sense outp_sense outn_sense pg1p pg1n pg3p pg3n vcm tail loop_vdd1 loop_vdd3 vdd}
+    set lower_nets {vdd loop_vdd2 pg2p pg2n n2p_sense n2n_sense vcm tail vss}
     set upper_y $band_top
     set upper_top [expr {$upper_y + [channel_height $upper_nets]}]
     set lower_y [expr {$band_bottom - [channel_height $lower_nets]}]
@@ -440,12 +466,15 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
     set lower_pins {}
     dict for {net ports} $loop_ports {
         set stage_gate [string map {n1 pg1 n2 pg2 out pg3} $net]
+        set stage [string index $stage_gate 2]
         foreach port {sense vcm tail gate vdd vss} {
             set track $port
             if {$port eq "sense"} {
                 set track ${net}_sense
             } elseif {$port eq "gate"} {
                 set track $stage_gate
+            } elseif {$port eq "vdd"} {
+                set track loop_vdd$stage
             }
             set shape [dict get $ports $port]
             if {$net in {n2p n2n}} {
@@ -510,6 +539,37 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
     via_array 1 3 [expr {$x1 + 400}] [expr {$y0 + 300}] [expr {$x1 + 2700}] [expr {$y1 - 300}]
     dcamp::rect m3 [expr {$x1 + 400}] [expr {$y0 + 300}] [expr {$link_x + $link_width / 2}] [expr {$y1 - 300}]
     via_grid [expr {$link_x - $link_width / 2}] [expr {$y0 + 300}] [expr {$link_x + $link_width / 2}] [expr {$y1 - 300}]
+
+    # LOOP SUPPLIES
+    # Cint holds each load gate against its loop's vdd, so the loops of a
+    # stage take vdd on a track of their own from its load ring, next to
+    # the loads' sources. The rails' drop from the vdd track to the sources
+    # moves with the stage currents, and would otherwise enter every load's
+    # Vsg and close a second path around the loops.
+    set underneath {}
+    foreach {net side slot} [loop_slots] {
+        if {$side ne "down"} continue
+        dict for {port shape} [dict get $loop_info ports] {
+            lassign $shape layer x0 y0 x1 y1
+            lappend underneath [list [expr {$slot * $loop_width + ($x0 + $x1) / 2}] [expr {$x1 - $x0}]]
+        }
+    }
+    dict for {stage ring} [dict get $core_info load_rings] {
+        set up [lindex $ring 4]
+        set obstacles [expr {$up > 0 ? $overhead : $underneath}]
+        foreach tap [taps $core_info] {
+            if {([dict get $tap side] eq "up") == ($up > 0)} {
+                lappend obstacles [list [dict get $tap x] 300]
+            }
+        }
+        lassign [loop_supply $ring $obstacles] x y
+        dcamp::stack $x $y 1 4
+        if {$up > 0} {
+            lappend upper_pins [list loop_vdd$stage $x 300 $y bottom]
+        } else {
+            lappend lower_pins [list loop_vdd$stage $x 300 $y top]
+        }
+    }
 
     # bias cell's ports, and links down to the lower channel beside the core
     foreach port {vcm tail vdd vss} {

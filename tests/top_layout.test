@@ -145,6 +145,41 @@ test taps-boxed-in "a bus with no clear place fails and names the net" -body {
     set message
 } -result {no place on the bus of outp within 20 um of 41.800 um clears the load gates' risers}
 
+# LOOP SUPPLIES
+# A load ring from 20 to 30 um with its band side at 5 um, and a bar of
+# 0.3 um, so that its side bars' centres lie at 20.15 and 29.85 um. A 0.3 um
+# riser keeps 0.7 um between centres from a 0.3 um obstacle.
+set dcamp::rules [dict create bar 300]
+
+proc supply {up obstacles} {
+    set ring [expr {$up > 0 ? {20000 5000 30000 9000 1} : {20000 1000 30000 5000 -1}}]
+    dcamp::top::loop_supply $ring $obstacles
+}
+
+test supply-left "with nothing near, the supply takes the left side bar" -body {
+    supply 1 {{25000 2000}}
+} -result {20150 5250}
+
+test supply-right "an obstacle just within the spacing of the left bar moves the supply to the right one" -body {
+    supply 1 {{20840 300}}
+} -result {29850 5250}
+
+test supply-just-clear "an obstacle exactly at the spacing leaves the left bar" -body {
+    supply 1 {{20850 300}}
+} -result {20150 5250}
+
+test supply-both-orders "obstacles in either order give the same side" -body {
+    list [supply 1 {{20500 600} {28000 600}}] [supply 1 {{28000 600} {20500 600}}]
+} -result {{29850 5250} {29850 5250}}
+
+test supply-down "a ring below the band takes its corner 0.25 um below its top edge" -body {
+    supply -1 {}
+} -result {20150 4750}
+
+test supply-blocked "obstacles at both side bars fail" -body {
+    supply 1 {{20150 2000} {29850 600}}
+} -returnCodes error -result {neither side bar of the load ring from 20.000 to 30.000 um has room for a riser clear of the loops' ports and the taps}
+
 test rhigh-marks "the built block's rhigh cells carry nSD and EXTBlock" -body {
     set layers [layers [file join $root build gds dcamp.gds]]
     list [expr {"7/0" in $layers}] [expr {"111/0" in $layers}]
