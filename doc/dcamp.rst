@@ -5,7 +5,7 @@ The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control lo
 
 The design point is N = 4, 4, 4 at 3.383 mA of stage current and 28.19 uA/um, with MIM neutralisers on stages 1 and 2 and one replica unit. It meets 22 dB plus a guard band of 1.25 dB at the worst of the five corners and four crossings in the model with the wiring table and the loops' term (23.27 dB at ss_bcs). The guard band was measured at this point over 200 samples, and one more pass of ``make fixed-point`` from it gave the same point. The point, its margins and its passes are in "Optimiser and design point".
 
-The block carries the current that the tool sized. The replica is within 0.22 % and every stage within 1.94 % of N times the replica at the five corners and four crossings (``make currents SIM_JOBS=8``), and the model with the loops' term reads the block 0.11 to 0.19 dB low at the five corners (``make prediction``).
+The block carries the current that the tool sized. The replica is within 0.22 % and every stage within 1.94 % of N times the replica on the schematic at the five corners and four crossings (``make currents SIM_JOBS=8``). After extraction every stage is more than 2 % off, because the stages' sources and the replica sit at different points of the rails. The model with the loops' term reads the block on the schematic 0.11 to 0.19 dB low at the five corners (``make prediction``).
 
 Cells
 -----
@@ -104,7 +104,7 @@ Bias cell
 
 The tool sizes the cell (``::sizer::bias::size``) so that every device keeps at least 20 mV of \|Vds\| over Vdsat at every corner and crossing. The committed cell keeps 26 mV at least (the reference's cascode at ff_hot) and takes 2143 um2 of devices (``make size``). The circuit, its headroom, the sizing and the hand calculation of each branch's error are in "Bias cell".
 
-.. list-table:: Replica and stage currents against the sizes, and each stage output's common-mode error (``make currents SIM_JOBS=8``)
+.. list-table:: Replica and stage currents against the sizes, and each stage output's common-mode error, on the schematic (``make currents SIM_JOBS=8``)
    :header-rows: 1
 
    * - Corner

@@ -24,7 +24,7 @@ First review
      - A tail source at vcm of 0.70 V has no headroom (source at 0.05 to 0.13 V), so a stage loses about 2 dB.
      - high
      - Pseudo-differential stages without a tail, biased through a replica of the unit device. ``dcamp_core`` is built so, and its current is a ratio of the replica current at every corner.
-     - ``core_ac`` prints idd_ma at all five corners in ``signoff run``. ``make currents`` runs the block's dc operating point at the five corners and the four crossings and holds the replica to its design current and each stage to N times the replica within 2 %: the replica is within 0.22 % and every stage within 1.94 % (ff_cold), as in "Bias cell", section Results. ``tests/bias_cell.test`` (currents-block-1) runs it in CI, and currents-1 fails an error just past 2 % of either sign for the replica and each stage.
+     - ``core_ac`` prints idd_ma at all five corners in ``signoff run``. ``make currents`` runs the block's dc operating point at the five corners and the four crossings and holds the replica to its design current and each stage to N times the replica within 2 %: the replica is within 0.22 % and every stage within 1.94 % (ff_cold) on the schematic, as in "Bias cell", section Results. ``tests/bias_cell.test`` (currents-block-1) runs it in CI, and currents-1 fails an error just past 2 % of either sign for the replica and each stage.
    * - R3
      - The model's operating-point capacitances are intrinsic only, so the gain budget at ss_hot was optimistic.
      - high
