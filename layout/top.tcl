@@ -84,6 +84,20 @@ proc dcamp::top::loop_slots {} {
     }
 }
 
+# Every port of the loops in one row, up or down, as {x width} in the top
+# cell, where the loops stand loop_width apart
+proc dcamp::top::row_ports {loop_info loop_width row} {
+    set ports {}
+    foreach {net side slot} [loop_slots] {
+        if {$side ne $row} continue
+        dict for {port shape} [dict get $loop_info ports] {
+            lassign $shape layer x0 y0 x1 y1
+            lappend ports [list [expr {$slot * $loop_width + ($x0 + $x1) / 2}] [expr {$x1 - $x0}]]
+        }
+    }
+    return $ports
+}
+
 # ROUTING
 
 # A vertical metal4 riser from y0 to y1 at x, of the given width. Every
@@ -398,14 +412,7 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
     # PORTS OF THE UPPER LOOPS
     # Risers that climb into the upper channel keep clear of these where
     # they can, so that no two nets need each other's tracks lower
-    set overhead {}
-    foreach {net side slot} [loop_slots] {
-        if {$side ne "up"} continue
-        dict for {port shape} [dict get $loop_info ports] {
-            lassign $shape layer x0 y0 x1 y1
-            lappend overhead [list [expr {$slot * $loop_width + ($x0 + $x1) / 2}] [expr {$x1 - $x0}]]
-        }
-    }
+    set overhead [row_ports $loop_info $loop_width up]
 
     # BIAS CELL
     # Mirrored, so that the replica at its right edge faces the core. Its
@@ -546,14 +553,7 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
     # the loads' sources. The rails' drop from the vdd track to the sources
     # moves with the stage currents, and would otherwise enter every load's
     # Vsg and close a second path around the loops.
-    set underneath {}
-    foreach {net side slot} [loop_slots] {
-        if {$side ne "down"} continue
-        dict for {port shape} [dict get $loop_info ports] {
-            lassign $shape layer x0 y0 x1 y1
-            lappend underneath [list [expr {$slot * $loop_width + ($x0 + $x1) / 2}] [expr {$x1 - $x0}]]
-        }
-    }
+    set underneath [row_ports $loop_info $loop_width down]
     dict for {stage ring} [dict get $core_info load_rings] {
         set up [lindex $ring 4]
         set obstacles [expr {$up > 0 ? $overhead : $underneath}]
