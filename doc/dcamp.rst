@@ -61,7 +61,7 @@ The core's layout labels the four inner buses on metal 3 where they leave the ro
 Loop
 ----
 
-Each loop senses its stage output through Rs into the sensing input of a symmetrical current-mirror OTA, which compares it with vcm. The sensing side's PMOS diode feeds the PMOS that sources into the drive node, so a rising output raises the load gate and lowers the load current, and the loop is negative. The drive charges Cint against vdd, and that node is the gate of the stage's PMOS load. Cint therefore holds the load's Vsg only where its vdd plate sits at the potential of the load's source, and in the layout each loop takes its vdd from its own stage's load ring (see Layout).
+Each loop senses its stage output through Rs into the sensing input of a symmetrical current-mirror OTA, which compares it with vcm. The sensing side's PMOS diode feeds the PMOS that sources into the drive node, so a rising output raises the load gate and lowers the load current, and the loop is negative. The drive charges Cint against vdd, and that node is the gate of the stage's PMOS load. In the layout each loop takes its vdd from its own stage's load ring (see Layout).
 
 .. list-table:: Devices of one loop, sized by ``make size``
    :header-rows: 1
@@ -930,7 +930,7 @@ Not run
 -------
 
 - The extracted block at the crossings, but for the hold bench (``make crossings`` runs the block on the schematic and only the core extracted), and ``make perturb-extracted`` at the committed point.
-- The three faults on rows, open_cint_gain_10k, half_width and loop_vdd_on_track, run only with ``signoff run --release``, because a fault on a row needs a clean run of the specification beside its own. loop_vdd_on_track, planted by hand in a copy and run alone (``signoff sim signoff/dcamp.toml hold --corner tt,ff_cold --samples 0``), fails hold_diff with 53.6 mV at tt and 246.9 mV at ff_cold. Run alone, outside the sign-off run, open_cint_gain_10k survives, as design review R9 analyses (-86.3 dB at 10 kHz at tt with every Cint open, against -20 dB, while the gain at 1.9 GHz falls from 25.8 to 20.2 dB). half_width cannot be drawn: at scale 2 the last stage's outn bus lies under its load gates' pins and leaves no room for its tap. The model gives it 19.95 dB at ss_hot, below 22 dB.
+- The three faults on rows, open_cint_gain_10k, half_width and loop_vdd_on_track, run only with ``signoff run --release``, because a fault on a row needs a clean run of the specification beside its own. loop_vdd_on_track, planted in a copy with ``patch -p1`` and run alone (``signoff sim signoff/dcamp.toml hold --corner tt,ff_cold --samples 0``), fails hold_diff with 53.6 mV at tt and 246.9 mV at ff_cold. Run alone, outside the sign-off run, open_cint_gain_10k survives, as design review R9 analyses (-86.3 dB at 10 kHz at tt with every Cint open, against -20 dB, while the gain at 1.9 GHz falls from 25.8 to 20.2 dB). half_width cannot be drawn: at scale 2 the last stage's outn bus lies under its load gates' pins and leaves no room for its tap. The model gives it 19.95 dB at ss_hot, below 22 dB.
 - The loop-gain bench on the extracted block, which a deck cannot break.
 - The design point was not regenerated with the extracted block's figures: the guard band's model-error term, the loop sizing's 0.6 dB allowance for the taps (design review U1) and the wiring table are still those of the schematic and of the core alone. A trial that took them from the extracted block gave a point that was not yet its own fixed point and left the loss row 0.04 dB of margin after extraction (design review U1 and U4).
 - ``make mc`` and ``make startup-mc`` at the crossings, and the sampled rows of ``signoff run`` there.

@@ -399,8 +399,9 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
     set sense_entry [dict get $sizes loop sense]
     set ends {}
     set tap_x {}
+    set core_taps [taps $core_info]
     set index 0
-    foreach tap [taps $core_info] {
+    foreach tap $core_taps {
         incr index
         dict set tap_x [dict get $tap net] [dict get $tap x]
         set edge [expr {[dict get $tap side] eq "up" ? $core_top : $core_bottom}]
@@ -557,7 +558,7 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
     dict for {stage ring} [dict get $core_info load_rings] {
         set up [lindex $ring 4]
         set obstacles [expr {$up > 0 ? $overhead : $underneath}]
-        foreach tap [taps $core_info] {
+        foreach tap $core_taps {
             if {([dict get $tap side] eq "up") == ($up > 0)} {
                 lappend obstacles [list [dict get $tap x] 300]
             }
@@ -618,7 +619,7 @@ proc dcamp::top::draw {sizes core_info loop_info ref_info} {
 
     # Inner nets that the benches probe are labelled in the top cell too,
     # since under a layout fault only such labels keep their names
-    foreach tap [taps $core_info] {
+    foreach tap $core_taps {
         if {[dict get $tap net] in {outp outn}} continue
         set x [dict get $tap x]
         set y [dict get $tap y]
