@@ -1,7 +1,7 @@
 dcamp
 =====
 
-The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the bias cell (``sizer/bias.tcl``) and the loops (``sizer/loops.tcl``) together with the stages. Magic Tcl draws the block from the same sizes, with ``dcamp_core`` as its subcell, and every row of the specification is judged on the extracted block, with the resistance of its wiring, at the five corners and over mismatch. Every binding row of the block is met after extraction, and the extracted block holds its operating point at the five corners and the four crossings. The loops' phase margin can only be judged on the schematic, so it stays in ``signoff/pending``.
+The block ``dcamp`` is the three gain stages of ``dcamp_core`` with a control loop on each of their six outputs and a bias cell that makes vcm and the loops' bias from ``ibias``. The netlist writer writes it from ``design/dcamp.sizes``, and ``make size`` sizes the bias cell (``sizer/bias.tcl``) and the loops (``sizer/loops.tcl``) together with the stages. Magic Tcl draws the block from the same sizes, with ``dcamp_core`` as its subcell, and every row of the specification is judged on the extracted block, with the resistance of its wiring, at the five corners and over mismatch. Every binding row of the block but one is met after extraction, and the extracted block holds its operating point at the five corners and the four crossings. After extraction the loops' phase margin is below 60 degrees at tt and ff_cold, so its row fails and stays in ``signoff/pending``.
 
 The design point is N = 4, 4, 4 at 3.383 mA of stage current and 28.19 uA/um, with MIM neutralisers on stages 1 and 2 and one replica unit. It meets 22 dB plus a guard band of 1.25 dB at the worst of the five corners and four crossings in the model with the wiring table and the loops' term (23.27 dB at ss_bcs). The guard band was measured at this point over 200 samples, and one more pass of ``make fixed-point`` from it gave the same point. The point, its margins and its passes are in "Optimiser and design point".
 
@@ -297,7 +297,7 @@ The startup bench judges settling against the DC operating point, not against it
 Results after extraction
 ------------------------
 
-The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted block with resistance, at the committed sizes and layout, in the run of 24 December 2026 that this item made (spec took 1333 s on 8 cores). The core is extracted with resistance too, so that both halves of the loss bench carry their wiring's resistance. The loop-gain bench cannot break a loop inside the extracted block, so its figures are on the schematic (``signoff sim signoff/dcamp.toml loopgain --schematic --samples 0 -j 5``).
+The block's rows are from ``signoff run signoff/dcamp.toml`` on the extracted block with resistance, at the committed sizes and layout, in the run of 24 December 2026 that this item made (spec took 1333 s on 8 cores). The core is extracted with resistance too, so that both halves of the loss bench carry their wiring's resistance. The loop-gain bench runs on the schematic (``signoff sim signoff/dcamp.toml loopgain --schematic --samples 0 -j 5``). A loop of the extracted block, broken between its stage output and its Rs, keeps less than 60 degrees at tt and ff_cold, so the row fails there.
 
 .. list-table:: Rows at the five corners, extracted
    :header-rows: 1
@@ -931,7 +931,7 @@ Not run
 
 - The extracted block at the crossings, but for the hold bench (``make crossings`` runs the block on the schematic and only the core extracted), and ``make perturb-extracted`` at the committed point.
 - The three faults on rows, open_cint_gain_10k, half_width and loop_vdd_on_track, run only with ``signoff run --release``, because a fault on a row needs a clean run of the specification beside its own. loop_vdd_on_track, planted in a copy with ``patch -p1`` and run alone (``signoff sim signoff/dcamp.toml hold --corner tt,ff_cold --samples 0``), fails hold_diff with 53.6 mV at tt and 246.9 mV at ff_cold. Run alone, outside the sign-off run, open_cint_gain_10k survives, as design review R9 analyses (-86.3 dB at 10 kHz at tt with every Cint open, against -20 dB, while the gain at 1.9 GHz falls from 25.8 to 20.2 dB). half_width cannot be drawn: at scale 2 the last stage's outn bus lies under its load gates' pins and leaves no room for its tap. The model gives it 19.95 dB at ss_hot, below 22 dB.
-- The loop-gain bench on the extracted block, which a deck cannot break.
+- The loop-gain bench is not part of the sign-off run on the extracted block. Broken between a stage output and its Rs, the extracted loops keep less than 60 degrees at tt and ff_cold.
 - The design point was not regenerated with the extracted block's figures: the guard band's model-error term, the loop sizing's 0.6 dB allowance for the taps (design review U1) and the wiring table are still those of the schematic and of the core alone. A trial that took them from the extracted block gave a point that was not yet its own fixed point and left the loss row 0.04 dB of margin after extraction (design review U1 and U4).
 - ``make mc`` and ``make startup-mc`` at the crossings, and the sampled rows of ``signoff run`` there.
 - The runs of the ideal servo's false points, which were made at an earlier design point.

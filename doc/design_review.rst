@@ -79,7 +79,7 @@ First review
      - The OTA's own mirror is the loop's second pole, leaving about 45 degrees at ff_cold.
      - medium
      - The loop sizing includes both mirror poles and the Rs pole, takes the mirrors' gates at their own current, and requires 64 degrees at every corner and crossing in the tool, so that the loop-gain bench gives 63. A second simulation of one loop found the drain-charge zeros of the long OTA devices, which the model now carries ("Control loop worksheet", section Phase margin and common mode in the tool).
-     - The sized loop keeps 0.468 degrees over 64 degrees at ff_cold in the tool (``make size``), and ``tests/loops.test`` (margin-past) fails a margin just under 64 degrees. The loop-gain bench (``benches/loopgain.sp``, Middlebrook's double injection on ``dcamp_probe``) gives at least 64.47 degrees for all six loops at the five corners and the four crossings, ff_cold the least (``signoff run`` and ``signoff sim signoff/crossings.toml loopgain --schematic``). ``tests/loops.test`` holds the tool within 1 degree of the bench at ff_cold and ss_hot, and ``tests/worksheet.test`` holds the bench to the hand worksheet at tt. The bench cannot break a loop inside the extracted block, so the row stays open in ``signoff/pending`` with its schematic figure, and the start-up and hold benches stand in on the extracted block, where both meet their rows at every corner ("dcamp", section Results after extraction).
+     - The sized loop keeps 0.468 degrees over 64 degrees at ff_cold in the tool (``make size``), and ``tests/loops.test`` (margin-past) fails a margin just under 64 degrees. The loop-gain bench (``benches/loopgain.sp``, Middlebrook's double injection on ``dcamp_probe``) gives at least 64.47 degrees for all six loops at the five corners and the four crossings, ff_cold the least (``signoff run`` and ``signoff sim signoff/crossings.toml loopgain --schematic``). ``tests/loops.test`` holds the tool within 1 degree of the bench at ff_cold and ss_hot, and ``tests/worksheet.test`` holds the bench to the hand worksheet at tt. After extraction a loop broken between its stage output and its Rs keeps less than 60 degrees at tt and ff_cold, so the row fails and stays open in ``signoff/pending``, while the start-up and hold benches meet their rows on the extracted block at every corner ("dcamp", section Results after extraction).
    * - R14
      - Stage 1's current follows the driver's common mode (53 % more at 50 mV above vcm).
      - low

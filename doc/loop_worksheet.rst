@@ -471,4 +471,4 @@ Not run
 -------
 
 - The worksheet at sf, fs and the crossings. The tool's figures there are in "Optimiser and design point", and the loop-gain bench at sf and fs in "dcamp on the schematic".
-- The loops after extraction: the loop-gain bench cannot break a loop inside the extracted block ("dcamp", section Results after extraction).
+- The worksheet against the extracted loops, whose phase margin is in "dcamp", section Results after extraction.
