@@ -384,7 +384,7 @@ Loop sizing
      - \|1 - G\| at least 0.5
      - G, the return at vcm of a unit at the drivers' reference through the stages and their loops, against the replica's gm, from 0.3 to 6 times the loops' crossing, turned 20 degrees either way for the model's phase error
 
-The phase margin limit is 64 degrees. The loop-gain bench must give at least 63 degrees at every corner and crossing on the schematic, the row's 60 degrees and 3 degrees for the wiring that the layout will add on the OTA's inner nodes, and 1 degree more covers the model's error against the bench. At the committed loop the tool reads the bench's margin within -0.55 to +0.44 degrees at the nine points (``make size`` against ``signoff sim signoff/crossings.toml ac dc loss loopgain startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``), and the bench keeps 64.47 degrees at ff_cold. The 3 degrees do not cover the layout: after extraction the loops keep less than 60 degrees at tt and ff_cold ("dcamp", section Results after extraction). The earlier model left out the drain-charge zeros and read ff_cold 2.2 degrees above the bench (63.3 against 61.1 degrees at the previous point).
+The phase margin limit is 64 degrees. The loop-gain bench must give at least 63 degrees at every corner and crossing on the schematic, the row's 60 degrees and 3 degrees for the wiring that the layout will add on the OTA's inner nodes, and 1 degree more covers the model's error against the bench. At the committed loop the tool reads the bench's margin within -0.55 to +0.44 degrees at the nine points (``make size`` against ``signoff sim signoff/crossings.toml ac dc loss loopgain startup --schematic --corner tt,ss_hot,ff_cold,sf,fs,ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``), and the bench keeps 64.47 degrees at ff_cold. The 3 degrees do not cover the layout ("dcamp", section Results after extraction). The earlier model left out the drain-charge zeros and read ff_cold 2.2 degrees above the bench (63.3 against 61.1 degrees at the previous point).
 
 The systematic error holds every stage output within 2 mV of vcm, so that stages 2 and 3, whose gates sit at the previous stage's output, stay within 2 % of N times the replica ("Bias cell", section Stage currents). The common-mode return keeps the loop round the whole chain through vcm stable. A loop sized with the 2 mV limit alone gave 4.0 degrees on the loop-gain bench at ff_cold, though each single loop was stable ("Control loop worksheet", section Common-mode return through vcm).
 
